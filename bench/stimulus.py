@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+# ============================================================================
+# stimulus.py - PWL sources of the checkerboard and read benches
+# ============================================================================
+
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+ADDRESS_BITS = 4
+
+PERIOD = 10.0        # ns
+HALF = 5.0           # ns
+RAMP = 0.1           # ns, 0 to 100 %
+HOLD = 0.1           # ns after a rising edge
+SETTLE = 0.2         # ns after an idle edge, for PD and MODE
+
+FAST = 1
+SAFE = 0
+
+SOURCES = (["clk_src", "en_src", "we_src", "mode_src", "pd_src"]
+           + [f"a_src{bit}" for bit in range(ADDRESS_BITS)]
+           + [f"d_src{bit}" for bit in range(BITS)])
+
+HERE = Path(__file__).resolve().parent
+
+
+@dataclass(frozen=True)
+class Cycle:
+    edge: float          # ns, start of the CLK source rising ramp
+    fall: float          # ns, start of the following falling ramp
+    operation: str       # idle, write or read
+    address: int
+    data: int            # word written, or word a read must return
+    mode: int
+
+    @property
+    def access(self):
+        return self.operation != "idle"
+
+
+@dataclass
+class Sequence:
+    name: str
+    timing: str                                      # falling or hold
+    cycles: list = field(default_factory=list)
+    events: list = field(default_factory=list)       # (ns, {pin: level})
+    initial: dict = field(default_factory=dict)
+    power_up_release: float = 0.0
+    power_downs: list = field(default_factory=list)  # (PD rise, PD fall) in ns
+    stop: float = 0.0
+    high: dict = field(default_factory=dict)
+
+    @property
+    def reads(self):
+        return [cycle for cycle in self.cycles if cycle.operation == "read"]
+
+    @property
+    def accesses(self):
+        return [cycle for cycle in self.cycles if cycle.access]
+
+    def first_access_after(self, moment, operation=None):
+        for cycle in self.cycles:
+            if cycle.edge > moment and cycle.access and operation in (None, cycle.operation):
+                return cycle
+        raise ValueError(f"no access after {moment} ns")
+
+
+def pins(enable, write, address, data):
+    levels = {"en_src": enable, "we_src": write}
+    levels.update({f"a_src{bit}": address >> bit & 1 for bit in range(ADDRESS_BITS)})
+    levels.update({f"d_src{bit}": data >> bit & 1 for bit in range(BITS)})
+    return levels
+
+
+# ----------------------------------------------------------------------------
+# Sequence builder
+# ----------------------------------------------------------------------------
+
+class Builder:
+
+    def __init__(self, name, timing, first_edge):
+        self.sequence = Sequence(name, timing)
+        self.next_edge = first_edge
+        self.mode = FAST
+        self.pd_rise = 0.0
+        self.address = 0
+        self.data = 0
+        self.memory = {}
+        self.sequence.initial = {"clk_src": 0, "mode_src": FAST, "pd_src": 1,
+                                 **pins(0, 0, 0, 0)}
+
+    def cycle(self, operation, address=None, data=None):
+        if operation == "write":
+            self.address, self.data = address, data
+            self.memory[address] = data
+        elif operation == "read":
+            self.address, self.data = address, self.memory[address]
+        edge = self.next_edge
+        self.sequence.cycles.append(Cycle(edge, edge + HALF, operation, self.address,
+                                          self.data, self.mode))
+        self.next_edge = edge + PERIOD
+
+    def idle(self, count):
+        for _ in range(count):
+            self.cycle("idle")
+
+    def write(self, address, data):
+        self.cycle("write", address, data)
+
+    def read(self, address):
+        self.cycle("read", address)
+
+    def switch(self, moment=None, **levels):
+        last = self.sequence.cycles[-1] if self.sequence.cycles else None
+        if moment is None:
+            if last is None or last.access:
+                raise ValueError("PD and MODE change only after an idle edge")
+            moment = last.edge + SETTLE
+        if "mode" in levels:
+            self.mode = levels["mode"]
+            self.sequence.events.append((moment, {"mode_src": self.mode}))
+        if "pd" in levels:
+            self.sequence.events.append((moment, {"pd_src": levels["pd"]}))
+            if levels["pd"]:
+                self.pd_rise = moment
+            elif self.sequence.power_up_release == 0:
+                self.sequence.power_up_release = moment
+            else:
+                self.sequence.power_downs.append((self.pd_rise, moment))
+        return moment
+
+    def park(self, release, high, low, trap):
+        # Hold CLK high from the last idle edge through the wake, with an
+        # access on the pins that no edge may take.
+        last = self.sequence.cycles[-1]
+        self.sequence.cycles[-1] = replace(last, fall=release + high)
+        self.sequence.events.append((last.edge + HOLD, trap))
+        self.next_edge = release + high + low
+
+    def finish(self, after, mode_level="{vdd}"):
+        self.sequence.stop = self.sequence.cycles[-1].edge + after
+        self.sequence.high = {name: "{vdd}" for name in SOURCES}
+        self.sequence.high["mode_src"] = mode_level
+        return self.sequence
+
+
+def checkerboard_word(address, inverse=False):
+    word = 0xAAAA if address % 2 == 0 else 0x5555
+    return word ^ 0xFFFF if inverse else word
+
+
+def checkerboard():
+    build = Builder("checkerboard", "falling", first_edge=PERIOD)
+    up, down = range(WORDS), range(WORDS - 1, -1, -1)
+
+    # power-up
+    build.idle(3)
+    build.switch(pd=0)
+    build.idle(2)
+
+    # checkerboard, FAST then SAFE
+    for address in up:
+        build.write(address, checkerboard_word(address))
+    for address in up:
+        build.read(address)
+    build.idle(1)
+    build.switch(mode=SAFE)
+    for address in down:
+        build.read(address)
+
+    # inverse, read after the first power-down in FAST
+    for address in down:
+        build.write(address, checkerboard_word(address, inverse=True))
+    build.idle(1)
+    build.switch(pd=1, mode=FAST)
+    build.idle(4)
+    build.switch(pd=0)
+    for address in up:
+        build.read(address)
+
+    # second power-down, woken with CLK parked high
+    build.idle(1)
+    build.switch(pd=1, mode=SAFE)
+    build.idle(4)
+    release = build.switch(pd=0)
+    build.park(release, high=10.0, low=HALF, trap=pins(1, 1, 0, 0xFFFF))
+    for address in up:
+        build.read(address)
+    build.idle(1)
+
+    return build.finish(after=PERIOD)
+
+
+def read_access():
+    build = Builder("read_access", "hold", first_edge=PERIOD)
+    build.switch(moment=3.0, pd=0)
+    build.idle(1)
+    build.write(0, 0x0000)
+    build.write(WORDS - 1, 0xFFFF)
+    for address in (WORDS - 1, 0, WORDS - 1, 0):
+        build.read(address)
+    return build.finish(after=PERIOD, mode_level="{mode*vdd}")
+
+
+def pd_current():
+    # Cells written first, because a cell that was never written powers up
+    # balanced in ngspice and draws crowbar current at its metastable point.
+    build = Builder("pd_current", "falling", first_edge=PERIOD)
+    build.idle(3)
+    build.switch(pd=0)
+    build.idle(2)
+    for address in range(WORDS):
+        build.write(address, checkerboard_word(address))
+    build.idle(1)
+    build.switch(pd=1)
+    return build.finish(after=200.0)
+
+
+# ----------------------------------------------------------------------------
+# Source waveforms
+# ----------------------------------------------------------------------------
+
+def input_time(sequence, previous):
+    return previous.fall if sequence.timing == "falling" else previous.edge + HOLD
+
+
+def changes(sequence):
+    events = list(sequence.events)
+    for cycle in sequence.cycles:
+        events.append((cycle.edge, {"clk_src": 1}))
+        events.append((cycle.fall, {"clk_src": 0}))
+    for previous, cycle in zip(sequence.cycles, sequence.cycles[1:]):
+        if cycle.operation == "write":
+            levels = pins(1, 1, cycle.address, cycle.data)
+        elif cycle.operation == "read":
+            levels = {name: level for name, level in pins(1, 0, cycle.address, 0).items()
+                      if not name.startswith("d_src")}
+        else:
+            levels = {"en_src": 0}
+        events.append((input_time(sequence, previous), levels))
+    return sorted(events, key=lambda event: event[0])
+
+
+def waveforms(sequence):
+    # Levels are 0 or 1, and each change ramps over RAMP from its listed time.
+    level = dict(sequence.initial)
+    points = {name: [(0.0, level[name])] for name in SOURCES}
+    for moment, levels in changes(sequence):
+        for name, new in levels.items():
+            if new != level[name]:
+                points[name] += [(moment, level[name]), (moment + RAMP, new)]
+                level[name] = new
+    for name in SOURCES:
+        points[name].append((sequence.stop, level[name]))
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Include files
+# ----------------------------------------------------------------------------
+
+def number(ns):
+    text = f"{ns:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "0" else f"{text}n"
+
+
+def render(sequence, description):
+    name = f"{sequence.name}_stimulus.spice"
+    rule = "* " + "=" * 76
+    lines = [rule, f"* {name} - {description}", rule,
+             "* Generated by bench/stimulus.py, so it must not be edited by hand.",
+             "* Change the generator and run python3 bench/stimulus.py again.",
+             f"* The sequence ends at {number(sequence.stop)}s.", ""]
+    for source, points in waveforms(sequence).items():
+        pairs = [f"{number(moment)} {sequence.high[source] if level else 0}"
+                 for moment, level in points]
+        lines.append(f"V{source} {source} 0 PWL(")
+        for start in range(0, len(pairs), 6):
+            lines.append("+ " + "  ".join(pairs[start:start + 6]))
+        lines[-1] += ")"
+    return "\n".join(lines) + "\n"
+
+
+FILES = {
+    "checkerboard_stimulus.spice": (checkerboard, "checkerboard bench sources"),
+    "read_access_stimulus.spice": (read_access, "read access bench sources"),
+    "pd_current_stimulus.spice": (pd_current, "power-down current bench sources"),
+}
+
+
+def main():
+    for name, (make, description) in FILES.items():
+        (HERE / name).write_text(render(make(), description))
+        print(f"wrote bench/{name}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

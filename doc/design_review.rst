@@ -1,0 +1,140 @@
+=====================
+Westor Design Review
+=====================
+
+1 Scope
+=======
+
+The plan of the macro was reviewed against the specification by reading and
+arithmetic before any design work, and again after the changes listed in
+Westor Changes to the Architecture Plan. Each finding below keeps its failing
+case, its severity, the fix or the reason for none, and the run that covers
+it. A run marked "none yet" has not been built.
+
+2 Findings on the first plan
+============================
+
+The following table holds the findings on the first plan.
+
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| No. | Failing case                     | Severity    | Fix                              | Covering run                     |
++=====+==================================+=============+==================================+==================================+
+| R1  | D switching at the falling edge  | Breaks      | Transparent latches on A, D, WE  | checkerboard (inputs switch at   |
+|     | drives a bitline while the old   | function    | and EN close at the rising edge  | the falling edge, descending     |
+|     | word line is high at ss_cold, and|             | and reopen after the word line   | passes) and read_access (inputs  |
+|     | a descending address step opens  |             | and write clock have fallen      | at the hold time), every corner  |
+|     | word 0 on the ungated predecoder |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R2  | One SAE net on the isolation     | Costs       | sae_chain raises ISO before SAE  | read_access prints bl_dip_mv,    |
+|     | gates and the tail lets the      | margin      | and lowers it after SAE (ISO is  | the largest dip of the high      |
+|     | latch pull a bitline about 0.3 V |             | the OR of the tap and SAE)       | bitline from ISO closing to      |
+|     | at ff_hot                        |             |                                  | precharge, every corner          |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R3  | A 1 us checkerboard costs 30 to  | Breaks CI   | One checkerboard a corner, 96    | checkerboard timed with signoff  |
+|     | 60 CPU-minutes, ten of them      |             | accesses and two power-downs at  | sim (Westor Datasheet, section   |
+|     | overrun CI                       |             | a 50 ps step, Q loads are        | 8), CI wall time in the same     |
+|     |                                  |             | inverter inputs                  | section                          |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R4  | The cell reads about 50 uA at    | Costs       | Short FAST tap, energy budget on | split_fast every corner,         |
+|     | ss_cold, so the split and        | margin      | the real swing, model split      | read_energy at tt. The model is  |
+|     | restore energy were far off      |             | clipped                          | not built yet                    |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R5  | Leakage alone barely moves VDDP  | Breaks the  | An always-on NMOS discharges     | checkerboard prints              |
+|     | in 100 ns, so the wake rows pass | test        | VDDP from the second tap of the  | vddp_min_pd1_v, vddp_min_pd2_v   |
+|     | without a real wake              |             | PD chain until PD falls          | and wl_max_wake1_v, 2, every     |
+|     |                                  |             |                                  | corner                           |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R6  | Q clamps fight live Q buffers at | Costs       | QRST resets the output latches   | checkerboard powers down with    |
+|     | entry and through the wake,      | margin      | at PD rise and is held until the | half the Q bits high and prints  |
+|     | drawing 2 to 8 mA                |             | wake delay ends. The clamps turn | q_max_pd1_v, q_max_pd2_v and the |
+|     |                                  |             | on after the header is off       | supply peaks at entry and wake   |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R7  | The model's access time left out | Breaks a    | The model's tap delay is taken   | none yet: the model is not       |
+|     | 0.3 ns from the CLK pin          | row         | from the CLK pin                 | built                            |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+
+3 Findings of the second reading
+================================
+
+A second reading of the plan found the cases below. Each is kept as a case
+of the project's own, and the table says how it stands.
+
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| No. | Failing case                     | Severity    | Fix                              | Covering run                     |
++=====+==================================+=============+==================================+==================================+
+| D1  | A wake with CLK parked high      | Breaks      | The EN latch is reset by QRST    | checkerboard's second wake holds |
+|     | leaves the closed input latches  | function    | until the wake delay ends, so a  | CLK high through the clamp       |
+|     | at random, and an EN of 1 starts |             | latch closed by a high CLK keeps | release with EN = 1, WE = 1 and  |
+|     | an access onto low bitlines      |             | 0                                | D = 0xFFFF on the pins           |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| D2  | PD raised with EN low just after | Breaks      | PD and MODE may change only      | checkerboard switches PD and     |
+|     | the edge that took a write cuts  | function    | after a rising edge that took EN | MODE 0.2 ns after an idle edge.  |
+|     | that write                       |             | low and before the next that     | A change during an access is     |
+|     |                                  |             | takes EN high                    | outside the rule and not run     |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| D3  | The bitline split at SAE counts  | Breaks a    | split_mv is the smaller of the   | read_access, every corner. The   |
+|     | swing that the isolated latch    | row         | bitline split at SAE and the     | model part is not built yet      |
+|     | never receives                   |             | sense-node split at SAE 25 %     |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| D4  | No bench applies the setup time, | Breaks      | Address setup must cover the     | none yet: listed on              |
+|     | and an ungated predecoder still  | function    | ungated predecoder settling      | signoff/pending as               |
+|     | settling opens the old row       |             | before the gated one fires       | westor_setup_bench               |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| D5  | The planned model has no energy  | Breaks a    | Energy per read and per write    | none yet: the model is not built |
+|     | figure                           | requirement | from block runs, printed beside  | and is listed on signoff/pending |
+|     |                                  |             | read_energy                      |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+
+4 Findings on the changed plan
+==============================
+
+The changes C1 to C7 were reviewed by reading and arithmetic against the
+specification and the plan, with no simulation. The findings and how they
+stand are listed below.
+
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| No. | Failing case                     | Severity    | Fix                              | Covering run                     |
++=====+==================================+=============+==================================+==================================+
+| F1  | 4 um pass gates load ISO about   | Breaks a    | Narrower pass gates and a lighter| read_energy at tt. The row is    |
+|     | four times more, and the read    | row         | sense node were tried. The row   | missed and listed on             |
+|     | energy passes 4 pJ               |             | is still missed (Westor Read     | signoff/pending with its figure  |
+|     |                                  |             | Energy Attempts)                 |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F2  | The pass-gate lag comes off the  | Costs       | The FAST tap was lengthened to   | split_fast at every corner       |
+|     | split that the latch sees, about | margin      | six stages. The split is taken   |                                  |
+|     | 100 to 130 mV at ss_cold         |             | as the row defines it            |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F3  | SN and SNB of an extracted       | Breaks a    | Label SN and SNB in the column   | none yet: the column is not      |
+|     | column get generated names, so   | test        | layout                           | drawn (listed on pending)        |
+|     | the split probe cannot run       |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F4  | Hold scales with the corner, so  | Breaks a    | read_access switches its inputs  | read_access at every corner.     |
+|     | 0.1 ns at ff_hot can be 0.25 ns  | row         | 0.1 ns after the clock source    | A hold characterisation bench is |
+|     | at ss_cold                       |             | edge at every corner, so a hold  | not built                        |
+|     |                                  |             | over that fails the run          |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F5  | PD raised 0.1 ns before an edge  | Breaks      | EN must be low at every rising   | checkerboard keeps EN low from   |
+|     | that takes a write cuts that     | function    | edge from one cycle before PD    | the edge before PD rises to the  |
+|     | write                            |             | rises until the wake time after  | first access after the wake      |
+|     |                                  |             | PD falls (Westor Datasheet,      |                                  |
+|     |                                  |             | section 4)                       |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F6  | No run seeds the EN latch to 1   | Breaks a    | A directed wake with the EN      | none yet: listed on pending as   |
+|     | at wake, so removing the EN      | test        | latch seeded to 1 through the    | westor_en_reset_bench            |
+|     | reset passes                     |             | clamp release                    |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F7  | A first read at 19.8 ns gives    | Breaks a    | The first read after each wake   | checkerboard (9.8 ns and 15 ns   |
+|     | data after 20 ns                 | test        | is at 9.8 ns (first wake) and    | after release)                   |
+|     |                                  |             | 15 ns (second wake)              |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F8  | A small discharge device leaves  | Breaks a    | The discharge NMOS is 8 um.      | checkerboard prints              |
+|     | VDDP charged at wake             | test        | VDDP is printed in each          | vddp_min_pd1_v and               |
+|     |                                  |             | power-down                       | vddp_min_pd2_v                   |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F9  | A wake delay of minimum          | Costs       | Long-channel stages (L = 1 um)   | checkerboard CPU time            |
+|     | inverters adds 240 to 400        | margin      | give the delay in 6 stages       |                                  |
+|     | devices                          |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| F10 | The model split omits the pass   | Breaks a    | Model split taken to ISO closing | none yet: the model is not built |
+|     | gate lag                         | test        | less the lag from a block run    |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+

@@ -1,0 +1,173 @@
+# ============================================================================
+# test_read_access.py - access time, split, dip and energy of reads
+# ============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import stimulus
+from measure import read_access
+from measure.wavefile import MeasureError, Waveform
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+SUPPLY_PIN = 1.75    # the macro's own supply, below the nominal
+NS = 1e-9
+PIN_DELAY = 0.2      # ns from source to macro pin
+READS = 4
+
+
+def trapezoid(time, points):
+    times, levels = zip(*points)
+    return np.interp(time, times, levels)
+
+
+def macro(access=None, bitline=None, node=None, dip=None, current=None, stuck=None):
+    # Reads with per-read, per-column figures. Each table is READS x 16, or a
+    # list of READS values for current.
+    sequence = stimulus.read_access()
+    access = np.full((READS, 16), 1.0) if access is None else access
+    bitline = np.full((READS, 16), 0.15) if bitline is None else bitline
+    node = np.full((READS, 16), 0.20) if node is None else node
+    dip = np.full((READS, 16), 0.03) if dip is None else dip
+    current = [1e-3] * READS if current is None else current
+
+    time = np.arange(0, 80.0 + 1e-9, 0.01)
+    clk = np.zeros_like(time)
+    for cycle in sequence.cycles:
+        edge = cycle.edge + PIN_DELAY
+        clk += trapezoid(time, [(0, 0), (edge, 0), (edge + 0.1, VDD), (edge + 5, VDD), (edge + 5.1, 0)])
+    columns = {"time": time * NS, "clk": clk, "vdd": np.full_like(time, SUPPLY_PIN)}
+
+    idd = np.full_like(time, 50e-6)
+    for cycle in sequence.accesses:
+        start = cycle.edge + 0.5
+        height = current[sequence.reads.index(cycle)] if cycle.operation == "read" else 5e-3
+        idd += trapezoid(time, [(0, 0), (start, 0), (start + 0.1, height),
+                                (start + 2.0, height), (start + 2.1, 0)])
+    columns["idd"] = idd
+
+    # Precharged bitlines and sense nodes, with a pulse per read
+    q = np.zeros((16, len(time)))
+    lines = {name: np.full((16, len(time)), VDD) for name in ("bl", "blb", "sn", "snb")}
+    sae, iso, pch_n = (np.zeros_like(time) for _ in range(3))
+    for index, cycle in enumerate(sequence.reads):
+        edge = cycle.edge + PIN_DELAY + 0.05
+        sae += trapezoid(time, [(0, 0), (edge + 1.5, 0), (edge + 2.5, VDD), (edge + 7, VDD), (edge + 7.1, 0)])
+        iso += trapezoid(time, [(0, 0), (edge + 2.0, 0), (edge + 2.1, VDD), (edge + 7, VDD), (edge + 7.1, 0)])
+        pch_n += trapezoid(time, [(0, 0), (edge + 0.4, 0), (edge + 0.5, VDD), (edge + 6.0, VDD), (edge + 6.1, 0)])
+        for bit in range(16):
+            one = cycle.data >> bit & 1
+            high, low = ("bl", "blb") if one else ("blb", "bl")
+
+            # low side is down by the split when SAE is at 50 %, edge + 2.0
+            split = bitline[index, bit]
+            lines[low][bit] -= trapezoid(time, [(0, 0), (edge + 0.5, 0), (edge + 2.0, split),
+                                                (edge + 3.5, 2 * split), (edge + 6.0, 2 * split),
+                                                (edge + 6.5, 0)])
+            # sense node split when SAE is at 25 %, edge + 1.75
+            split = node[index, bit]
+            lines["sn" if not one else "snb"][bit] -= trapezoid(
+                time, [(0, 0), (edge + 0.5, 0), (edge + 1.75, split), (edge + 2.5, VDD), (edge + 7.0, VDD),
+                       (edge + 7.5, 0)])
+            # high side droops from ISO, with larger dips outside the window
+            lines[high][bit] -= trapezoid(time, [(0, 0), (edge + 2.0, 0), (edge + 2.05, 0.005),
+                                                 (edge + 4.0, 0.005 + dip[index, bit]), (edge + 5.5, 0)])
+            lines[high][bit] -= trapezoid(time, [(0, 0), (edge + 1.0, 0), (edge + 1.2, 0.2), (edge + 1.4, 0)])
+            lines[high][bit] -= trapezoid(time, [(0, 0), (edge + 6.3, 0), (edge + 6.5, 0.3), (edge + 6.7, 0)])
+
+            if stuck == (index, bit):
+                continue
+            arrival = edge + access[index, bit]
+            q[bit] = np.where(time >= arrival, VDD * one, q[bit])
+            ramp = (time > arrival - 0.05) & (time < arrival + 0.05)
+            q[bit][ramp] = VDD * (1 - one) + (2 * one - 1) * VDD * (time[ramp] - arrival + 0.05) / 0.1
+    for name, values in lines.items():
+        columns.update({f"{name}{bit}": values[bit] for bit in range(16)})
+    columns.update({f"q{bit}": q[bit] for bit in range(16)})
+    columns.update({"sae": sae, "iso": iso, "pch_n": pch_n})
+    return Waveform(columns)
+
+
+def measure(wave):
+    return read_access.measure(wave, VDD, stimulus.read_access())
+
+
+def one_slow(value, read, bit, base):
+    table = np.full((READS, 16), base)
+    table[read, bit] = value
+    return table
+
+
+@pytest.mark.parametrize("read, bit", [(1, 3), (2, 12), (0, 0)])
+def test_access_is_the_slowest_bit(read, bit):
+    access = np.full((READS, 16), 1.0)
+    access[read, bit] = 2.5
+    access[(read + 1) % READS, (bit + 5) % 16] = 1.8
+    assert measure(macro(access=access))["access_ns"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_access_waits_for_a_glitch_to_settle():
+    # q4 falls at 51.25 ns for the read of word 0, bounces high, and falls
+    # again through 50 % at 52.05 ns.
+    wave = macro()
+    wave.columns["q4"] = wave.columns["q4"] + trapezoid(
+        wave.time / NS, [(0, 0), (51.6, 0), (51.7, VDD), (52.0, VDD), (52.1, 0), (80, 0)])
+    assert measure(wave)["access_ns"] == pytest.approx(52.05 - 50.25, abs=0.01)
+
+
+def test_bit_that_does_not_cross_fails():
+    with pytest.raises(MeasureError, match="q9 does not settle to 0"):
+        measure(macro(stuck=(1, 9)))
+
+
+@pytest.mark.parametrize("bitline, node, expected", [
+    (one_slow(0.120, 2, 4, 0.15), one_slow(0.110, 1, 7, 0.20), 110),
+    (one_slow(0.105, 0, 9, 0.15), one_slow(0.130, 3, 2, 0.20), 105),
+    (one_slow(-0.05, 3, 15, 0.15), np.full((READS, 16), 0.20), -50),
+    (np.full((READS, 16), 0.15), one_slow(-0.08, 2, 0, 0.20), -80),
+])
+def test_split_is_the_smallest_signed(bitline, node, expected):
+    assert measure(macro(bitline=bitline, node=node))["split_mv"] == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("dip", [one_slow(0.07, 1, 5, 0.03), one_slow(0.07, 2, 14, 0.01)])
+def test_dip_is_the_largest(dip):
+    assert measure(macro(dip=dip))["bl_dip_mv"] == pytest.approx(70, abs=0.5)
+
+
+@pytest.mark.parametrize("current", [[0.5e-3, 1.0e-3, 0.8e-3, 0.6e-3], [1.0e-3, 0.5e-3, 0.6e-3, 0.8e-3]])
+def test_energy_per_read(current):
+    figures = measure(macro(current=current))
+    base = SUPPLY_PIN * 50e-6 * 10 * NS
+    energies = [(SUPPLY_PIN * amps * 2.0 * NS + base) * 1e12 for amps in current]
+    assert figures["energy_pj"] == pytest.approx(max(energies), rel=1e-3)
+    assert figures["energy_mean_pj"] == pytest.approx(np.mean(energies), rel=1e-3)
+
+
+def test_sense_enable_missing_fails():
+    wave = macro()
+    wave.columns["sae"] = np.zeros_like(wave.time)
+    with pytest.raises(MeasureError, match="sae does not rise"):
+        measure(wave)
+
+
+def test_missing_column_fails():
+    wave = macro()
+    del wave.columns["snb3"]
+    with pytest.raises(MeasureError, match="no column snb3"):
+        measure(wave)
+
+
+def test_script_fails_without_record(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    result = subprocess.run([sys.executable, "measure/read_access.py"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no waveform file" in result.stderr and result.stdout == ""

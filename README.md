@@ -1,0 +1,84 @@
+# Westor
+
+Westor is a 256-bit SRAM hard macro in SKY130, 16 words of 16 bits in 6T
+cells, for the scratchpad of a sensor-node microcontroller that sleeps most of
+the time. Each column has a latch sense amplifier that PMOS pass gates isolate
+from the bitlines before its tail turns on, so the latch never discharges a
+bitline. A PMOS header removes the periphery supply in power-down while the
+array keeps its data on VDD. Sense enable fires from one of two taps of a
+self-timed chain, FAST or SAFE, chosen by the MODE pin.
+
+## Block diagram
+
+```
+ CLK EN WE A[3:0] D[15:0]       MODE                   PD
+   |  |  |    |      |            |                     |
+ +-v--v--v----v------v--+   +-----v------------+   +----v-------------------+
+ | input latches        |   | sae_chain        |   | power_control (VDD)    |
+ | control: clock gate, |-->| FAST / SAFE taps |   | header, VDDP discharge |
+ | PCH_N, WCLK, ACLK    |   | ISO before SAE   |   | wake delay, clamps,    |
+ | predecoders          |   +--+---------------+   | QRST                   |
+ +----+-----------------+      | ISO SAE           +----+-------------------+
+      | PA_N PB_N              |                        | VDDP  clamps  QRST
+ +----v-----------+   +--------v------------------------v------------------+
+ | 16 NOR         |WL | 16 columns: 16 bitcells (VDD), precharge, write    |
+ | word-line      |-->| driver, isolated latch sense amplifier, output     |
+ | drivers        |   | latch and Q buffer (VDDP)                          |
+ +----------------+   +-------------------------+--------------------------+
+                                                v Q[15:0]
+```
+
+## Results
+
+The table gives the figures of the first transistor-level cut. All of them
+come from ngspice runs of the schematic netlists (xschem leaf cells under the
+hand-written column and macro SPICE, with estimated wire loads), made by
+`signoff sim signoff/westor.toml BENCH` on this machine. No layout has been
+drawn or extracted, and the real-number model is not built, so no figure
+comes from an extracted layout or from the model.
+
+| Row | Limit | Figure | Corner and run |
+|-----|-------|--------|----------------|
+| function_typical | 0 bits | RESULT_FUNCTION | checkerboard, tt, schematic |
+| access_fast | at most 5.0 ns | 1.78 ns | read_access, tt at 1.62 V and -40 C, schematic |
+| split_fast | at least 100 mV | 464 mV | read_access, tt, schematic |
+| read_energy | at most 4.0 pJ | 7.31 pJ (missed) | read_access, tt, schematic |
+| sa_offset_sigma | at most 15 mV | 7.83 mV | sa_offset, tt, 30 samples, schematic |
+| read_snm | at least 120 mV | 412.7 mV | snm, tt, schematic |
+| pd_current | at most 1 uA | RESULT_PD | pd_current, tt, schematic |
+
+The figures at the other corners are in the report of the last sign-off run
+(build/signoff/westor/report.json), and every row still open is listed, with
+its figure, in signoff/pending. The datasheet is doc/datasheet.rst.
+
+## Set-up and use
+
+The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice and
+`signoff`, the project's sign-off tool (`signoff help`). The last line of a
+sign-off run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
+OPEN` means that everything that failed stands on the pending list.
+
+On a fresh machine, these two commands build the netlists and a Python venv
+for the measurements. The first runs a typical write and read of the macro
+(read_access at tt), the second runs the tests.
+
+```
+make typical
+make test
+```
+
+`make signoff` runs the whole sign-off, as CI does with `.ci/run`.
+
+## Files
+
+The folders hold the following.
+
+| Folder | Contents |
+|--------|----------|
+| xschem/ | leaf schematics, typed out by xschem/draw.py from the device tables in xschem/cells.py |
+| spice/ | hand-written column, wire loads and macro |
+| bench/ | ngspice decks, their harness, and the stimulus generator bench/stimulus.py with its outputs |
+| measure/ | Python measurements of access, split, energy, SNM and the checkerboard |
+| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| tests/ | tests of the measurements and of the stimulus |
+| doc/ | datasheet, design review, changes to the plan, design failure notes |
