@@ -9,7 +9,7 @@ CELLS   := bitcell precharge write_driver sense_amp output_latch input_latch \
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlists schematics test signoff typical clean
+.PHONY: all netlists schematics test signoff typical plots clean
 
 all: netlists
 
@@ -48,6 +48,11 @@ typical: netlists $(PYTHON)
 
 signoff: netlists $(PYTHON)
 	signoff run signoff/westor.toml
+
+# Datasheet curves from the last sign-off run, which must have been made first.
+plots: $(PYTHON)
+	$(VENV)/bin/pip install -q matplotlib
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

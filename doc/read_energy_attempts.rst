@@ -64,7 +64,15 @@ when ISO closes. Attempts 1 and 2 are in the cells. Attempt 3 was not kept.
 4 What remains
 ==============
 
-The row stays missed and is listed on signoff/pending with its figure. Only
-a much shorter word-line pulse (released from the tap, tracking the cell
-current) and a smaller sense node reach the bitline and sense-node energy,
-and the Q loads set a floor of 1.76 pJ on a read that raises every bit.
+The row stays missed and is listed on signoff/pending with its figure. The
+following estimate, made from the block split of section 2 and the device
+sizes, shows how far the present architecture can go. The periphery was sized
+for speed (FAST access 1.78 ns against 5 ns at 1.62 V), so its drivers, the
+SAFE chain (which toggles in FAST reads too) and the output latches can all be
+made lighter, for about 1 pJ. A word line released from the tap instead of
+SAE, so that it falls as ISO closes, would take about 0.6 pJ off the bitline
+restore. The Q loads stay at 1.66 pJ on a read that raises every bit, and
+each falling sense node costs about 0.04 pJ. That leaves about 5.5 pJ for the
+larger of the two reads, still over the 4 pJ limit, so a further attempt needs
+a change of the plan (a word line that tracks the cell current through a
+replica column, and smaller sense nodes) and its review.

@@ -1,0 +1,221 @@
+=================
+Westor Datasheet
+=================
+
+1 Description
+=============
+
+Westor is a single-port SRAM macro of 16 words by 16 bits in 6T cells, on
+the SKY130 1.8 V devices. It has one word per row and no column multiplexer,
+so each of the 16 columns carries one data bit with its own sense amplifier.
+The sense amplifier is a latch that PMOS pass gates isolate from the bitlines
+before its NMOS tail turns on. A PMOS header powers the periphery (VDDP) down
+while the array keeps its data on VDD.
+
+This is the first transistor-level cut. Its figures come from the schematic
+(xschem leaf cells under the hand-written column and macro SPICE, with
+estimated wire loads). The column is not drawn yet, so no figure comes from
+an extracted layout, and the real-number model is not built.
+
+2 Pins
+======
+
+The macro has the following pins. Inputs are CMOS levels on VDD.
+
++----------+-----------+------------------------------------------------------+
+| Pin      | Direction | Function                                             |
++==========+===========+======================================================+
+| CLK      | input     | Rising edge takes the inputs and starts an access.   |
+|          |           | The low phase precharges                             |
++----------+-----------+------------------------------------------------------+
+| EN       | input     | Access enable, taken at the rising edge              |
++----------+-----------+------------------------------------------------------+
+| WE       | input     | 1 write, 0 read, taken at the rising edge            |
++----------+-----------+------------------------------------------------------+
+| A[3:0]   | input     | Word address, taken at the rising edge               |
++----------+-----------+------------------------------------------------------+
+| D[15:0]  | input     | Write data, taken at the rising edge                 |
++----------+-----------+------------------------------------------------------+
+| Q[15:0]  | output    | Read data. Changes only in a read, holds through     |
+|          |           | writes and idle cycles, low in power-down            |
++----------+-----------+------------------------------------------------------+
+| MODE     | input     | 1 FAST, 0 SAFE sense timing                          |
++----------+-----------+------------------------------------------------------+
+| PD       | input     | 1 powers the periphery down and keeps the data       |
++----------+-----------+------------------------------------------------------+
+| VDD, VSS | supply    | 1.62 to 1.98 V                                       |
++----------+-----------+------------------------------------------------------+
+
+3 Operation
+===========
+
+The operation at each rising edge of CLK is given below.
+
++----+----+----+------------------------------------------------------------+
+| PD | EN | WE | Operation                                                  |
++====+====+====+============================================================+
+| 0  | 0  | x  | Idle. Bitlines stay precharged and Q holds                 |
++----+----+----+------------------------------------------------------------+
+| 0  | 1  | 0  | Read of word A onto Q                                      |
++----+----+----+------------------------------------------------------------+
+| 0  | 1  | 1  | Write of D into word A. Q holds                            |
++----+----+----+------------------------------------------------------------+
+| 1  | x  | x  | Power-down. EN must be low (section 4). Data is kept and   |
+|    |    |    | Q is driven low                                            |
++----+----+----+------------------------------------------------------------+
+
+In a read the word line rises, the selected cells pull one bitline of each
+pair down, ISO closes the pass gates and SAE then fires the latch. The word
+line falls at SAE, and the output latch takes the falling sense node while
+SAE is high. In a write the write drivers pull one bitline of each pair to
+VSS for the whole high phase. The input latches close at the rising edge and
+reopen after the word line and the write clock have fallen, so inputs may
+change at any time outside the setup and hold window, including the falling
+edge.
+
+When PD rises, QRST resets the output latches and the EN latch, the header
+turns off, an always-on NMOS discharges VDDP, and clamps hold every word
+line and every Q low. When PD falls, the discharge turns off and the header
+turns on, and the clamps, QRST and the EN reset are released after the wake
+delay. The EN latch is held at 0 through the wake, so a wake with CLK parked
+high starts no access.
+
+4 Timing rules
+==============
+
+PD and MODE may change only after a rising edge that took EN low. EN must
+then be low at every rising edge from the edge before PD rises until the
+wake time after PD falls, and MODE must be settled before the next edge that
+takes EN high. The checkerboard bench changes PD and MODE 0.2 ns after such
+an edge, and reads the first word 9.8 ns after PD falls (15 ns after it in
+the wake with CLK parked high).
+
+The hold time of every input is negative at the corners run so far, because
+each input passes five inverters before its latch and the latches close two
+gates after CLK. The read_access bench changes every input 0.1 ns after the
+clock source edge. The setup time has not been characterised, and no bench
+switches the inputs at a quoted setup yet.
+
+5 Operating conditions and corners
+==================================
+
+The corners of the sign-off are listed below. Every transient starts with
+VDD ramping from 0 while PD is high, feeds VDD through 0.5 ohm, drives the
+inputs through sky130_fd_sc_hd__buf_2 and CLK through
+sky130_fd_sc_hd__clkbuf_4 from 100 ps edges, and loads each Q with
+sky130_fd_sc_hd__inv_2 and 20 fF.
+
++---------+---------+--------+--------+--------------------+
+| Corner  | Process | VDD    | Temp   | Passives           |
++=========+=========+========+========+====================+
+| tt      | tt      | 1.80 V | 27 C   | typical            |
++---------+---------+--------+--------+--------------------+
+| ss_cold | ss      | 1.62 V | -40 C  | high R, high C     |
++---------+---------+--------+--------+--------------------+
+| ff_hot  | ff      | 1.98 V | 125 C  | low R, low C       |
++---------+---------+--------+--------+--------------------+
+| sf_cold | sf      | 1.62 V | -40 C  | high R, high C     |
++---------+---------+--------+--------+--------------------+
+| fs_hot  | fs      | 1.62 V | 125 C  | high R, high C     |
++---------+---------+--------+--------+--------------------+
+
+6 Results at the typical corner
+===============================
+
+The table gives the figures at tt from `signoff sim signoff/westor.toml
+BENCH --corner tt`, on the schematic. The access row is taken at 1.62 V and
+both temperature ends of the tt process, as its row asks.
+
++-----------------------+-------------------+-----------+-----------------------------+
+| Figure                | Limit             | Value     | Bench                       |
++=======================+===================+===========+=============================+
+| Checkerboard errors   | 0 bits            | 0         | checkerboard, both modes    |
++-----------------------+-------------------+-----------+-----------------------------+
+| PD release to read    | at most 20 ns     | 14.99 ns  | checkerboard, larger wake   |
++-----------------------+-------------------+-----------+-----------------------------+
+| FAST access           | at most 5.0 ns    | 1.78 ns   | read_access, 1.62 V, -40 C  |
++-----------------------+-------------------+-----------+-----------------------------+
+| FAST access           | at most 5.0 ns    | 1.70 ns   | read_access, 1.62 V, 125 C  |
++-----------------------+-------------------+-----------+-----------------------------+
+| FAST split at SAE     | at least 100 mV   | 464 mV    | read_access                 |
++-----------------------+-------------------+-----------+-----------------------------+
+| FAST read energy      | at most 4.0 pJ    | 7.31 pJ   | read_access (missed)        |
++-----------------------+-------------------+-----------+-----------------------------+
+| SA offset sigma       | at most 15 mV     | 7.83 mV   | sa_offset, 30 samples       |
++-----------------------+-------------------+-----------+-----------------------------+
+| Read SNM              | at least 120 mV   | 412.7 mV  | snm                         |
++-----------------------+-------------------+-----------+-----------------------------+
+| Power-down current    | at most 1 uA      | 0.171 uA  | pd_current                  |
++-----------------------+-------------------+-----------+-----------------------------+
+
+In the same checkerboard run VDDP fell to 0.23 mV in each power-down, no
+word line rose above 8 mV during either wake, Q stayed under 3 mV in
+power-down, and the supply peak was 1.6 mA at entry and 39.7 mA at wake (the
+header charging the VDDP decoupling).
+
+The same checkerboard ran without an error at every corner, and the other
+rows were run at every corner that they name, in one run of `signoff run
+signoff/westor.toml`, on the schematic. The worst figures are given below.
+
++-----------------------+-------------------+-----------+-----------------------------+
+| Figure                | Limit             | Worst     | Where                       |
++=======================+===================+===========+=============================+
+| Checkerboard errors   | 0 bits            | 0         | every corner, both modes    |
++-----------------------+-------------------+-----------+-----------------------------+
+| PD release to read    | at most 20 ns     | 15.02 ns  | fs_hot                      |
++-----------------------+-------------------+-----------+-----------------------------+
+| FAST access           | at most 5.0 ns    | 2.15 ns   | ss_cold, 1.62 V, -40 C      |
++-----------------------+-------------------+-----------+-----------------------------+
+| FAST split at SAE     | at least 100 mV   | 299 mV    | sf_cold                     |
++-----------------------+-------------------+-----------+-----------------------------+
+| Read SNM              | at least 120 mV   | 332.8 mV  | sf_cold                     |
++-----------------------+-------------------+-----------+-----------------------------+
+| Power-down current    | reported          | 6.28 uA   | ff_hot                      |
++-----------------------+-------------------+-----------+-----------------------------+
+
+The largest dip of the bitline that should stay high, between ISO closing
+and precharge, was 30.5 mV (read_access at ff_hot, bl_dip_mv). Every
+power-down took VDDP under 0.71 mV, no word line rose above 20 mV during a
+wake, and Q stayed under 4.1 mV in power-down, at every corner.
+
+The curves below are drawn by doc/plots.py from the tt runs of that
+sign-off run, on the schematic. The first is a FAST read of 0xFFFF after
+0x0000 on column 0: the sense nodes follow the bitlines until ISO closes,
+the latch fires on SAE, and Q rises about 1.4 ns after CLK. The second is the
+read butterfly of the bitcell.
+
+.. image:: read_tt.png
+
+.. image:: butterfly_tt.png
+
+7 Power
+=======
+
+The read energy is 7.31 pJ at tt for a read that raises every Q bit and
+6.43 pJ averaged over reads that raise and lower them. Westor Read Energy
+Attempts gives where it goes. The 16 Q loads alone take 1.76 pJ on a read
+that raises them, and the bitline and sense-node restore takes 2.0 pJ
+because the cell reads 133 uA at tt.
+
+8 Verification runs
+===================
+
+The CPU time of each run is given below, for one ngspice thread with the KLU
+solver on this machine. The tt checkerboard ran alone. The ss_cold one ran
+with six other macro runs beside it, by `signoff sim signoff/westor.toml
+checkerboard --corner ss_cold`, and is under the 25 CPU-minutes that the
+plan allows a checkerboard run, so the bench keeps its shape and its
+`minutes` of 40. Every macro run holds about 2.5 GB, so CI runs sign-off
+with six runs at once.
+
++-------------------------------+-------------------+
+| Run                           | CPU time          |
++===============================+===================+
+| checkerboard, tt              | 21.0 min          |
++-------------------------------+-------------------+
+| checkerboard, ss_cold         | 23.2 min          |
++-------------------------------+-------------------+
+| read_access, tt               | 3.0 min           |
++-------------------------------+-------------------+
+
+The whole CI run (`.ci/run`) took CI_WALL on 8 cores.

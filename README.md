@@ -30,26 +30,33 @@ self-timed chain, FAST or SAFE, chosen by the MODE pin.
 
 ## Results
 
-The table gives the figures of the first transistor-level cut. All of them
-come from ngspice runs of the schematic netlists (xschem leaf cells under the
-hand-written column and macro SPICE, with estimated wire loads), made by
-`signoff sim signoff/westor.toml BENCH` on this machine. No layout has been
-drawn or extracted, and the real-number model is not built, so no figure
-comes from an extracted layout or from the model.
+The table gives the worst figure of each row over its corners, from one run
+of `signoff run signoff/westor.toml` on this machine (verdict SIGNOFF OPEN,
+34 minutes on six cores). Every figure comes from ngspice on the schematic
+netlists: xschem leaf cells under the hand-written column and macro SPICE,
+with estimated wire loads. No layout has been drawn or extracted and the
+real-number model is not built, so no figure comes from an extracted layout
+or from the model.
 
-| Row | Limit | Figure | Corner and run |
-|-----|-------|--------|----------------|
-| function_typical | 0 bits | RESULT_FUNCTION | checkerboard, tt, schematic |
-| access_fast | at most 5.0 ns | 1.78 ns | read_access, tt at 1.62 V and -40 C, schematic |
-| split_fast | at least 100 mV | 464 mV | read_access, tt, schematic |
-| read_energy | at most 4.0 pJ | 7.31 pJ (missed) | read_access, tt, schematic |
-| sa_offset_sigma | at most 15 mV | 7.83 mV | sa_offset, tt, 30 samples, schematic |
-| read_snm | at least 120 mV | 412.7 mV | snm, tt, schematic |
-| pd_current | at most 1 uA | RESULT_PD | pd_current, tt, schematic |
+| Row | Limit | Worst figure | Where | Status |
+|-----|-------|--------------|-------|--------|
+| function_typical | 0 bits | 0 bits | tt, both modes and both wakes | met |
+| checkerboard | 0 bits | 0 bits | all five corners | met on the schematic |
+| wake_read | at most 20 ns | 15.02 ns | fs_hot | met on the schematic |
+| access_fast | at most 5.0 ns | 2.15 ns | ss_cold, 1.62 V, -40 C | met on the schematic |
+| access_fast_stretch | at most 3.5 ns | 2.15 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
+| split_fast | at least 100 mV | 299 mV | sf_cold | met on the schematic |
+| read_energy | at most 4.0 pJ | 7.31 pJ | tt | missed, on signoff/pending |
+| sa_offset_sigma | at most 15 mV | 7.83 mV | tt, 30 samples | met |
+| read_snm | at least 120 mV | 333 mV | sf_cold | met |
+| read_snm_mismatch | at least 40 mV | 320 mV | tt, 30 samples | met (stretch) |
+| pd_current | at most 1 uA | 0.171 uA | tt | met |
+| pd_current_fast_hot | reported | 6.28 uA | ff_hot | reported |
+| model_agreement, bist rows | | none | | not built, on signoff/pending |
 
-The figures at the other corners are in the report of the last sign-off run
-(build/signoff/westor/report.json), and every row still open is listed, with
-its figure, in signoff/pending. The datasheet is doc/datasheet.rst.
+The rows that the specification asks for on the extracted column still run
+on the schematic, and signoff/pending lists them and every part not built.
+The datasheet is doc/datasheet.rst.
 
 ## Set-up and use
 
