@@ -90,11 +90,11 @@ takes EN high. The checkerboard bench changes PD and MODE 0.2 ns after such
 an edge, and reads the first word 9.8 ns after PD falls (15 ns after it in
 the wake with CLK parked high).
 
-The hold time of every input is negative at the corners run so far, because
-each input passes five inverters before its latch and the latches close two
-gates after CLK. The read_access bench changes every input 0.1 ns after the
-clock source edge. The setup time has not been characterised, and no bench
-switches the inputs at a quoted setup yet.
+Each input passes five inverters before its latch, and the latches close
+two gates after CLK, so the hold is meant to be negative. Neither hold nor
+setup has been characterised. The read_access bench, which changes every
+input 0.1 ns after the clock source edge, read correctly at every corner,
+and no bench switches the inputs at a quoted setup yet.
 
 5 Operating conditions and corners
 ==================================
@@ -218,4 +218,6 @@ with six runs at once.
 | read_access, tt               | 3.0 min           |
 +-------------------------------+-------------------+
 
-The whole CI run (`.ci/run`) took CI_WALL on 8 cores.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 35
+minutes of wall time and 187 CPU-minutes on 8 cores, with sign-off running
+six runs at once.

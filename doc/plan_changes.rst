@@ -46,8 +46,8 @@ The following table lists each change and the case that it answers.
 | C5  | The input latches close on CLK through two | At tt an input changed 0.12 ns after the CLK |
 |     | gates of the control block, and D reaches  | pin was captured with its new value, because |
 |     | the transmission gate through five         | the latch gates were driven by small gates.  |
-|     | inverters, so that hold is negative at     |                                              |
-|     | every corner.                              |                                              |
+|     | inverters, so that the data path is longer |                                              |
+|     | than the closing path.                     |                                              |
 +-----+--------------------------------------------+----------------------------------------------+
 | C6  | The header drives VDDP through 400 um of   | The budget's 1.8 pC of a read taken through  |
 |     | pfet_01v8_hvt and VDDP carries about 10 pF | a header alone droops VDDP by several        |

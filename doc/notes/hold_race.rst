@@ -20,6 +20,7 @@ of one. The same run then wrote and read every word correctly.
 
 The run at tt, 1.62 V and -40 C then failed in the same way on an address
 that fell from 15 to 0, because the TG's PMOS had turned off and its NMOS
-passes a rising level slowly. D now passes five inverters, so the data path
-is longer than the closing path of the latch at every corner, and the hold
-is negative. That run then read every word correctly (access 1.78 ns).
+passes a rising level slowly. D now passes five inverters, so that the data
+path is longer than the closing path of the latch. That run then read every
+word correctly (access 1.78 ns), and so did read_access at every corner. The
+hold itself has not been characterised.
