@@ -1,9 +1,9 @@
 * ============================================================================
 * wires.spice - estimated wire loads of the column and the rows
 * ============================================================================
-* Metal 2 bitlines over 16 cells of about 4 um pitch, at 0.2 fF/um with the
-* access drains on top, come to about 25 fF each. Row lines cross 16 columns
-* of about 3.5 um.
+* Each bitline gets 15 fF of wire, which with the 16 access drains and the
+* periphery on it comes to the plan's 25 fF. These are estimates, kept until
+* the column is drawn and extracted.
 
 .subckt column_wires BL BLB SN SNB Q VSS
 CBL  BL  VSS 15f

@@ -80,8 +80,8 @@ CELLS["bitcell"] = {
 CELLS["precharge"] = {
     "ports": [("BL", "inout"), ("BLB", "inout"), ("PCH_N", "in"), ("VDDP", "inout"), ("VDD", "inout")],
     "devices": [
-        ("MP1", P, "BL", "PCH_N", "VDDP", "VDD", 0.6, 0.15, 1, "restores a full swing in 1.5 ns at ss_cold"),
-        ("MP2", P, "BLB", "PCH_N", "VDDP", "VDD", 0.6, 0.15, 1, "restores a full swing in 1.5 ns at ss_cold"),
+        ("MP1", P, "BL", "PCH_N", "VDDP", "VDD", 0.6, 0.15, 1, "for a full-swing restore in 1.5 ns at ss_cold"),
+        ("MP2", P, "BLB", "PCH_N", "VDDP", "VDD", 0.6, 0.15, 1, "for a full-swing restore in 1.5 ns at ss_cold"),
         ("MEQ", P, "BL", "PCH_N", "BLB", "VDD", 0.42, 0.15, 1, "equalize, smaller than precharge"),
     ],
 }
@@ -89,10 +89,10 @@ CELLS["precharge"] = {
 CELLS["write_driver"] = {
     "ports": [("BL", "inout"), ("BLB", "inout"), ("WCLK", "in"), ("D", "in"), ("DB", "in"), ("VSS", "inout")],
     "devices": [
-        ("MN1", N, "BL", "WCLK", "wl_n", "VSS", 2.0, 0.15, 2, "stack of 2, flips a cell in 1 ns at sf_cold"),
-        ("MN2", N, "wl_n", "DB", "VSS", "VSS", 2.0, 0.15, 2, "stack of 2, flips a cell in 1 ns at sf_cold"),
-        ("MN3", N, "BLB", "WCLK", "wr_n", "VSS", 2.0, 0.15, 2, "stack of 2, flips a cell in 1 ns at sf_cold"),
-        ("MN4", N, "wr_n", "D", "VSS", "VSS", 2.0, 0.15, 2, "stack of 2, flips a cell in 1 ns at sf_cold"),
+        ("MN1", N, "BL", "WCLK", "wl_n", "VSS", 2.0, 0.15, 2, "stack of 2, for a flip well inside 1 ns at sf_cold"),
+        ("MN2", N, "wl_n", "DB", "VSS", "VSS", 2.0, 0.15, 2, "stack of 2, for a flip well inside 1 ns at sf_cold"),
+        ("MN3", N, "BLB", "WCLK", "wr_n", "VSS", 2.0, 0.15, 2, "stack of 2, for a flip well inside 1 ns at sf_cold"),
+        ("MN4", N, "wr_n", "D", "VSS", "VSS", 2.0, 0.15, 2, "stack of 2, for a flip well inside 1 ns at sf_cold"),
     ],
 }
 
@@ -106,7 +106,7 @@ CELLS["sense_amp"] = {
         ("MP2", P, "SNB", "SN", "VDDP", "VDD", 1.0, 0.35, 1, "restores the high side, small sense node"),
         ("MN1", N, "SN", "SNB", "tail", "VSS", 2.0, 0.35, 2, "0.7 um2 sets the offset, L 0.35 for speed"),
         ("MN2", N, "SNB", "SN", "tail", "VSS", 2.0, 0.35, 2, "0.7 um2 sets the offset, L 0.35 for speed"),
-        ("MT", N, "tail", "SAE", "VSS", "VSS", 3.0, 0.15, 2, "resolves 100 mV in 0.21 ns at ss_cold"),
+        ("MT", N, "tail", "SAE", "VSS", "VSS", 3.0, 0.15, 2, "resolves 100 mV in about 0.13 ns at tt"),
     ],
 }
 
@@ -114,8 +114,8 @@ CELLS["output_latch"] = {
     "ports": [("SN", "in"), ("SNB", "in"), ("SAE", "in"), ("QRST", "in"), ("Q", "out"),
               ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
-        *inv("R", "SN", "reset", 1.0, 0.84, "skewed, trips near 0.7 V so the common dip is ignored"),
-        *inv("S", "SNB", "set", 1.0, 0.84, "skewed, trips near 0.7 V so the common dip is ignored"),
+        *inv("R", "SN", "reset", 1.0, 0.84, "skewed low, so the common dip is ignored"),
+        *inv("S", "SNB", "set", 1.0, 0.84, "skewed low, so the common dip is ignored"),
         *nand("SE", ["set", "SAE"], "set_n", 0.84, 0.42, "set only while SAE is high"),
         ("MNRE_a", N, "reset_n", "reset", "re_n", "VSS", 0.84, 0.15, 1, "reset only while SAE is high"),
         ("MNRE_b", N, "re_n", "SAE", "VSS", "VSS", 0.84, 0.15, 1, "reset only while SAE is high"),
@@ -165,7 +165,7 @@ CELLS["predecoder"] = {
 
 CELLS["wordline_driver"] = {
     "ports": [("PA_N", "in"), ("PB_N", "in"), ("WL", "out"), ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
-    "devices": nor("W", ["PA_N", "PB_N"], "WL", 0.84, 3.0, "WL rise 0.3 ns into 16 cells at ss_cold"),
+    "devices": nor("W", ["PA_N", "PB_N"], "WL", 0.84, 3.0, "for a WL rise of 0.3 ns into 16 cells at ss_cold"),
 }
 
 # ----------------------------------------------------------------------------
@@ -224,7 +224,7 @@ CELLS["control"] = {
 CELLS["header"] = {
     "ports": [("HDR_N", "in"), ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
-        ("MH", PH, "VDDP", "HDR_N", "VDD", "VDD", 400.0, 0.15, 40, "VDDP droop under 5% in a read, hvt for leakage"),
+        ("MH", PH, "VDDP", "HDR_N", "VDD", "VDD", 400.0, 0.15, 40, "for VDDP droop under 5% in a read, hvt for leakage"),
         *[(f"MC{index}", N, "VSS", "VDDP", "VSS", "VSS", 10.0, 10.0, 1, "VDDP decap, about 0.85 pF each")
           for index in range(12)],
     ],
@@ -240,7 +240,7 @@ CELLS["power_control"] = {
         *chain("X", "pdi", "pdx", 2, 0.42, 0.84, 0.15, "holds the header off past the discharge", supply="VDD"),
         *chain("DA", "pdi", "pd_a", 2, 0.42, 0.84, 1.0, "latch reset before the header opens", supply="VDD"),
         *chain("DB", "pd_a", "pd_b", 2, 0.42, 0.84, 1.0, "discharge after the header is off", supply="VDD"),
-        *chain("DW", "pd_b", "pd_w", 2, 0.42, 0.84, 1.0, "wake delay, about 3.5 ns at tt", supply="VDD"),
+        *chain("DW", "pd_b", "pd_w", 2, 0.42, 0.84, 1.0, "wake delay, six long stages from PD", supply="VDD"),
         *nor("QR", ["pdi", "pd_w"], "qrst_n", 0.42, 0.84, "reset from PD rise to wake end", supply="VDD"),
         *inv("QB", "qrst_n", "QRST", 1.0, 2.0, "drives 16 latch resets and EN", supply="VDD"),
         *nand("HN", ["pdx", "pd_a"], "hdr0", 0.84, 0.84, "header off after reset", supply="VDD"),
@@ -251,7 +251,7 @@ CELLS["power_control"] = {
         *inv("DI", "dis_n", "dis", 1.0, 2.0, "discharge gate", supply="VDD"),
         *nor("CL", ["dis", "pd_w"], "clamp_n", 0.42, 0.84, "clamps until the wake delay ends", supply="VDD"),
         *inv("CB", "clamp_n", "clamp", 2.0, 4.0, "drives 32 clamps", supply="VDD"),
-        ("MDIS", N, "VDDP", "dis", "VSS", "VSS", 8.0, 0.15, 4, "empties 10 pF of VDDP in 20 ns"),
+        ("MDIS", N, "VDDP", "dis", "VSS", "VSS", 8.0, 0.15, 4, "VDDP under 1 mV within 30 ns of PD"),
         *[(f"MCW{index}", N, f"WL{index}", "clamp", "VSS", "VSS", 0.84, 0.15, 1, "word line clamp")
           for index in range(16)],
         *[(f"MCQ{index}", N, f"Q{index}", "clamp", "VSS", "VSS", 0.42, 0.15, 1, "Q clamp")

@@ -14,7 +14,7 @@ C {lab_pin.sym} 220 230 0 1 {name=l_MH_D sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 180 200 0 0 {name=l_MH_G sig_type=std_logic lab=HDR_N}
 C {lab_pin.sym} 220 170 0 1 {name=l_MH_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 200 0 1 {name=l_MH_B sig_type=std_logic lab=VDD}
-T {VDDP droop under 5% in a read, hvt for leakage} 260 240 0 0 0.2 0.2 {}
+T {for VDDP droop under 5% in a read, hvt for leakage} 260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=MC0 L=10 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 170 0 1 {name=l_MC0_D sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 200 0 0 {name=l_MC0_G sig_type=std_logic lab=VDDP}

@@ -18,25 +18,25 @@ C {lab_pin.sym} 220 170 0 1 {name=l_MNR_D sig_type=std_logic lab=reset}
 C {lab_pin.sym} 180 200 0 0 {name=l_MNR_G sig_type=std_logic lab=SN}
 C {lab_pin.sym} 220 230 0 1 {name=l_MNR_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l_MNR_B sig_type=std_logic lab=VSS}
-T {skewed, trips near 0.7 V so the common dip is ignored} 260 240 0 0 0.2 0.2 {}
+T {skewed low, so the common dip is ignored} 260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=MPR L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l_MPR_D sig_type=std_logic lab=reset}
 C {lab_pin.sym} 600 200 0 0 {name=l_MPR_G sig_type=std_logic lab=SN}
 C {lab_pin.sym} 640 170 0 1 {name=l_MPR_S sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 640 200 0 1 {name=l_MPR_B sig_type=std_logic lab=VDD}
-T {skewed, trips near 0.7 V so the common dip is ignored} 680 240 0 0 0.2 0.2 {}
+T {skewed low, so the common dip is ignored} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MNS L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l_MNS_D sig_type=std_logic lab=set}
 C {lab_pin.sym} 1020 200 0 0 {name=l_MNS_G sig_type=std_logic lab=SNB}
 C {lab_pin.sym} 1060 230 0 1 {name=l_MNS_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 200 0 1 {name=l_MNS_B sig_type=std_logic lab=VSS}
-T {skewed, trips near 0.7 V so the common dip is ignored} 1100 240 0 0 0.2 0.2 {}
+T {skewed low, so the common dip is ignored} 1100 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=MPS L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 230 0 1 {name=l_MPS_D sig_type=std_logic lab=set}
 C {lab_pin.sym} 1440 200 0 0 {name=l_MPS_G sig_type=std_logic lab=SNB}
 C {lab_pin.sym} 1480 170 0 1 {name=l_MPS_S sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 1480 200 0 1 {name=l_MPS_B sig_type=std_logic lab=VDD}
-T {skewed, trips near 0.7 V so the common dip is ignored} 1520 240 0 0 0.2 0.2 {}
+T {skewed low, so the common dip is ignored} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MNSE_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l_MNSE_a_D sig_type=std_logic lab=set_n}
 C {lab_pin.sym} 180 460 0 0 {name=l_MNSE_a_G sig_type=std_logic lab=set}

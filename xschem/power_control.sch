@@ -144,25 +144,25 @@ C {lab_pin.sym} 220 1210 0 1 {name=l_MNDW0_D sig_type=std_logic lab=DW0}
 C {lab_pin.sym} 180 1240 0 0 {name=l_MNDW0_G sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 220 1270 0 1 {name=l_MNDW0_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1240 0 1 {name=l_MNDW0_B sig_type=std_logic lab=VSS}
-T {wake delay, about 3.5 ns at tt} 260 1280 0 0 0.2 0.2 {}
+T {wake delay, six long stages from PD} 260 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1240 0 0 {name=MPDW0 L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1270 0 1 {name=l_MPDW0_D sig_type=std_logic lab=DW0}
 C {lab_pin.sym} 600 1240 0 0 {name=l_MPDW0_G sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 640 1210 0 1 {name=l_MPDW0_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 1240 0 1 {name=l_MPDW0_B sig_type=std_logic lab=VDD}
-T {wake delay, about 3.5 ns at tt} 680 1280 0 0 0.2 0.2 {}
+T {wake delay, six long stages from PD} 680 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=MNDW1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1210 0 1 {name=l_MNDW1_D sig_type=std_logic lab=pd_w}
 C {lab_pin.sym} 1020 1240 0 0 {name=l_MNDW1_G sig_type=std_logic lab=DW0}
 C {lab_pin.sym} 1060 1270 0 1 {name=l_MNDW1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 1240 0 1 {name=l_MNDW1_B sig_type=std_logic lab=VSS}
-T {wake delay, about 3.5 ns at tt} 1100 1280 0 0 0.2 0.2 {}
+T {wake delay, six long stages from PD} 1100 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 1240 0 0 {name=MPDW1 L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1270 0 1 {name=l_MPDW1_D sig_type=std_logic lab=pd_w}
 C {lab_pin.sym} 1440 1240 0 0 {name=l_MPDW1_G sig_type=std_logic lab=DW0}
 C {lab_pin.sym} 1480 1210 0 1 {name=l_MPDW1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 1240 0 1 {name=l_MPDW1_B sig_type=std_logic lab=VDD}
-T {wake delay, about 3.5 ns at tt} 1520 1280 0 0 0.2 0.2 {}
+T {wake delay, six long stages from PD} 1520 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MPQR_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1530 0 1 {name=l_MPQR_a_D sig_type=std_logic lab=qrst_n}
 C {lab_pin.sym} 180 1500 0 0 {name=l_MPQR_a_G sig_type=std_logic lab=pdi}
@@ -336,7 +336,7 @@ C {lab_pin.sym} 220 3290 0 1 {name=l_MDIS_D sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 180 3320 0 0 {name=l_MDIS_G sig_type=std_logic lab=dis}
 C {lab_pin.sym} 220 3350 0 1 {name=l_MDIS_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 3320 0 1 {name=l_MDIS_B sig_type=std_logic lab=VSS}
-T {empties 10 pF of VDDP in 20 ns} 260 3360 0 0 0.2 0.2 {}
+T {VDDP under 1 mV within 30 ns of PD} 260 3360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 3320 0 0 {name=MCW0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 3290 0 1 {name=l_MCW0_D sig_type=std_logic lab=WL0}
 C {lab_pin.sym} 600 3320 0 0 {name=l_MCW0_G sig_type=std_logic lab=clamp}

@@ -55,4 +55,4 @@ C {lab_pin.sym} 1060 430 0 1 {name=l_MT_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 460 0 0 {name=l_MT_G sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1060 490 0 1 {name=l_MT_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 460 0 1 {name=l_MT_B sig_type=std_logic lab=VSS}
-T {resolves 100 mV in 0.21 ns at ss_cold} 1100 500 0 0 0.2 0.2 {}
+T {resolves 100 mV in about 0.13 ns at tt} 1100 500 0 0 0.2 0.2 {}
