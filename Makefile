@@ -46,8 +46,9 @@ test: netlists $(PYTHON)
 typical: netlists $(PYTHON)
 	signoff sim signoff/westor.toml read_access --corner tt
 
+# Six runs at once, as in CI, keep the 2.5 GB of each macro run inside memory.
 signoff: netlists $(PYTHON)
-	signoff run signoff/westor.toml
+	signoff run signoff/westor.toml -j 6
 
 # Datasheet curves from the last sign-off run, which must have been made first.
 plots: $(PYTHON)

@@ -193,9 +193,9 @@ read butterfly of the bitcell.
 
 The read energy is 7.31 pJ at tt for a read that raises every Q bit and
 6.43 pJ averaged over reads that raise and lower them. Westor Read Energy
-Attempts gives where it goes. The 16 Q loads alone take 1.76 pJ on a read
-that raises them, and the bitline and sense-node restore takes 2.0 pJ
-because the cell reads 133 uA at tt.
+Attempts gives where it goes. The 16 Q loads alone take about 1.7 pJ (their
+capacitance times VDD squared) on a read that raises them, and the bitline
+and sense-node restore takes 2.0 pJ because the cell reads 133 uA at tt.
 
 8 Verification runs
 ===================

@@ -32,10 +32,10 @@ energy of a read that raises every Q bit.
 | Total                                      | 7.28   |
 +--------------------------------------------+--------+
 
-The cell reads 133 uA at tt, about 1.8 times the plan's figure, so both
-bitlines of the pair that falls are empty before SAE fires, and every sense
-node that falls goes to 0 V. The 16 Q loads alone take 1.76 pJ on a read
-that raises them.
+The cell reads 133 uA at tt, about 1.8 times the plan's figure, so the
+falling bitline of every pair is empty before SAE fires, and every sense
+node that falls goes to 0 V. The 16 Q loads alone take about 1.7 pJ (their
+capacitance times VDD squared) on a read that raises them.
 
 3 Attempts
 ==========
@@ -71,7 +71,7 @@ for speed (FAST access 1.78 ns against 5 ns at 1.62 V), so its drivers, the
 SAFE chain (which toggles in FAST reads too) and the output latches can all be
 made lighter, for about 1 pJ. A word line released from the tap instead of
 SAE, so that it falls as ISO closes, would take about 0.6 pJ off the bitline
-restore. The Q loads stay at 1.66 pJ on a read that raises every bit, and
+restore. The Q loads stay at about 1.7 pJ on a read that raises every bit, and
 each falling sense node costs about 0.04 pJ. That leaves about 5.5 pJ for the
 larger of the two reads, still over the 4 pJ limit, so a further attempt needs
 a change of the plan (a word line that tracks the cell current through a

@@ -32,7 +32,7 @@ self-timed chain, FAST or SAFE, chosen by the MODE pin.
 
 The table gives the worst figure of each row over its corners, from one run
 of `signoff run signoff/westor.toml` on this machine (verdict SIGNOFF OPEN,
-34 minutes on six cores). Every figure comes from ngspice on the schematic
+34 minutes with six runs at once). Every figure comes from ngspice on the schematic
 netlists: xschem leaf cells under the hand-written column and macro SPICE,
 with estimated wire loads. No layout has been drawn or extracted and the
 real-number model is not built, so no figure comes from an extracted layout
