@@ -5,11 +5,11 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 CELLS   := bitcell precharge write_driver sense_amp output_latch input_latch \
-           predecoder wordline_driver sae_chain control header power_control
+           predecoder predecoder_static wordline_driver sae_chain control header power_control
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlists schematics test signoff typical plots clean
+.PHONY: all netlists schematics test signoff typical plots clean energy-split
 
 all: netlists
 
@@ -37,6 +37,24 @@ schematics:
 	/usr/bin/python3 xschem/draw.py
 
 # ----------------------------------------------------------------------------
+# Column layout
+# ----------------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/column.tcl
+	@test -s $@
+
+layout-plot: build/layout/column.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/column.gds doc/column_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
 
@@ -46,14 +64,34 @@ test: netlists $(PYTHON)
 typical: netlists $(PYTHON)
 	signoff sim signoff/westor.toml read_access --corner tt
 
-# Six runs at once, as in CI, keep the 2.5 GB of each macro run inside memory.
-signoff: netlists $(PYTHON)
-	signoff run signoff/westor.toml -j 6
+# One run a core, as in CI, and 2.5 GB of memory for each macro run.
+JOBS := $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ { print int($$2 / 1048576 * 2 / 5) }' /proc/meminfo); \
+          echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
+
+signoff: netlists layout $(PYTHON)
+	signoff run signoff/westor.toml -j $(JOBS)
+	signoff run signoff/column.toml -j $(JOBS)
+
+# Read energy by block at tt, a design run whose figures go into the attempts
+# record of the read energy.
+energy-split: netlists $(PYTHON)
+	$(PYTHON) bench/energy_split.py
+	signoff sim bench/energy_split.toml energy_split --corner tt --out build/energy/sim
 
 # Datasheet curves from the last sign-off run, which must have been made first.
 plots: $(PYTHON)
 	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) doc/plots.py
+
+# ----------------------------------------------------------------------------
+# Column under mismatch
+# ----------------------------------------------------------------------------
+
+.PHONY: column-mismatch
+
+# 30 samples at ss_cold and at sf_cold, still on the schematic column.
+column-mismatch: netlists
+	signoff sim bench/column_mismatch.toml column -j 2 --out build/column_mismatch
 
 clean:
 	rm -rf build

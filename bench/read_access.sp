@@ -11,76 +11,76 @@ Westor FAST read access, split and energy
 .param mode=1
 
 .control
-save v(clk) v(vdd_m) vidd#branch v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcol0.bl) v(xdut.xcol0.blb) v(xdut.xcol0.sn) v(xdut.xcol0.snb) v(xdut.xcol1.bl) v(xdut.xcol1.blb) v(xdut.xcol1.sn) v(xdut.xcol1.snb) v(xdut.xcol2.bl) v(xdut.xcol2.blb) v(xdut.xcol2.sn) v(xdut.xcol2.snb) v(xdut.xcol3.bl) v(xdut.xcol3.blb) v(xdut.xcol3.sn) v(xdut.xcol3.snb) v(xdut.xcol4.bl) v(xdut.xcol4.blb) v(xdut.xcol4.sn) v(xdut.xcol4.snb) v(xdut.xcol5.bl) v(xdut.xcol5.blb) v(xdut.xcol5.sn) v(xdut.xcol5.snb) v(xdut.xcol6.bl) v(xdut.xcol6.blb) v(xdut.xcol6.sn) v(xdut.xcol6.snb) v(xdut.xcol7.bl) v(xdut.xcol7.blb) v(xdut.xcol7.sn) v(xdut.xcol7.snb) v(xdut.xcol8.bl) v(xdut.xcol8.blb) v(xdut.xcol8.sn) v(xdut.xcol8.snb) v(xdut.xcol9.bl) v(xdut.xcol9.blb) v(xdut.xcol9.sn) v(xdut.xcol9.snb) v(xdut.xcol10.bl) v(xdut.xcol10.blb) v(xdut.xcol10.sn) v(xdut.xcol10.snb) v(xdut.xcol11.bl) v(xdut.xcol11.blb) v(xdut.xcol11.sn) v(xdut.xcol11.snb) v(xdut.xcol12.bl) v(xdut.xcol12.blb) v(xdut.xcol12.sn) v(xdut.xcol12.snb) v(xdut.xcol13.bl) v(xdut.xcol13.blb) v(xdut.xcol13.sn) v(xdut.xcol13.snb) v(xdut.xcol14.bl) v(xdut.xcol14.blb) v(xdut.xcol14.sn) v(xdut.xcol14.snb) v(xdut.xcol15.bl) v(xdut.xcol15.blb) v(xdut.xcol15.sn) v(xdut.xcol15.snb) v(xdut.sae) v(xdut.iso) v(xdut.pch_n)
+save v(clk) v(vdd_m) vidd#branch v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.bl0) v(xdut.blb0) v(xdut.sn0) v(xdut.snb0) v(xdut.bl1) v(xdut.blb1) v(xdut.sn1) v(xdut.snb1) v(xdut.bl2) v(xdut.blb2) v(xdut.sn2) v(xdut.snb2) v(xdut.bl3) v(xdut.blb3) v(xdut.sn3) v(xdut.snb3) v(xdut.bl4) v(xdut.blb4) v(xdut.sn4) v(xdut.snb4) v(xdut.bl5) v(xdut.blb5) v(xdut.sn5) v(xdut.snb5) v(xdut.bl6) v(xdut.blb6) v(xdut.sn6) v(xdut.snb6) v(xdut.bl7) v(xdut.blb7) v(xdut.sn7) v(xdut.snb7) v(xdut.bl8) v(xdut.blb8) v(xdut.sn8) v(xdut.snb8) v(xdut.bl9) v(xdut.blb9) v(xdut.sn9) v(xdut.snb9) v(xdut.bl10) v(xdut.blb10) v(xdut.sn10) v(xdut.snb10) v(xdut.bl11) v(xdut.blb11) v(xdut.sn11) v(xdut.snb11) v(xdut.bl12) v(xdut.blb12) v(xdut.sn12) v(xdut.snb12) v(xdut.bl13) v(xdut.blb13) v(xdut.sn13) v(xdut.snb13) v(xdut.bl14) v(xdut.blb14) v(xdut.sn14) v(xdut.snb14) v(xdut.bl15) v(xdut.blb15) v(xdut.sn15) v(xdut.snb15) v(xdut.sae) v(xdut.iso) v(xdut.pch_n)
 tran 10p 80n 0 20p
 
 * named columns for measure/read_access.py
 let vdd = v(vdd_m)
 let idd = i(vidd)
-let bl0 = v(xdut.xcol0.bl)
-let bl1 = v(xdut.xcol1.bl)
-let bl2 = v(xdut.xcol2.bl)
-let bl3 = v(xdut.xcol3.bl)
-let bl4 = v(xdut.xcol4.bl)
-let bl5 = v(xdut.xcol5.bl)
-let bl6 = v(xdut.xcol6.bl)
-let bl7 = v(xdut.xcol7.bl)
-let bl8 = v(xdut.xcol8.bl)
-let bl9 = v(xdut.xcol9.bl)
-let bl10 = v(xdut.xcol10.bl)
-let bl11 = v(xdut.xcol11.bl)
-let bl12 = v(xdut.xcol12.bl)
-let bl13 = v(xdut.xcol13.bl)
-let bl14 = v(xdut.xcol14.bl)
-let bl15 = v(xdut.xcol15.bl)
-let blb0 = v(xdut.xcol0.blb)
-let blb1 = v(xdut.xcol1.blb)
-let blb2 = v(xdut.xcol2.blb)
-let blb3 = v(xdut.xcol3.blb)
-let blb4 = v(xdut.xcol4.blb)
-let blb5 = v(xdut.xcol5.blb)
-let blb6 = v(xdut.xcol6.blb)
-let blb7 = v(xdut.xcol7.blb)
-let blb8 = v(xdut.xcol8.blb)
-let blb9 = v(xdut.xcol9.blb)
-let blb10 = v(xdut.xcol10.blb)
-let blb11 = v(xdut.xcol11.blb)
-let blb12 = v(xdut.xcol12.blb)
-let blb13 = v(xdut.xcol13.blb)
-let blb14 = v(xdut.xcol14.blb)
-let blb15 = v(xdut.xcol15.blb)
-let sn0 = v(xdut.xcol0.sn)
-let sn1 = v(xdut.xcol1.sn)
-let sn2 = v(xdut.xcol2.sn)
-let sn3 = v(xdut.xcol3.sn)
-let sn4 = v(xdut.xcol4.sn)
-let sn5 = v(xdut.xcol5.sn)
-let sn6 = v(xdut.xcol6.sn)
-let sn7 = v(xdut.xcol7.sn)
-let sn8 = v(xdut.xcol8.sn)
-let sn9 = v(xdut.xcol9.sn)
-let sn10 = v(xdut.xcol10.sn)
-let sn11 = v(xdut.xcol11.sn)
-let sn12 = v(xdut.xcol12.sn)
-let sn13 = v(xdut.xcol13.sn)
-let sn14 = v(xdut.xcol14.sn)
-let sn15 = v(xdut.xcol15.sn)
-let snb0 = v(xdut.xcol0.snb)
-let snb1 = v(xdut.xcol1.snb)
-let snb2 = v(xdut.xcol2.snb)
-let snb3 = v(xdut.xcol3.snb)
-let snb4 = v(xdut.xcol4.snb)
-let snb5 = v(xdut.xcol5.snb)
-let snb6 = v(xdut.xcol6.snb)
-let snb7 = v(xdut.xcol7.snb)
-let snb8 = v(xdut.xcol8.snb)
-let snb9 = v(xdut.xcol9.snb)
-let snb10 = v(xdut.xcol10.snb)
-let snb11 = v(xdut.xcol11.snb)
-let snb12 = v(xdut.xcol12.snb)
-let snb13 = v(xdut.xcol13.snb)
-let snb14 = v(xdut.xcol14.snb)
-let snb15 = v(xdut.xcol15.snb)
+let bl0 = v(xdut.bl0)
+let bl1 = v(xdut.bl1)
+let bl2 = v(xdut.bl2)
+let bl3 = v(xdut.bl3)
+let bl4 = v(xdut.bl4)
+let bl5 = v(xdut.bl5)
+let bl6 = v(xdut.bl6)
+let bl7 = v(xdut.bl7)
+let bl8 = v(xdut.bl8)
+let bl9 = v(xdut.bl9)
+let bl10 = v(xdut.bl10)
+let bl11 = v(xdut.bl11)
+let bl12 = v(xdut.bl12)
+let bl13 = v(xdut.bl13)
+let bl14 = v(xdut.bl14)
+let bl15 = v(xdut.bl15)
+let blb0 = v(xdut.blb0)
+let blb1 = v(xdut.blb1)
+let blb2 = v(xdut.blb2)
+let blb3 = v(xdut.blb3)
+let blb4 = v(xdut.blb4)
+let blb5 = v(xdut.blb5)
+let blb6 = v(xdut.blb6)
+let blb7 = v(xdut.blb7)
+let blb8 = v(xdut.blb8)
+let blb9 = v(xdut.blb9)
+let blb10 = v(xdut.blb10)
+let blb11 = v(xdut.blb11)
+let blb12 = v(xdut.blb12)
+let blb13 = v(xdut.blb13)
+let blb14 = v(xdut.blb14)
+let blb15 = v(xdut.blb15)
+let sn0 = v(xdut.sn0)
+let sn1 = v(xdut.sn1)
+let sn2 = v(xdut.sn2)
+let sn3 = v(xdut.sn3)
+let sn4 = v(xdut.sn4)
+let sn5 = v(xdut.sn5)
+let sn6 = v(xdut.sn6)
+let sn7 = v(xdut.sn7)
+let sn8 = v(xdut.sn8)
+let sn9 = v(xdut.sn9)
+let sn10 = v(xdut.sn10)
+let sn11 = v(xdut.sn11)
+let sn12 = v(xdut.sn12)
+let sn13 = v(xdut.sn13)
+let sn14 = v(xdut.sn14)
+let sn15 = v(xdut.sn15)
+let snb0 = v(xdut.snb0)
+let snb1 = v(xdut.snb1)
+let snb2 = v(xdut.snb2)
+let snb3 = v(xdut.snb3)
+let snb4 = v(xdut.snb4)
+let snb5 = v(xdut.snb5)
+let snb6 = v(xdut.snb6)
+let snb7 = v(xdut.snb7)
+let snb8 = v(xdut.snb8)
+let snb9 = v(xdut.snb9)
+let snb10 = v(xdut.snb10)
+let snb11 = v(xdut.snb11)
+let snb12 = v(xdut.snb12)
+let snb13 = v(xdut.snb13)
+let snb14 = v(xdut.snb14)
+let snb15 = v(xdut.snb15)
 let sae = v(xdut.sae)
 let iso = v(xdut.iso)
 let pch_n = v(xdut.pch_n)

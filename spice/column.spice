@@ -3,33 +3,30 @@
 * ============================================================================
 
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_N WCLK D DB ISO SAE QRST Q VDDP VDD VSS
++ PCH_N WCLK D DB ISO SAE QRST Q BL BLB SN SNB VDDP VDD VSS
 
 * cells
-XC0  bl blb WL0  VDD VSS bitcell
-XC1  bl blb WL1  VDD VSS bitcell
-XC2  bl blb WL2  VDD VSS bitcell
-XC3  bl blb WL3  VDD VSS bitcell
-XC4  bl blb WL4  VDD VSS bitcell
-XC5  bl blb WL5  VDD VSS bitcell
-XC6  bl blb WL6  VDD VSS bitcell
-XC7  bl blb WL7  VDD VSS bitcell
-XC8  bl blb WL8  VDD VSS bitcell
-XC9  bl blb WL9  VDD VSS bitcell
-XC10 bl blb WL10 VDD VSS bitcell
-XC11 bl blb WL11 VDD VSS bitcell
-XC12 bl blb WL12 VDD VSS bitcell
-XC13 bl blb WL13 VDD VSS bitcell
-XC14 bl blb WL14 VDD VSS bitcell
-XC15 bl blb WL15 VDD VSS bitcell
+XC0  BL BLB WL0  VDD VSS bitcell
+XC1  BL BLB WL1  VDD VSS bitcell
+XC2  BL BLB WL2  VDD VSS bitcell
+XC3  BL BLB WL3  VDD VSS bitcell
+XC4  BL BLB WL4  VDD VSS bitcell
+XC5  BL BLB WL5  VDD VSS bitcell
+XC6  BL BLB WL6  VDD VSS bitcell
+XC7  BL BLB WL7  VDD VSS bitcell
+XC8  BL BLB WL8  VDD VSS bitcell
+XC9  BL BLB WL9  VDD VSS bitcell
+XC10 BL BLB WL10 VDD VSS bitcell
+XC11 BL BLB WL11 VDD VSS bitcell
+XC12 BL BLB WL12 VDD VSS bitcell
+XC13 BL BLB WL13 VDD VSS bitcell
+XC14 BL BLB WL14 VDD VSS bitcell
+XC15 BL BLB WL15 VDD VSS bitcell
 
 * periphery
-XPCH bl blb PCH_N VDDP VDD precharge
-XWD  bl blb WCLK D DB VSS write_driver
-XSA  bl blb ISO SAE sn snb VDDP VDD VSS sense_amp
-XOL  sn snb SAE QRST Q VDDP VDD VSS output_latch
-
-* estimated wiring until the column is drawn
-XW   bl blb sn snb Q VSS column_wires
+XPCH BL BLB PCH_N VDDP VDD precharge
+XWD  BL BLB WCLK D DB VSS write_driver
+XSA  BL BLB ISO SAE SN SNB VDDP VDD VSS sense_amp
+XOL  SN SNB SAE QRST Q VDDP VDD VSS output_latch
 
 .ends column

@@ -14,7 +14,7 @@ CQ   Q   VSS 5f
 .ends column_wires
 
 .subckt row_wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_N WCLK ISO SAE QRST G GB ACLK VSS
++ PCH_N WCLK ISO SAE QRST G GB GD GDB ACLK VSS
 
 * word lines
 CWL0  WL0  VSS 10f
@@ -42,7 +42,9 @@ CSAE  SAE   VSS 20f
 CQRST QRST  VSS 15f
 
 * latch controls and gated clock
-CG    G     VSS 15f
-CGB   GB    VSS 15f
+CG    G     VSS 5f
+CGB   GB    VSS 5f
+CGD   GD    VSS 15f
+CGDB  GDB   VSS 15f
 CACLK ACLK  VSS 5f
 .ends row_wires

@@ -80,8 +80,8 @@ CELLS["bitcell"] = {
 CELLS["precharge"] = {
     "ports": [("BL", "inout"), ("BLB", "inout"), ("PCH_N", "in"), ("VDDP", "inout"), ("VDD", "inout")],
     "devices": [
-        ("MP1", P, "BL", "PCH_N", "VDDP", "VDD", 0.6, 0.15, 1, "for a full-swing restore in 1.5 ns at ss_cold"),
-        ("MP2", P, "BLB", "PCH_N", "VDDP", "VDD", 0.6, 0.15, 1, "for a full-swing restore in 1.5 ns at ss_cold"),
+        ("MP1", P, "BL", "PCH_N", "VDDP", "VDD", 0.5, 0.15, 1, "restores a written bitline in 1.5 ns at ss_cold"),
+        ("MP2", P, "BLB", "PCH_N", "VDDP", "VDD", 0.5, 0.15, 1, "restores a written bitline in 1.5 ns at ss_cold"),
         ("MEQ", P, "BL", "PCH_N", "BLB", "VDD", 0.42, 0.15, 1, "equalize, smaller than precharge"),
     ],
 }
@@ -100,13 +100,13 @@ CELLS["sense_amp"] = {
     "ports": [("BL", "inout"), ("BLB", "inout"), ("ISO", "in"), ("SAE", "in"), ("SN", "inout"), ("SNB", "inout"),
               ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
-        ("MI1", P, "SN", "ISO", "BL", "VDD", 2.0, 0.15, 1, "isolation, half the ISO load of 4 um"),
-        ("MI2", P, "SNB", "ISO", "BLB", "VDD", 2.0, 0.15, 1, "isolation, half the ISO load of 4 um"),
-        ("MP1", P, "SN", "SNB", "VDDP", "VDD", 1.0, 0.35, 1, "restores the high side, small sense node"),
-        ("MP2", P, "SNB", "SN", "VDDP", "VDD", 1.0, 0.35, 1, "restores the high side, small sense node"),
-        ("MN1", N, "SN", "SNB", "tail", "VSS", 2.0, 0.35, 2, "0.7 um2 sets the offset, L 0.35 for speed"),
-        ("MN2", N, "SNB", "SN", "tail", "VSS", 2.0, 0.35, 2, "0.7 um2 sets the offset, L 0.35 for speed"),
-        ("MT", N, "tail", "SAE", "VSS", "VSS", 3.0, 0.15, 2, "resolves 100 mV in about 0.13 ns at tt"),
+        ("MI1", P, "SN", "ISO", "BL", "VDD", 0.6, 0.15, 1, "small pass gate, ISO closes after the sense node settles"),
+        ("MI2", P, "SNB", "ISO", "BLB", "VDD", 0.6, 0.15, 1, "small pass gate, ISO closes after the sense node settles"),
+        ("MP1", P, "SN", "SNB", "VDDP", "VDD", 0.6, 0.35, 1, "restores the high side, light sense node"),
+        ("MP2", P, "SNB", "SN", "VDDP", "VDD", 0.6, 0.35, 1, "restores the high side, light sense node"),
+        ("MN1", N, "SN", "SNB", "tail", "VSS", 1.4, 0.3, 2, "0.42 um2 for offset sigma under 12 mV"),
+        ("MN2", N, "SNB", "SN", "tail", "VSS", 1.4, 0.3, 2, "0.42 um2 for offset sigma under 12 mV"),
+        ("MT", N, "tail", "SAE", "VSS", "VSS", 0.84, 0.15, 2, "two fingers under the pair, light SAE line"),
     ],
 }
 
@@ -114,18 +114,15 @@ CELLS["output_latch"] = {
     "ports": [("SN", "in"), ("SNB", "in"), ("SAE", "in"), ("QRST", "in"), ("Q", "out"),
               ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
-        *inv("R", "SN", "reset", 1.0, 0.84, "skewed low, so the common dip is ignored"),
-        *inv("S", "SNB", "set", 1.0, 0.84, "skewed low, so the common dip is ignored"),
-        *nand("SE", ["set", "SAE"], "set_n", 0.84, 0.42, "set only while SAE is high"),
-        ("MNRE_a", N, "reset_n", "reset", "re_n", "VSS", 0.84, 0.15, 1, "reset only while SAE is high"),
-        ("MNRE_b", N, "re_n", "SAE", "VSS", "VSS", 0.84, 0.15, 1, "reset only while SAE is high"),
-        ("MNRE_c", N, "reset_n", "QRST", "VSS", "VSS", 0.42, 0.15, 1, "QRST clears the latch"),
-        ("MPRE_a", P, "reset_n", "reset", "re_p", "VDD", 0.42, 0.15, 1, "reset only while SAE is high"),
-        ("MPRE_b", P, "reset_n", "SAE", "re_p", "VDD", 0.42, 0.15, 1, "reset only while SAE is high"),
-        ("MPRE_c", P, "re_p", "QRST", "VDDP", "VDD", 0.84, 0.15, 1, "QRST clears the latch"),
-        *nand("X", ["set_n", "xb"], "x", 0.84, 0.84, "NAND latch, both nodes driven"),
-        *nand("XB", ["reset_n", "x"], "xb", 0.84, 0.84, "NAND latch, both nodes driven"),
-        *inv("B", "xb", "Q", 1.0, 2.0, "drives inv_2 and 20 fF"),
+        *inv("R", "SN", "reset", 0.42, 0.42, "trips low, so the common dip is ignored"),
+        *inv("S", "SNB", "set", 0.42, 0.42, "trips low, so the common dip is ignored"),
+        ("MNF", N, "foot", "SAE", "VSS", "VSS", 0.42, 0.15, 1, "writes the latch only while SAE is high"),
+        ("MNSE", N, "xb", "set", "foot", "VSS", 0.84, 0.15, 1, "overpowers the latch pull-up"),
+        ("MNRE", N, "x", "reset", "foot", "VSS", 0.84, 0.15, 1, "overpowers the latch pull-up"),
+        ("MNQR", N, "x", "QRST", "VSS", "VSS", 0.42, 0.15, 1, "QRST clears the latch"),
+        *inv("X", "xb", "x", 0.42, 0.42, "minimum keeper pair"),
+        *inv("XB", "x", "xb", 0.42, 0.42, "minimum keeper pair"),
+        *inv("B", "xb", "Q", 0.42, 0.84, "drives inv_2 and 20 fF within budget at ss_cold"),
     ],
 }
 
@@ -138,7 +135,7 @@ CELLS["input_latch"] = {
               ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
         *inv("IN", "D", "din1", 0.42, 0.84, "input stage, small pin load"),
-        *chain("ID", "din1", "din", 4, 0.42, 0.84, 0.15, "delays D past the latch closing, negative hold"),
+        *chain("ID", "din1", "din", 4, 0.42, 0.42, 0.15, "delays D past the latch closing, negative hold"),
         ("MNT", N, "x", "G", "din", "VSS", 0.42, 0.15, 1, "transmission gate"),
         ("MPT", P, "x", "GB", "din", "VDD", 0.84, 0.15, 1, "transmission gate"),
         *nor("S", ["x", "RST"], "y", 0.42, 0.84, "storage NOR, RST forces Q low"),
@@ -146,8 +143,8 @@ CELLS["input_latch"] = {
         ("MPF2", P, "x", "G", "f1", "VDD", 0.42, 0.15, 1, "keeper, on only when closed"),
         ("MNF2", N, "x", "GB", "f2", "VSS", 0.42, 0.15, 1, "keeper, on only when closed"),
         ("MNF1", N, "f2", "y", "VSS", "VSS", 0.42, 0.15, 1, "keeper, on only when closed"),
-        *inv("B", "y", "QB", 1.0, 2.0, "drives four decoder gates"),
-        *inv("O", "QB", "Q", 1.0, 2.0, "drives four decoder gates"),
+        *inv("B", "y", "QB", 0.42, 0.84, "drives two decoder gates"),
+        *inv("O", "QB", "Q", 0.42, 0.84, "drives two decoder gates"),
     ],
 }
 
@@ -156,10 +153,22 @@ CELLS["predecoder"] = {
               ("Y0_N", "out"), ("Y1_N", "out"), ("Y2_N", "out"), ("Y3_N", "out"),
               ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
-        *nand("D0", ["G", "A1B", "A0B"], "Y0_N", 2.0, 1.5, "stack of 3 into four NOR inputs"),
-        *nand("D1", ["G", "A1B", "A0"], "Y1_N", 2.0, 1.5, "stack of 3 into four NOR inputs"),
-        *nand("D2", ["G", "A1", "A0B"], "Y2_N", 2.0, 1.5, "stack of 3 into four NOR inputs"),
-        *nand("D3", ["G", "A1", "A0"], "Y3_N", 2.0, 1.5, "stack of 3 into four NOR inputs"),
+        *nand("D0", ["G", "A1B", "A0B"], "Y0_N", 2.0, 1.5, "gated by ACLK, shapes the word-line pulse"),
+        *nand("D1", ["G", "A1B", "A0"], "Y1_N", 2.0, 1.5, "gated by ACLK, shapes the word-line pulse"),
+        *nand("D2", ["G", "A1", "A0B"], "Y2_N", 2.0, 1.5, "gated by ACLK, shapes the word-line pulse"),
+        *nand("D3", ["G", "A1", "A0"], "Y3_N", 2.0, 1.5, "gated by ACLK, shapes the word-line pulse"),
+    ],
+}
+
+CELLS["predecoder_static"] = {
+    "ports": [("A0", "in"), ("A0B", "in"), ("A1", "in"), ("A1B", "in"),
+              ("Y0_N", "out"), ("Y1_N", "out"), ("Y2_N", "out"), ("Y3_N", "out"),
+              ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
+    "devices": [
+        *nand("D0", ["A1B", "A0B"], "Y0_N", 0.84, 0.84, "settles in the low phase"),
+        *nand("D1", ["A1B", "A0"], "Y1_N", 0.84, 0.84, "settles in the low phase"),
+        *nand("D2", ["A1", "A0B"], "Y2_N", 0.84, 0.84, "settles in the low phase"),
+        *nand("D3", ["A1", "A0"], "Y3_N", 0.84, 0.84, "settles in the low phase"),
     ],
 }
 
@@ -172,48 +181,52 @@ CELLS["wordline_driver"] = {
 # Timing and control
 # ----------------------------------------------------------------------------
 
-FAST_STAGES = 6
-SAFE_STAGES = 8
-
 CELLS["sae_chain"] = {
-    "ports": [("RCLK", "in"), ("MODE", "in"), ("ISO", "out"), ("SAE", "out"),
+    "ports": [("RCLK", "in"), ("MODE", "in"), ("RD_N", "out"), ("ISO", "out"), ("SAE", "out"),
               ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
-        *chain("F", "RCLK", "fast", FAST_STAGES, 0.42, 0.84, 0.15, "FAST tap, tracks word line to split"),
-        *chain("L", "fast", "safe", SAFE_STAGES, 0.42, 0.84, 0.5, "long devices add the SAFE delay"),
-        *inv("M", "MODE", "modeb", 0.42, 0.84, "mode select"),
-        *nand("TF", ["fast", "MODE"], "tf_n", 0.84, 0.84, "tap mux"),
-        *nand("TS", ["safe", "modeb"], "ts_n", 0.84, 0.84, "tap mux"),
-        *nand("T", ["tf_n", "ts_n"], "tap", 0.84, 0.84, "tap mux"),
-        *nor("I", ["tap", "SAE"], "isob", 0.84, 1.68, "ISO holds until SAE has fallen"),
-        *inv("IB", "isob", "ISO", 2.0, 4.0, "drives 64 um of isolation gate", nf=2),
-        *chain("ID", "ISO", "iso_late", 2, 0.42, 0.84, 0.15, "SAE waits for ISO at the line end"),
-        *nand("E", ["tap", "iso_late"], "saeb", 2.0, 2.0, "SAE falls first on the tap"),
-        *inv("EB", "saeb", "SAE", 4.0, 8.0, "drives 16 tails", nf=4),
+        *chain("F", "RCLK", "fast", 2, 0.42, 0.42, 0.2, "FAST pulse for about 0.3 V of bitline at tt"),
+        *inv("M", "MODE", "modeb", 0.42, 0.42, "mode select"),
+        *nand("HF", ["fast", "MODE"], "hold_fast", 0.42, 0.42, "FAST release"),
+        *nand("SI", ["fast", "modeb"], "safe_in", 0.42, 0.42, "SAFE extension idle in FAST reads"),
+        *chain("S", "safe_in", "safe", 5, 0.42, 0.42, 0.15, "SAFE pulse more than twice FAST"),
+        *nand("HS", ["safe", "modeb"], "hold_safe", 0.42, 0.42, "SAFE release"),
+        *nand("W", ["RCLK", "hold_fast", "hold_safe"], "RD_N", 1.5, 1.0, "read word-line window to ACLK"),
+        *nand("R", ["hold_fast", "hold_safe"], "released", 0.42, 0.42, "word line released"),
+        *chain("D", "released", "settled", 6, 0.42, 0.42, 0.15, "word line falls, sense nodes settle"),
+        *nor("I", ["settled", "SAE"], "isob", 0.42, 0.84, "ISO holds until SAE has fallen"),
+        *inv("IB", "isob", "ISO", 0.84, 1.68, "drives 32 pass gates of 0.6 um and wire"),
+        *chain("ID", "ISO", "iso_late", 2, 0.42, 0.42, 0.15, "SAE waits for ISO at the line end"),
+        *nand("E", ["released", "iso_late"], "saeb", 0.84, 0.84, "SAE falls first with RCLK"),
+        *inv("EB", "saeb", "SAE", 0.84, 1.68, "drives 16 tails and latch feet"),
     ],
 }
 
 CELLS["control"] = {
-    "ports": [("CLK", "in"), ("EN", "in"), ("WE", "in"), ("WEB", "in"), ("SAE", "in"),
+    "ports": [("CLK", "in"), ("EN", "in"), ("WE", "in"), ("WEB", "in"), ("RD_N", "in"),
               ("RCLK", "out"), ("WCLK", "out"), ("ACLK", "out"), ("PCH_N", "out"), ("G", "out"), ("GB", "out"),
-              ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
+              ("GD", "out"), ("GDB", "out"), ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
         *inv("C", "CLK", "clkn", 1.5, 3.0, "short path closes the latches"),
-        *inv("C2", "clkn", "clki", 1.5, 3.0, "gating clock"),
-        *nand("R", ["clki", "EN", "WEB"], "rclk_n", 1.0, 1.0, "read clock gate"),
+        *inv("C2", "clkn", "clki", 0.84, 1.68, "gating clock"),
+        *nand("R", ["clki", "EN", "WEB"], "rclk_n", 0.84, 0.84, "read clock gate"),
         *nand("W", ["clki", "EN", "WE"], "wclk_n", 1.5, 1.0, "write clock gate"),
-        *inv("RB", "rclk_n", "RCLK", 1.0, 2.0, "drives the SAE chain"),
+        *inv("RB", "rclk_n", "RCLK", 0.84, 1.68, "drives the SAE chain"),
         *inv("WB", "wclk_n", "WCLK", 3.0, 6.0, "drives 16 write drivers", nf=2),
-        *inv("SB", "SAE", "saeb", 0.42, 0.84, "word line release at SAE"),
-        *nand("A1", ["clki", "EN", "WEB", "saeb"], "rd_n", 1.5, 1.0, "read word line, ends at SAE"),
-        *nand("A2", ["rd_n", "wclk_n"], "ACLK", 2.0, 2.0, "drives the gated predecoder"),
-        *nand("P1", ["rclk_n", "wclk_n"], "busy", 1.0, 1.0, "precharge off in any access"),
-        *inv("P2", "busy", "idle", 1.0, 2.0, "precharge buffer"),
-        *inv("P3", "idle", "PCH_N", 3.0, 6.0, "drives 16 precharge cells", nf=2),
-        *chain("H", "PCH_N", "busy_late", 4, 0.42, 0.84, 0.15, "outlasts the word line fall"),
-        *inv("H4", "busy_late", "done", 0.42, 0.84, "latch reopen"),
-        *nand("G", ["clkn", "done"], "GB", 4.0, 4.0, "latches closed while CLK high or busy"),
-        *inv("GI", "GB", "G", 3.0, 6.0, "drives 22 latches", nf=2),
+        *nand("A", ["RD_N", "wclk_n"], "ACLK", 2.0, 2.0, "drives the gated predecoder"),
+        *nand("P1", ["rclk_n", "wclk_n"], "busy", 0.84, 0.84, "precharge off in any access"),
+        *inv("P2", "busy", "idle", 0.84, 1.68, "precharge buffer"),
+        *inv("P3", "idle", "PCH_N", 1.5, 3.0, "drives 16 precharge cells ahead of the word line", nf=2),
+        *chain("H", "PCH_N", "busy_late", 4, 0.42, 0.42, 0.15, "outlasts the word line fall"),
+        *inv("H4", "busy_late", "done", 0.42, 0.42, "latch reopen"),
+        *nand("G", ["clkn", "done"], "GB", 3.0, 3.0, "closes 22 latches in writes, six in reads"),
+        *inv("GI", "GB", "G", 2.0, 4.0, "closes 22 latches in writes, six in reads"),
+        ("MNGT", N, "GDB", "WE", "GB", "VSS", 1.0, 0.15, 1, "GB passed to the data latches in writes"),
+        ("MPGT", P, "GDB", "WEB", "GB", "VDD", 2.0, 0.15, 1, "GB passed to the data latches in writes"),
+        ("MNGO", N, "GDB", "WEB", "VSS", "VSS", 0.42, 0.15, 1, "data latches held open in reads"),
+        ("MNDT", N, "GD", "WE", "G", "VSS", 1.0, 0.15, 1, "G passed to the data latches in writes"),
+        ("MPDT", P, "GD", "WEB", "G", "VDD", 2.0, 0.15, 1, "G passed to the data latches in writes"),
+        ("MPDO", P, "GD", "WE", "VDDP", "VDD", 0.42, 0.15, 1, "data latches held open in reads"),
     ],
 }
 
@@ -221,17 +234,22 @@ CELLS["control"] = {
 # Power
 # ----------------------------------------------------------------------------
 
+DECAPS = 6
+MAIN_STAGES = 2
+WAKE_STAGES = 2
+
 CELLS["header"] = {
-    "ports": [("HDR_N", "in"), ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
+    "ports": [("HDR_N", "in"), ("HDRS_N", "in"), ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
-        ("MH", PH, "VDDP", "HDR_N", "VDD", "VDD", 400.0, 0.15, 40, "for VDDP droop under 5% in a read, hvt for leakage"),
-        *[(f"MC{index}", N, "VSS", "VDDP", "VSS", "VSS", 10.0, 10.0, 1, "VDDP decap, about 0.85 pF each")
-          for index in range(12)],
+        ("MHS", PH, "VDDP", "HDRS_N", "VDD", "VDD", 48.0, 0.15, 8, "6 mA saturated at ff_hot bounds the wake current"),
+        ("MH", PH, "VDDP", "HDR_N", "VDD", "VDD", 400.0, 0.15, 40, "13 ohm at ss_cold carries the read mean, hvt for leakage"),
+        *[(f"MC{index}", N, "VSS", "VDDP", "VSS", "VSS", 10.0, 10.0, 1, "0.85 pF each, six hold the busiest 0.1 ns of a read (0.5 pC) within 5%")
+          for index in range(DECAPS)],
     ],
 }
 
 CELLS["power_control"] = {
-    "ports": [("PD", "in"), ("HDR_N", "out"), ("QRST", "out"), ("VDDP", "inout"),
+    "ports": [("PD", "in"), ("HDR_N", "out"), ("HDRS_N", "out"), ("QRST", "out"), ("VDDP", "inout"),
               *[(f"WL{index}", "inout") for index in range(16)], *[(f"Q{index}", "inout") for index in range(16)],
               ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
@@ -240,13 +258,17 @@ CELLS["power_control"] = {
         *chain("X", "pdi", "pdx", 2, 0.42, 0.84, 0.15, "holds the header off past the discharge", supply="VDD"),
         *chain("DA", "pdi", "pd_a", 2, 0.42, 0.84, 1.0, "latch reset before the header opens", supply="VDD"),
         *chain("DB", "pd_a", "pd_b", 2, 0.42, 0.84, 1.0, "discharge after the header is off", supply="VDD"),
-        *chain("DW", "pd_b", "pd_w", 2, 0.42, 0.84, 1.0, "wake delay, six long stages from PD", supply="VDD"),
+        *chain("DM", "pd_b", "pd_m", MAIN_STAGES, 0.42, 0.84, 1.0, "small header charges VDDP first", supply="VDD"),
+        *chain("DW", "pd_m", "pd_w", WAKE_STAGES, 0.42, 0.84, 1.0, "VDDP within 5% before the release", supply="VDD"),
         *nor("QR", ["pdi", "pd_w"], "qrst_n", 0.42, 0.84, "reset from PD rise to wake end", supply="VDD"),
         *inv("QB", "qrst_n", "QRST", 1.0, 2.0, "drives 16 latch resets and EN", supply="VDD"),
-        *nand("HN", ["pdx", "pd_a"], "hdr0", 0.84, 0.84, "header off after reset", supply="VDD"),
-        *inv("H1", "hdr0", "hdr1", 1.0, 2.0, "header gate buffer", supply="VDD"),
-        *inv("H2", "hdr1", "hdr2", 4.0, 8.0, "header gate buffer", supply="VDD", nf=2),
-        *inv("H3", "hdr2", "HDR_N", 12.0, 24.0, "drives 400 um of header gate", supply="VDD", nf=4),
+        *nand("HN", ["pdx", "pd_a"], "hdr0", 0.84, 0.84, "headers off after reset", supply="VDD"),
+        *inv("HS", "hdr0", "HDRS_N", 1.0, 2.0, "drives 48 um of small header gate", supply="VDD"),
+        *inv("HM", "pd_m", "pdm_n", 0.42, 0.84, "main header waits for pd_m", supply="VDD"),
+        *nand("HG", ["hdr0", "pdm_n"], "main0", 0.84, 0.84, "main header on after the wait", supply="VDD"),
+        *inv("H1", "main0", "main1", 2.0, 4.0, "main header gate buffer", supply="VDD"),
+        ("MNH2", N, "HDR_N", "main1", "VSS", "VSS", 1.0, 0.15, 1, "slow fall ramps the main header on"),
+        ("MPH2", P, "HDR_N", "main1", "VDD", "VDD", 24.0, 0.15, 4, "main header off fast, before the discharge"),
         *nand("DS", ["pdi", "pd_b"], "dis_n", 0.42, 0.84, "discharge on after header off", supply="VDD"),
         *inv("DI", "dis_n", "dis", 1.0, 2.0, "discharge gate", supply="VDD"),
         *nor("CL", ["dis", "pd_w"], "clamp_n", 0.42, 0.84, "clamps until the wake delay ends", supply="VDD"),

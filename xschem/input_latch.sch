@@ -32,7 +32,7 @@ C {lab_pin.sym} 1020 200 0 0 {name=l_MNID0_G sig_type=std_logic lab=din1}
 C {lab_pin.sym} 1060 230 0 1 {name=l_MNID0_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 200 0 1 {name=l_MNID0_B sig_type=std_logic lab=VSS}
 T {delays D past the latch closing, negative hold} 1100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=MPID0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=MPID0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 230 0 1 {name=l_MPID0_D sig_type=std_logic lab=ID0}
 C {lab_pin.sym} 1440 200 0 0 {name=l_MPID0_G sig_type=std_logic lab=din1}
 C {lab_pin.sym} 1480 170 0 1 {name=l_MPID0_S sig_type=std_logic lab=VDDP}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 180 460 0 0 {name=l_MNID1_G sig_type=std_logic lab=ID0}
 C {lab_pin.sym} 220 490 0 1 {name=l_MNID1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 460 0 1 {name=l_MNID1_B sig_type=std_logic lab=VSS}
 T {delays D past the latch closing, negative hold} 260 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 460 0 0 {name=MPID1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 460 0 0 {name=MPID1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 490 0 1 {name=l_MPID1_D sig_type=std_logic lab=ID1}
 C {lab_pin.sym} 600 460 0 0 {name=l_MPID1_G sig_type=std_logic lab=ID0}
 C {lab_pin.sym} 640 430 0 1 {name=l_MPID1_S sig_type=std_logic lab=VDDP}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1020 460 0 0 {name=l_MNID2_G sig_type=std_logic lab=ID1}
 C {lab_pin.sym} 1060 490 0 1 {name=l_MNID2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 460 0 1 {name=l_MNID2_B sig_type=std_logic lab=VSS}
 T {delays D past the latch closing, negative hold} 1100 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 460 0 0 {name=MPID2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 460 0 0 {name=MPID2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 490 0 1 {name=l_MPID2_D sig_type=std_logic lab=ID2}
 C {lab_pin.sym} 1440 460 0 0 {name=l_MPID2_G sig_type=std_logic lab=ID1}
 C {lab_pin.sym} 1480 430 0 1 {name=l_MPID2_S sig_type=std_logic lab=VDDP}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 180 720 0 0 {name=l_MNID3_G sig_type=std_logic lab=ID2}
 C {lab_pin.sym} 220 750 0 1 {name=l_MNID3_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 720 0 1 {name=l_MNID3_B sig_type=std_logic lab=VSS}
 T {delays D past the latch closing, negative hold} 260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 720 0 0 {name=MPID3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 720 0 0 {name=MPID3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 1 {name=l_MPID3_D sig_type=std_logic lab=din}
 C {lab_pin.sym} 600 720 0 0 {name=l_MPID3_G sig_type=std_logic lab=ID2}
 C {lab_pin.sym} 640 690 0 1 {name=l_MPID3_S sig_type=std_logic lab=VDDP}
@@ -134,27 +134,27 @@ C {lab_pin.sym} 1440 1240 0 0 {name=l_MNF1_G sig_type=std_logic lab=y}
 C {lab_pin.sym} 1480 1270 0 1 {name=l_MNF1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 1240 0 1 {name=l_MNF1_B sig_type=std_logic lab=VSS}
 T {keeper, on only when closed} 1520 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MNB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 1 {name=l_MNB_D sig_type=std_logic lab=QB}
 C {lab_pin.sym} 180 1500 0 0 {name=l_MNB_G sig_type=std_logic lab=y}
 C {lab_pin.sym} 220 1530 0 1 {name=l_MNB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1500 0 1 {name=l_MNB_B sig_type=std_logic lab=VSS}
-T {drives four decoder gates} 260 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1500 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives two decoder gates} 260 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1500 0 0 {name=MPB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1530 0 1 {name=l_MPB_D sig_type=std_logic lab=QB}
 C {lab_pin.sym} 600 1500 0 0 {name=l_MPB_G sig_type=std_logic lab=y}
 C {lab_pin.sym} 640 1470 0 1 {name=l_MPB_S sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 640 1500 0 1 {name=l_MPB_B sig_type=std_logic lab=VDD}
-T {drives four decoder gates} 680 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1500 0 0 {name=MNO L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives two decoder gates} 680 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1500 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1470 0 1 {name=l_MNO_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1020 1500 0 0 {name=l_MNO_G sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1060 1530 0 1 {name=l_MNO_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 1500 0 1 {name=l_MNO_B sig_type=std_logic lab=VSS}
-T {drives four decoder gates} 1100 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1500 0 0 {name=MPO L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives two decoder gates} 1100 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1500 0 0 {name=MPO L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1530 0 1 {name=l_MPO_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1440 1500 0 0 {name=l_MPO_G sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1480 1470 0 1 {name=l_MPO_S sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 1480 1500 0 1 {name=l_MPO_B sig_type=std_logic lab=VDD}
-T {drives four decoder gates} 1520 1540 0 0 0.2 0.2 {}
+T {drives two decoder gates} 1520 1540 0 0 0.2 0.2 {}
