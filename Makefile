@@ -61,8 +61,10 @@ layout-plot: build/layout/column.gds
 test: netlists $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-typical: netlists $(PYTHON)
-	signoff sim signoff/westor.toml read_access --corner tt
+# One typical write and read at tt. It exits 0 when every word reads back,
+# whatever row is still pending.
+typical: netlists layout $(PYTHON)
+	$(PYTHON) measure/typical.py
 
 # One run a core, as in CI, and 2.5 GB of memory for each macro run.
 JOBS := $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ { print int($$2 / 1048576 * 2 / 5) }' /proc/meminfo); \
@@ -92,6 +94,31 @@ plots: $(PYTHON)
 # 30 samples at ss_cold and at sf_cold, still on the schematic column.
 column-mismatch: netlists
 	signoff sim bench/column_mismatch.toml column -j 2 --out build/column_mismatch
+
+# ----------------------------------------------------------------------------
+# Range crossings
+# ----------------------------------------------------------------------------
+
+.PHONY: crossings
+
+CROSSINGS        := ss_cold_1v62 ss_cold_1v98 ff_hot_1v62 \
+                    sf_cold_1v62 sf_cold_1v98 sf_hot_1v62 sf_hot_1v98 \
+                    fs_cold_1v62 fs_cold_1v98 fs_hot_1v62 fs_hot_1v98 \
+                    ss_cold_low_rc ff_hot_high_rc
+empty            :=
+comma            := ,
+CROSSING_CORNERS := $(subst $(empty) $(empty),$(comma),$(strip $(CROSSINGS)))
+
+# Three runs at once whatever JOBS says, because each macro run takes 2.5 GB.
+# pipefail keeps a failed simulation from hiding behind tee.
+crossings: SHELL := /bin/bash
+crossings: .SHELLFLAGS := -o pipefail -c
+crossings: netlists layout $(PYTHON)
+	@mkdir -p build/crossings
+	signoff sim bench/crossings/column.toml column --corner $(CROSSING_CORNERS) -j 3 \
+	    --out build/crossings/column 2>&1 | tee build/crossings/column.log
+	signoff sim bench/crossings/macro.toml snm sa_offset read_access wake --corner $(CROSSING_CORNERS) -j 3 \
+	    --out build/crossings/macro 2>&1 | tee build/crossings/macro.log
 
 clean:
 	rm -rf build

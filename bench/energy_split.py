@@ -5,7 +5,8 @@
 # Writes build/energy/westor_split.spice from spice/westor.spice and
 # spice/column.spice. Every block reaches VDDP through a 0 V source of its
 # own, so bench/energy_split.sp can integrate each block's supply power. The
-# output is generated and is never edited by hand.
+# column stays schematic here, with the wire of its extraction as lumped
+# estimates. The output is generated and is never edited by hand.
 
 import re
 import sys
@@ -52,6 +53,8 @@ def split_macro(text):
                 if group == "columns":
                     nodes = " ".join(f"vddp_{part}" for part in COLUMN_PARTS.values())
                     line = re.sub(r"\bvddp\b", nodes, line)
+                    bit = words[0][4:]
+                    line += f"\nXCW{bit} bl{bit} blb{bit} sn{bit} snb{bit} Q{bit} VSS column_wires"
                 else:
                     line = re.sub(r"\bvddp\b", f"vddp_{group}", line)
         body.append(line)

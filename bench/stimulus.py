@@ -11,8 +11,8 @@ WORDS = 16
 BITS = 16
 ADDRESS_BITS = 4
 
-PERIOD = 10.0        # ns
-HALF = 5.0           # ns
+PERIOD = 10.0               # ns, read and power-down benches
+CHECKERBOARD_PERIOD = 7.0   # ns, fits the SAFE read and the restore at ss_cold
 RAMP = 0.1           # ns, 0 to 100 %
 HOLD = 0.1           # ns after a rising edge
 SETTLE = 0.2         # ns after an idle edge, for PD and MODE
@@ -81,8 +81,9 @@ def pins(enable, write, address, data):
 
 class Builder:
 
-    def __init__(self, name, timing, first_edge):
+    def __init__(self, name, timing, first_edge, period=PERIOD):
         self.sequence = Sequence(name, timing)
+        self.period = period
         self.next_edge = first_edge
         self.mode = FAST
         self.pd_rise = 0.0
@@ -99,9 +100,9 @@ class Builder:
         elif operation == "read":
             self.address, self.data = address, self.memory[address]
         edge = self.next_edge
-        self.sequence.cycles.append(Cycle(edge, edge + HALF, operation, self.address,
+        self.sequence.cycles.append(Cycle(edge, edge + self.period / 2, operation, self.address,
                                           self.data, self.mode))
-        self.next_edge = edge + PERIOD
+        self.next_edge = edge + self.period
 
     def idle(self, count):
         for _ in range(count):
@@ -153,7 +154,8 @@ def checkerboard_word(address, inverse=False):
 
 
 def checkerboard():
-    build = Builder("checkerboard", "falling", first_edge=PERIOD)
+    build = Builder("checkerboard", "falling", first_edge=CHECKERBOARD_PERIOD,
+                    period=CHECKERBOARD_PERIOD)
     up, down = range(WORDS), range(WORDS - 1, -1, -1)
 
     # power-up
@@ -171,27 +173,29 @@ def checkerboard():
     for address in down:
         build.read(address)
 
-    # inverse, read after the first power-down in FAST
+    # inverse, read after the first power-down in FAST, one idle edge after
+    # the release
     for address in down:
         build.write(address, checkerboard_word(address, inverse=True))
     build.idle(1)
     build.switch(pd=1, mode=FAST)
-    build.idle(4)
+    build.idle(6)
     build.switch(pd=0)
+    build.idle(1)
     for address in up:
         build.read(address)
 
     # second power-down, woken with CLK parked high
     build.idle(1)
     build.switch(pd=1, mode=SAFE)
-    build.idle(4)
+    build.idle(6)
     release = build.switch(pd=0)
-    build.park(release, high=10.0, low=HALF, trap=pins(1, 1, 0, 0xFFFF))
+    build.park(release, high=9.0, low=CHECKERBOARD_PERIOD / 2, trap=pins(1, 1, 0, 0xFFFF))
     for address in up:
         build.read(address)
     build.idle(1)
 
-    return build.finish(after=PERIOD)
+    return build.finish(after=CHECKERBOARD_PERIOD)
 
 
 def read_access():

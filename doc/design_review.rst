@@ -138,3 +138,38 @@ stand are listed below.
 | F10 | The model split omits the pass   | Breaks a    | Model split taken to ISO closing | none yet: the model is not built |
 |     | gate lag                         | test        | less the lag from a block run    |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+
+5 Findings on the second revision
+=================================
+
+The second revision of the plan moves the word-line release to the selected
+tap, closes ISO after the word line has fallen, gates the SAFE extension,
+stages the header turn-on and draws the column slice. Its review worked cases
+through the revised plan and the first cut's runs. The findings and how they
+stand are listed below.
+
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| No. | Failing case                     | Severity    | Fix                              | Covering run                     |
++=====+==================================+=============+==================================+==================================+
+| R8  | The energy table rebuilt from    | Breaks a    | The tap ends the word line       | read_energy at tt in signoff/    |
+|     | the first cut's sizes comes to   | row         | through ACLK, the data latches   | westor.toml on the extracted     |
+|     | about 6.4 pJ, and the first      |             | close only in writes, and the    | column, and make energy-split    |
+|     | cut's structure at minimum       |             | isolation gates, output latch,   | for the block split on the       |
+|     | widths to about 4.4 pJ           |             | precharge and drivers are        | schematic (Westor Read Energy    |
+|     |                                  |             | lighter                          | Attempts, attempts 4 onward)     |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R9  | The CPU table of the plan sums   | Breaks CI   | The checkerboard runs at a 7 ns  | the CPU minutes of each bench    |
+|     | to about 320 CPU-minutes, 160    |             | period (838.7 ns in all), and    | and of one measured CI run,      |
+|     | minutes on a 2-core machine      |             | faults aim at the snm bench and  | recorded in the Westor           |
+|     |                                  |             | the column's LVS                 | Datasheet, section 8             |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R10 | CI ran six jobs on any machine,  | Breaks CI   | .ci/run sets the jobs from the   | .ci/run prints the jobs it       |
+|     | so on two cores every            |             | cores and from 2.5 GB of memory  | chose. A run held to two cores   |
+|     | checkerboard passed its          |             | a run, and each bench's time-out | has not been made; the measured  |
+|     | 40-minute time-out               |             | covers one run on one core       | CPU minutes bound it             |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R11 | The leaf schematics are typed    | Costs       | Not fixed yet: every leaf is to  | none yet                         |
+|     | out by a script, with no wires   | margin      | be drawn with wires and a        |                                  |
+|     | and a stale junction table       |             | symbol, matched to its present   |                                  |
+|     |                                  |             | netlist by netgen                |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+

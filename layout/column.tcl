@@ -543,7 +543,6 @@ foreach s {-1 1} {
 R poly [expr {$cx - 0.14 - $sa_tail_l}] [expr {$mb - 0.28}] [expr {$cx + 0.14 + $sa_tail_l}] [expr {$mb - 0.13}]
 pcon $cx [expr {$mb - 0.32}]
 mcon $cx [expr {$mb - 0.32}]
-via1 $cx [expr {$mb - 0.32}]
 pin SAE m1 $cx [expr {$mb - 0.32}] 0.14
 wire m1 $vss_l $y_r [expr {$cell_w - 0.14}] $y_r 0.2
 via1 $vss_l $y_r
@@ -555,47 +554,11 @@ tap p [expr {$cell_w - 0.60}] $y_r
 # Output latch and Q buffer
 # ----------------------------------------------------------------------------
 
-# One device a row, each net on its own met2 track. A device's gate reaches
-# its track at the poly contact, its source and drain below the strip.
-set tracks [dict create SN 0.55 reset 0.95 set 1.35 foot 1.75 x 2.15 SAE 2.55 \
-    xb 2.95 QRST 3.35 Q 3.75 VDDP 4.15 SNB 4.55 VSS $vss_l]
-set taps {}
-
-proc stub {net xc y} {
-    global tracks taps
-    set xt [dict get $tracks $net]
-    mcon $xc $y
-    R m1 [expr {min($xc, $xt)}] [expr {$y - 0.16}] [expr {max($xc, $xt)}] [expr {$y + 0.16}]
-    via1 $xt $y
-    lappend taps [list $net $y]
-}
-
-proc odev {type w l top source gate drain} {
-    global cx
-    set bottom [expr {$top - $w}]
-    set xs [expr {$cx - $l / 2.0 - 0.14}]
-    set xd [expr {$cx + $l / 2.0 + 0.14}]
+# Diffusion strip with a contact column at each node
+proc strip {type top bottom x1 x2 nodes} {
     if {$type eq "n"} { set d ndiff; set c ndc } else { set d pdiff; set c pdc }
-    R $d [expr {$xs - 0.145}] $bottom [expr {$xd + 0.145}] $top
-    ccol $c $xs $bottom $top
-    ccol $c $xd $bottom $top
-    R poly [expr {$cx - $l / 2.0}] [expr {$bottom - 0.13}] [expr {$cx + $l / 2.0}] [expr {$top + 0.2}]
-    pcon $cx [expr {$top + 0.32}]
-    stub $gate $cx [expr {$top + 0.32}]
-    R li [expr {$xs - 0.085}] [expr {$bottom - 0.485}] [expr {$xs + 0.085}] $bottom
-    R li [expr {$xd - 0.085}] [expr {$bottom - 0.945}] [expr {$xd + 0.085}] $bottom
-    stub $source $xs [expr {$bottom - 0.40}]
-    stub $drain  $xd [expr {$bottom - 0.86}]
-    return $bottom
-}
-
-# substrate tap beside a strip, tied to the left VSS line
-proc ptap_row {y} {
-    global vss_l
-    tap p 0.60 $y
-    R li $vss_l [expr {$y - 0.085}] 0.60 [expr {$y + 0.085}]
-    mcon $vss_l $y
-    via1 $vss_l $y
+    R $d [expr {$x1 - 0.145}] $bottom [expr {$x2 + 0.145}] $top
+    foreach x $nodes { ccol $c $x $bottom $top }
 }
 
 # n-well tap off the VDD line through a met3 jog
@@ -607,70 +570,186 @@ proc ntap_row {x y} {
     wire m3 $cx $y $x $y 0.3
 }
 
-# sense nodes, SAE and VDDP enter their tracks
-set y_o [expr {$y_r - 0.6}]
-wire m2 $c_sn $sm $c_sn $y_o 0.26
-wire m2 $c_snb $sm $c_snb $y_o 0.26
-wire m2 $c_sn $y_o [dict get $tracks SN] $y_o 0.26
-wire m2 $c_snb $y_o [dict get $tracks SNB] $y_o 0.26
-lappend taps [list SN $y_o] [list SNB $y_o] [list SAE [expr {$mb - 0.32}]]
-set y_pv [expr {$y_o - 0.5}]
-set x_pv [expr {[dict get $tracks VDDP] - 0.01}]
-via2 $x_pv $y_pv
-R m3 [expr {$x_pv - 0.165}] [expr {$y_pv - 0.165}] [expr {$vddp_x + 0.15}] [expr {$y_pv + 0.165}]
-R m3 [expr {$vddp_x - 0.15}] [expr {$y_pv + 0.165}] [expr {$vddp_x + 0.15}] $y_vp
-lappend taps [list VDDP $y_pv]
+# Latch inputs and foot, one strip under the rail:
+#   foot |SAE| VSS |QRST| x |reset| foot |set| xb
+# The left half is 0.42 um wide and the right half 0.84 um, so the strip
+# steps at the x contact, which sits 0.25 um from both gates.
+set ct   [expr {$y_r - 0.45}]
+set cb   [expr {$ct - $ol_in_w}]
+set cb_n [expr {$ct - $ol_foot_w}]
+set x_f1 0.825
+set x_v1 [expr {$x_f1 + 0.28 + $ol_foot_l}]
+set x_x  [expr {$x_v1 + 0.14 + $ol_qrst_l + 0.25}]
+set g_re [list [expr {$x_x + 0.25}] [expr {$x_x + 0.25 + $ol_in_l}]]
+set x_f2 $cx
+set g_se [list [expr {2.0 * $cx - [lindex $g_re 1]}] [expr {2.0 * $cx - [lindex $g_re 0]}]]
+set x_xb [expr {[lindex $g_se 1] + 0.14}]
+R ndiff [expr {$x_f1 - 0.145}] $cb_n $x_x $ct
+R ndiff $x_x $cb [expr {$x_xb + 0.145}] $ct
+foreach x [list $x_f1 $x_v1 $x_x] { ccol ndc $x $cb_n $ct }
+foreach x [list $x_f2 $x_xb] { ccol ndc $x $cb $ct }
+set y_fm [expr {($ct + $cb_n) / 2.0}]
 
-# PMOS of the input inverters and the keeper
-set y [expr {$y_o - 1.2}]
-ntap_row 3.55 $y
-set ptop [expr {$y - 0.3}]
-set y [expr {$ptop - 0.5}]
-foreach {s g d w l} [list VDDP SN  reset $ol_inv_p_w  $ol_inv_l \
-                          VDDP SNB set   $ol_inv_p_w  $ol_inv_l \
-                          VDDP xb  x     $ol_keep_p_w $ol_keep_l \
-                          VDDP x   xb    $ol_keep_p_w $ol_keep_l] {
-    set b [odev p $w $l $y $s $g $d]
-    set y [expr {$b - 1.7}]
+# foot ends joined in met1
+mcon $x_f1 $y_fm
+mcon $x_f2 $y_fm
+wire m1 $x_f1 $y_fm $x_f2 $y_fm 0.23
+
+# VSS up to the rail
+R li [expr {$x_v1 - 0.085}] $ct [expr {$x_v1 + 0.085}] [expr {$y_r + 0.085}]
+mcon $x_v1 $y_r
+
+# SAE and QRST gates rise under the rail
+set y_sae [expr {$mb - 0.32}]
+set y_qr  [expr {$mt - 0.24}]
+set g_fc [expr {$x_f1 + 0.14 + $ol_foot_l / 2.0}]
+set g_qc [expr {$x_v1 + 0.14 + $ol_qrst_l / 2.0}]
+R poly [expr {$g_fc - $ol_foot_l / 2.0}] [expr {$cb_n - 0.13}] [expr {$g_fc + $ol_foot_l / 2.0}] $y_sae
+pcon $g_fc $y_sae
+mcon $g_fc $y_sae
+R poly [expr {$g_qc - $ol_qrst_l / 2.0}] [expr {$cb_n - 0.13}] [expr {$g_qc + $ol_qrst_l / 2.0}] $y_qr
+pcon $g_qc $y_qr
+mcon $g_qc $y_qr
+
+# SAE crosses the pitch in met1
+R m1 0.0 [expr {$y_sae - 0.085}] $cell_w [expr {$y_sae + 0.085}]
+
+# x and xb leave on met2
+set y_xv [expr {$cb + 0.17}]
+R li [expr {$x_x - 0.085}] [expr {$y_xv - 0.085}] [expr {$x_x + 0.085}] $ct
+mcon $x_x $y_xv
+via1 $x_x $y_xv
+set y_xbv [expr {$cb + 0.25}]
+mcon $x_xb $y_xbv
+via1 $x_xb $y_xbv
+
+# Sense-node inverters, NMOS above PMOS on shared gates:
+#   reset |SN| VSS |SNB| set   and   reset |SN| VDDP |SNB| set
+# reset and set rise straight to the gates of the latch strip.
+set x_rs [expr {[lindex $g_re 0] + $ol_in_l / 2.0}]
+set x_st [expr {2.0 * $cx - $x_rs}]
+set y_rg [expr {$cb - 0.30}]
+set at2  [expr {$y_rg - 0.55}]
+set ab2  [expr {$at2 - $ol_inv_n_w}]
+set y_sg [expr {$ab2 - 0.30}]
+set pt2  [expr {$ab2 - 0.60}]
+set pb2  [expr {$pt2 - $ol_inv_p_w}]
+set am2  [expr {($at2 + $ab2) / 2.0}]
+set pm2  [expr {($pt2 + $pb2) / 2.0}]
+strip n $at2 $ab2 $x_rs $x_st [list $x_rs $cx $x_st]
+strip p $pt2 $pb2 $x_rs $x_st [list $x_rs $cx $x_st]
+foreach g [list $g_re $g_se] {
+    R poly [lindex $g 0] [expr {$y_rg - 0.1}] [lindex $g 1] [expr {$ct + 0.13}]
 }
-R nwell 1.5 [expr {$b - 0.18}] 3.95 [expr {$ptop + 0.65}]
-
-# NMOS
-set y [expr {$y - 0.3}]
-foreach {s g d w l tapped} [list VSS  SN    reset $ol_inv_n_w  $ol_inv_l  0 \
-                                 VSS  SNB   set   $ol_inv_n_w  $ol_inv_l  0 \
-                                 VSS  SAE   foot  $ol_foot_w   $ol_foot_l 1 \
-                                 foot set   xb    $ol_in_w     $ol_in_l   0 \
-                                 foot reset x     $ol_in_w     $ol_in_l   0 \
-                                 VSS  QRST  x     $ol_qrst_w   $ol_qrst_l 0 \
-                                 VSS  xb    x     $ol_keep_n_w $ol_keep_l 1 \
-                                 VSS  x     xb    $ol_keep_n_w $ol_keep_l 0 \
-                                 VSS  xb    Q     $ol_buf_n_w  $ol_buf_l  1] {
-    set b [odev n $w $l $y $s $g $d]
-    if {$tapped} { ptap_row [expr {$b + $w / 2.0}] }
-    set y [expr {$b - 1.7}]
+foreach x [list $x_rs $x_st] {
+    pcon $x $y_rg
+    R li [expr {$x - 0.085}] $pb2 [expr {$x + 0.085}] $y_rg
+}
+foreach {x xs} [list $c_sn [expr {$x_rs + 0.14}] $c_snb [expr {$x_st - 0.14}]] {
+    set g0 [expr {$x < $cx ? $xs : $xs - $ol_inv_l}]
+    R poly $g0 [expr {$pb2 - 0.13}] [expr {$g0 + $ol_inv_l}] [expr {$at2 + 0.13}]
+    R poly [expr {min($x, $g0)}] [expr {$y_sg - 0.075}] [expr {max($x, $g0 + $ol_inv_l)}] [expr {$y_sg + 0.075}]
+    pcon $x $y_sg
+    mcon $x $y_sg
+    via1 $x $y_sg
 }
 
-# Q buffer PMOS
-set y [expr {$y - 0.3}]
-set ptop [expr {$y + 0.5}]
-set b [odev p $ol_buf_p_w $ol_buf_l $y VDDP xb Q]
-set nb [expr {$b - 1.3}]
-ntap_row 1.35 $nb
-R nwell 0.9 [expr {$nb - 0.35}] 3.9 $ptop
-set bottom_y [expr {$nb - 0.5}]
+# sense nodes end on the inverter gates
+wire m2 $c_sn $sm $c_sn [expr {$at + 0.505}] 0.26
+wire m2 $c_snb $sm $c_snb [expr {$ab - 0.505}] 0.26
+wire m2 $c_sn [expr {$at + 0.505}] $c_sn $y_sg 0.14
+wire m2 $c_snb [expr {$ab - 0.505}] $c_snb $y_sg 0.14
 
-# tracks span their taps
-foreach net [dict keys $tracks] {
-    if {$net eq "VSS"} continue
-    set ys {}
-    foreach t $taps { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 1] } }
-    set x [dict get $tracks $net]
-    wire m2 $x [tcl::mathfunc::max {*}$ys] $x [tcl::mathfunc::min {*}$ys] 0.26
+# inverter supplies
+mcon $cx $am2
+wire m1 $vss_l $am2 $cx $am2 0.2
+via1 $vss_l $am2
+mcon $cx $pm2
+wire m1 $cx $pm2 $vddp_x $pm2 0.2
+via1 $vddp_x $pm2
+via2 $vddp_x $pm2
+ntap_row 0.75 $pm2
+
+# Latch pair and Q buffer, PMOS above NMOS on shared gates:
+#   Q |xb| VDDP |xb| x     VDDP |x| xb     (MPB 0.84 um up to the VDDP step)
+#   Q |xb| VSS  |xb| x     VSS  |x| xb
+set n_q  0.90
+set n_s1 [expr {$n_q + 0.14 + $ol_buf_l + 0.25}]
+set n_x  [expr {$n_s1 + 0.25 + $ol_keep_l + 0.14}]
+set n_s2 [expr {$n_x + 0.62}]
+set n_xb [expr {$n_s2 + 0.28 + $ol_keep_l}]
+set gb1 [list [expr {$n_q + 0.14}] [expr {$n_q + 0.14 + $ol_buf_l}]]
+set gb2 [list [expr {$n_s1 + 0.25}] [expr {$n_s1 + 0.25 + $ol_keep_l}]]
+set gb3 [list [expr {$n_s2 + 0.14}] [expr {$n_s2 + 0.14 + $ol_keep_l}]]
+
+set y_bv [expr {$pb2 - 0.425}]
+set qt   [expr {$pb2 - 0.85}]
+set qb   [expr {$qt - $ol_keep_p_w}]
+set qm   [expr {$qb + $ol_keep_p_w / 2.0}]
+set y_bg [expr {$qb - 0.32}]
+set nt   [expr {$qb - 0.60}]
+set nb   [expr {$nt - $ol_keep_n_w}]
+set nm   [expr {($nt + $nb) / 2.0}]
+set y_xg [expr {$nb - 0.30}]
+set y_vb [expr {$nb - 0.80}]
+
+R pdiff [expr {$n_q - 0.145}] $qb $n_s1 [expr {$qb + $ol_buf_p_w}]
+ccol pdc $n_q $qb [expr {$qb + $ol_buf_p_w}]
+strip p $qt $qb $n_s1 $n_x [list $n_s1 $n_x]
+strip p $qt $qb $n_s2 $n_xb [list $n_s2 $n_xb]
+strip n $nt $nb $n_q $n_x [list $n_q $n_s1 $n_x]
+strip n $nt $nb $n_s2 $n_xb [list $n_s2 $n_xb]
+
+R poly [lindex $gb1 0] [expr {$nb - 0.13}] [lindex $gb1 1] [expr {$qb + $ol_buf_p_w + 0.13}]
+R poly [lindex $gb2 0] [expr {$nb - 0.13}] [lindex $gb2 1] [expr {$qt + 0.13}]
+R poly [lindex $gb3 0] [expr {$y_xg - 0.075}] [lindex $gb3 1] [expr {$qt + 0.13}]
+
+# xb gates joined in poly between the strips, and to the xb nodes in li
+R poly [lindex $gb1 0] [expr {$y_bg - 0.165}] [lindex $gb2 1] [expr {$y_bg + 0.165}]
+pcon $n_s1 $y_bg
+R li [expr {$n_s1 - 0.165}] [expr {$y_bg - 0.085}] [expr {$n_xb + 0.085}] [expr {$y_bg + 0.085}]
+R li [expr {$n_xb - 0.085}] $nb [expr {$n_xb + 0.085}] $y_bv
+R li [expr {$n_xb - 0.085}] [expr {$y_bv - 0.085}] [expr {$x_xb + 0.165}] [expr {$y_bv + 0.085}]
+mcon $x_xb $y_bv
+via1 $x_xb $y_bv
+wire m2 $x_xb $y_xbv $x_xb $y_bv 0.26
+
+# x down the middle in met1 to the x gate under the strips
+set x_xg [expr {[lindex $gb3 1] + 0.41}]
+via1 $x_x $y_bv
+wire m1 $x_x $y_bv $n_x $y_bv 0.23
+wire m1 $n_x $y_bv $n_x $y_xg 0.23
+mcon $n_x $qm
+mcon $n_x $nm
+wire m1 $n_x $y_xg $x_xg $y_xg 0.23
+R poly [lindex $gb3 0] [expr {$y_xg - 0.075}] $x_xg [expr {$y_xg + 0.075}]
+pcon $x_xg $y_xg
+mcon $x_xg $y_xg
+wire m2 $x_x $y_xv $x_x $y_bv 0.26
+
+# Q joins both strips in li
+R li [expr {$n_q - 0.085}] $nb [expr {$n_q + 0.085}] [expr {$qb + $ol_buf_p_w}]
+mcon $n_q $nm
+
+# VDDP in met2 across the PMOS, VSS in met1 under the NMOS
+foreach x [list $n_s1 $n_s2] {
+    mcon $x $qm
+    via1 $x $qm
+    R li [expr {$x - 0.085}] $y_vb [expr {$x + 0.085}] $nb
+    mcon $x $y_vb
 }
+wire m2 $n_s1 $qm $vddp_x $qm 0.26
+via2 $vddp_x $qm
+R m3 [expr {$vddp_x - 0.15}] [expr {$qm - 0.165}] [expr {$vddp_x + 0.15}] $y_vp
+wire m1 $vss_l $y_vb $n_s2 $y_vb 0.2
+via1 $vss_l $y_vb
+tap p 0.60 $y_vb
+R nwell 0.30 [expr {$qb - 0.22}] 3.60 [expr {$ab2 - 0.38}]
+set bottom_y [expr {$y_vb - 0.40}]
+
 R m2 0.01 $bottom_y 0.27 -0.7
 R m2 [expr {$cell_w - 0.14}] $y_r $cell_w -0.7
-wire m3 $cx 0.7 $cx $nb 0.3
+wire m3 $cx 0.7 $cx $pm2 0.3
 
 # ----------------------------------------------------------------------------
 # Ports and output
@@ -680,8 +759,8 @@ pin BL   m2 $bl_x [expr {$array_top - 0.85}]
 pin BLB  m2 [expr {$cell_w - $bl_x}] [expr {$array_top - 0.85}]
 pin SN   m2 $c_sn [expr {$sm - 0.6}]
 pin SNB  m2 $c_snb [expr {$sm - 0.6}]
-pin QRST m1 [dict get $tracks QRST] [lindex [lsearch -inline -index 0 $taps QRST] 1] -0.4
-pin Q    m2 [dict get $tracks Q] [expr {[lindex [lsearch -inline -index 0 $taps Q] 1] - 0.4}]
+pin QRST m1 $g_qc $y_qr
+pin Q    m1 $n_q $nm
 pin VDDP m3 $vddp_x [expr {$y_vp - 1.0}]
 pin VDD  m3 $cx -2.0
 pin VSS  m2 $vss_l -2.0

@@ -17,7 +17,8 @@ from measure.wavefile import read
 WORDS = 16
 BITS = 16
 
-SAMPLE = 9.5 * NS            # after the read edge
+SAMPLE = (stimulus.CHECKERBOARD_PERIOD - 0.5) * NS   # after the read edge
+READ = 3.5 * NS              # high phase of a read, for the VDDP droop
 VDDP_SETTLE = 30 * NS        # after PD rise
 Q_SETTLE = 2 * NS            # after PD rise
 ENTRY = 10 * NS              # after PD rise
@@ -42,6 +43,8 @@ def measure(wave, vdd, sequence):
     figures = {"errors": errors[stimulus.FAST] + errors[stimulus.SAFE],
                "errors_fast": errors[stimulus.FAST],
                "errors_safe": errors[stimulus.SAFE]}
+    figures["vddp_min_fast_read_v"] = min(window_min(time, vddp, clock_edge(cycle), clock_edge(cycle) + READ)
+                                          for cycle in sequence.reads if cycle.mode == stimulus.FAST)
 
     # power-downs
     wake = []
@@ -60,6 +63,8 @@ def measure(wave, vdd, sequence):
         figures[f"idd_peak_entry{number}_ma"] = window_max(time, idd, pd_rise, pd_rise + ENTRY) * 1e3
         figures[f"idd_peak_wake{number}_ma"] = window_max(time, idd, pd_fall, first_access) * 1e3
     figures["wake_to_read_ns"] = max(wake) / NS
+    figures["idd_peak_wake_ma"] = max(figures[f"idd_peak_wake{number}_ma"]
+                                      for number in range(1, len(sequence.power_downs) + 1))
     return figures
 
 

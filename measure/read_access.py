@@ -62,6 +62,16 @@ def dips(wave, vdd, edge, stop, expected):
     return values
 
 
+def wrong_bits(wave, vdd, sequence):
+    # Each read word is taken from Q half a nanosecond before the next edge.
+    wrong = 0
+    for cycle in sequence.reads:
+        sample = min(cycle.edge * NS + CYCLE, sequence.stop * NS) - 0.5 * NS
+        word = sum(1 << bit for bit in range(BITS) if value_at(wave.time, wave[f"q{bit}"], sample) > vdd / 2)
+        wrong += bin(word ^ cycle.data).count("1")
+    return wrong
+
+
 def measure(wave, vdd, sequence):
     half = vdd / 2
     access, split, dip, energy = [], [], [], []

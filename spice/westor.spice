@@ -100,24 +100,6 @@ XCOL14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pch_n wclk ld15 ld15b iso sae qrst Q15 bl15 blb15 sn15 snb15 vddp VDD VSS column
 
-* estimated column wiring, dropped once the column is drawn and extracted
-XCW0  bl0 blb0 sn0 snb0 Q0 VSS column_wires
-XCW1  bl1 blb1 sn1 snb1 Q1 VSS column_wires
-XCW2  bl2 blb2 sn2 snb2 Q2 VSS column_wires
-XCW3  bl3 blb3 sn3 snb3 Q3 VSS column_wires
-XCW4  bl4 blb4 sn4 snb4 Q4 VSS column_wires
-XCW5  bl5 blb5 sn5 snb5 Q5 VSS column_wires
-XCW6  bl6 blb6 sn6 snb6 Q6 VSS column_wires
-XCW7  bl7 blb7 sn7 snb7 Q7 VSS column_wires
-XCW8  bl8 blb8 sn8 snb8 Q8 VSS column_wires
-XCW9  bl9 blb9 sn9 snb9 Q9 VSS column_wires
-XCW10 bl10 blb10 sn10 snb10 Q10 VSS column_wires
-XCW11 bl11 blb11 sn11 snb11 Q11 VSS column_wires
-XCW12 bl12 blb12 sn12 snb12 Q12 VSS column_wires
-XCW13 bl13 blb13 sn13 snb13 Q13 VSS column_wires
-XCW14 bl14 blb14 sn14 snb14 Q14 VSS column_wires
-XCW15 bl15 blb15 sn15 snb15 Q15 VSS column_wires
-
 * estimated row wiring
 XRW wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pch_n wclk iso sae qrst g gb gd gdb aclk VSS row_wires

@@ -20,6 +20,7 @@ NS = 1e-9
 PIN_DELAY = 0.3      # ns from source to macro pin
 Q_DELAY = 2.0        # ns from the CLK pin crossing to Q
 RAMP = 0.1
+PERIOD = stimulus.CHECKERBOARD_PERIOD
 
 
 class Trace:
@@ -72,13 +73,13 @@ def macro(sequence, flips=(), late=(), early=(), spikes=None):
     q = [Trace() for _ in range(16)]
     for index, cycle in enumerate(sequence.reads):
         crossing = cycle.edge + PIN_DELAY + RAMP / 2
-        arrival = crossing + (9.7 if index in late else Q_DELAY)
+        arrival = crossing + (PERIOD - 0.3 if index in late else Q_DELAY)
         word = cycle.data ^ flips.get(index, 0)
         for bit in range(16):
             q[bit].step(arrival, VDD * (word >> bit & 1))
         if index in early:
             for bit in range(16):
-                q[bit].step(crossing + 9.0, VDD * (1 - (word >> bit & 1)))
+                q[bit].step(crossing + PERIOD - 1.0, VDD * (1 - (word >> bit & 1)))
     word_lines = [Trace() for _ in range(16)]
     for cycle in sequence.accesses:
         word_lines[cycle.address].pulse(cycle.edge + 0.6, cycle.edge + 4.0, VDD)
@@ -131,7 +132,7 @@ def test_clean_memory_has_no_errors(clean):
 
 
 def test_wake_is_the_longer_one(clean):
-    assert clean["wake_to_read_ns"] == pytest.approx(15.0, abs=1e-3)
+    assert clean["wake_to_read_ns"] == pytest.approx(13.8, abs=1e-3)
 
 
 def test_power_down_windows(clean):
@@ -156,6 +157,21 @@ def test_each_power_down_is_kept_apart(sequence, first, second):
         assert figures[f"wl_max_wake{number}_v"] == pytest.approx(spike["wl"][1], abs=1e-6)
         assert figures[f"idd_peak_entry{number}_ma"] == pytest.approx(spike["entry"] * 1e3, abs=1e-6)
         assert figures[f"idd_peak_wake{number}_ma"] == pytest.approx(spike["wake"] * 1e3, abs=1e-6)
+    assert figures["idd_peak_wake_ma"] == pytest.approx(max(first["wake"], second["wake"]) * 1e3, abs=1e-6)
+
+
+def test_vddp_droop_is_taken_in_fast_reads_only(sequence):
+    wave = macro(sequence)
+    reads = sequence.reads
+    fast = next(cycle for cycle in reads if cycle.mode == stimulus.FAST)
+    safe = next(cycle for cycle in reads if cycle.mode == stimulus.SAFE)
+    vddp = wave.columns["vddp"].copy()
+    for cycle, level in ((fast, 1.70), (safe, 1.50)):
+        window = (wave.time > (cycle.edge + 0.9) * NS) & (wave.time < (cycle.edge + 1.6) * NS)
+        vddp[window] = level
+    wave.columns["vddp"] = vddp
+    figures = checkerboard.measure(wave, VDD, sequence)
+    assert figures["vddp_min_fast_read_v"] == pytest.approx(1.70, abs=1e-6)
 
 
 @pytest.mark.parametrize("flips, fast, safe", [
@@ -189,7 +205,7 @@ def test_missing_column_fails(sequence):
 
 def test_short_record_fails(sequence):
     wave = macro(sequence)
-    keep = wave.time < 1130 * NS
+    keep = wave.time < (sequence.stop - 10) * NS
     with pytest.raises(MeasureError, match="outside the record"):
         checkerboard.measure(Waveform({name: values[keep] for name, values in wave.columns.items()}),
                              VDD, sequence)
@@ -213,8 +229,8 @@ def test_script_prints_figures(sequence, tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert figures["errors"] == "1" and figures["errors_fast"] == "1"
-    assert float(figures["wake_to_read_ns"]) == pytest.approx(15.0, abs=1e-3)
-    assert len(figures) == 14
+    assert float(figures["wake_to_read_ns"]) == pytest.approx(13.8, abs=1e-3)
+    assert len(figures) == 16
 
 
 def test_script_fails_without_record(tmp_path):

@@ -171,3 +171,12 @@ def test_script_fails_without_record(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no waveform file" in result.stderr and result.stdout == ""
+
+
+def test_read_words_are_checked():
+    sequence = stimulus.read_access()
+    assert read_access.wrong_bits(macro(), VDD, sequence) == 0
+    assert read_access.wrong_bits(macro(stuck=(1, 3)), VDD, sequence) == 1
+    late = np.full((READS, 16), 1.0)
+    late[2, :] = 9.8
+    assert read_access.wrong_bits(macro(access=late), VDD, sequence) == 16

@@ -70,14 +70,14 @@ def test_checkerboard_counts():
     assert len([cycle for cycle in sequence.cycles if cycle.operation == "write"]) == 32
     assert len(sequence.power_downs) == 2
     for rise, release in sequence.power_downs:
-        assert release - rise == pytest.approx(40.0)
+        assert release - rise == pytest.approx(42.0)
 
 
 def test_checkerboard_wake_reads():
     sequence = stimulus.checkerboard()
     wakes = [sequence.first_access_after(release).edge - release
              for _, release in sequence.power_downs]
-    assert wakes == pytest.approx([9.8, 15.0])
+    assert wakes == pytest.approx([13.8, 12.5])
     assert all(wake <= 20 for wake in wakes)
 
 
@@ -140,7 +140,7 @@ def test_second_wake_parks_clock_high_over_a_trap():
     sequence = stimulus.checkerboard()
     release = sequence.power_downs[1][1]
     parked = [cycle for cycle in sequence.cycles if cycle.edge < release][-1]
-    assert parked.fall == pytest.approx(release + 10)
+    assert parked.fall == pytest.approx(release + 9)
     pins = pins_at(stimulus.waveforms(sequence), release + 5)
     assert pins["clk_src"] == 1 and pins["en_src"] == 1 and pins["we_src"] == 1
     assert all(pins[f"d_src{bit}"] == 1 for bit in range(16))

@@ -185,7 +185,7 @@ CELLS["sae_chain"] = {
     "ports": [("RCLK", "in"), ("MODE", "in"), ("RD_N", "out"), ("ISO", "out"), ("SAE", "out"),
               ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")],
     "devices": [
-        *chain("F", "RCLK", "fast", 2, 0.42, 0.42, 0.2, "FAST pulse for about 0.3 V of bitline at tt"),
+        *chain("F", "RCLK", "fast", 2, 0.42, 0.42, 0.3, "FAST pulse long enough for the cold corners"),
         *inv("M", "MODE", "modeb", 0.42, 0.42, "mode select"),
         *nand("HF", ["fast", "MODE"], "hold_fast", 0.42, 0.42, "FAST release"),
         *nand("SI", ["fast", "modeb"], "safe_in", 0.42, 0.42, "SAFE extension idle in FAST reads"),

@@ -13,30 +13,30 @@ C {opin.sym} 0 80 0 0 {name=p4 lab=SAE}
 C {iopin.sym} 0 100 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} 0 120 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 0 140 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNF0 L=0.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNF0 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l_MNF0_D sig_type=std_logic lab=F0}
 C {lab_pin.sym} 180 200 0 0 {name=l_MNF0_G sig_type=std_logic lab=RCLK}
 C {lab_pin.sym} 220 230 0 1 {name=l_MNF0_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l_MNF0_B sig_type=std_logic lab=VSS}
-T {FAST pulse for about 0.3 V of bitline at tt} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=MPF0 L=0.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {FAST pulse long enough for the cold corners} 260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=MPF0 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l_MPF0_D sig_type=std_logic lab=F0}
 C {lab_pin.sym} 600 200 0 0 {name=l_MPF0_G sig_type=std_logic lab=RCLK}
 C {lab_pin.sym} 640 170 0 1 {name=l_MPF0_S sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 640 200 0 1 {name=l_MPF0_B sig_type=std_logic lab=VDD}
-T {FAST pulse for about 0.3 V of bitline at tt} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MNF1 L=0.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {FAST pulse long enough for the cold corners} 680 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MNF1 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l_MNF1_D sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1020 200 0 0 {name=l_MNF1_G sig_type=std_logic lab=F0}
 C {lab_pin.sym} 1060 230 0 1 {name=l_MNF1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 200 0 1 {name=l_MNF1_B sig_type=std_logic lab=VSS}
-T {FAST pulse for about 0.3 V of bitline at tt} 1100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=MPF1 L=0.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {FAST pulse long enough for the cold corners} 1100 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=MPF1 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 230 0 1 {name=l_MPF1_D sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1440 200 0 0 {name=l_MPF1_G sig_type=std_logic lab=F0}
 C {lab_pin.sym} 1480 170 0 1 {name=l_MPF1_S sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 1480 200 0 1 {name=l_MPF1_B sig_type=std_logic lab=VDD}
-T {FAST pulse for about 0.3 V of bitline at tt} 1520 240 0 0 0.2 0.2 {}
+T {FAST pulse long enough for the cold corners} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MNM L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l_MNM_D sig_type=std_logic lab=modeb}
 C {lab_pin.sym} 180 460 0 0 {name=l_MNM_G sig_type=std_logic lab=MODE}
