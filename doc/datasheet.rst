@@ -12,10 +12,10 @@ The sense amplifier is a latch that PMOS pass gates isolate from the bitlines
 before its NMOS tail turns on. A PMOS header powers the periphery (VDDP) down
 while the array keeps its data on VDD.
 
-This is the first transistor-level cut. Its figures come from the schematic
-(xschem leaf cells under the hand-written column and macro SPICE, with
-estimated wire loads). The column is not drawn yet, so no figure comes from
-an extracted layout, and the real-number model is not built.
+Sections 6 and 7 keep the figures of the first transistor-level cut, on the
+schematic with estimated wire loads. The present design runs the extracted
+column slice in all 16 columns, and its figures are in section 8 and in the
+table of the README. The real-number model is not built.
 
 2 Pins
 ======

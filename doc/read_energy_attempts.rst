@@ -61,18 +61,81 @@ Each attempt and its figure are listed below.
 Attempt 3 made no difference because the falling bitline is already empty
 when ISO closes. Attempts 1 and 2 are in the cells. Attempt 3 was not kept.
 
-4 What remains
+4 Attempts on the second revision
+=================================
+
+The second revision of the plan ends the word line at the selected tap
+through the gated predecoder clock, closes ISO after the word line has
+fallen, gates the SAFE extension off in FAST reads and closes the data
+latches only in writes. Each attempt below was measured by make
+energy-split, which runs the raising read of read_access (the window from
+60 ns to 70 ns, with all four address bits toggling) at tt on the schematic
+with every periphery block on its own VDDP branch. Attempt 6 was also
+measured by read_access at tt on the extracted column (signoff sim of
+read_access at tt, tt and ss_cold and sf_cold). The following table gives
+each attempt's block split in pJ.
+
++---------------------------------+--------+--------+--------+
+| Block                           | 4      | 5      | 6      |
++=================================+========+========+========+
+| Precharge (bitlines, sense      | 0.77   | 0.58   | 1.09   |
+| nodes)                          |        |        |        |
++---------------------------------+--------+--------+--------+
+| Output latches and Q            | 2.01   | 2.03   | 1.87   |
++---------------------------------+--------+--------+--------+
+| Control                         | 0.60   | 0.58   | 0.54   |
++---------------------------------+--------+--------+--------+
+| SAE and ISO chain and lines     | 0.53   | 0.48   | 0.38   |
++---------------------------------+--------+--------+--------+
+| Control and address latches     | 0.30   | 0.25   | 0.25   |
++---------------------------------+--------+--------+--------+
+| Predecoders                     | 0.22   | 0.14   | 0.15   |
++---------------------------------+--------+--------+--------+
+| Sense amplifiers                | 0.12   | 0.10   | 0.12   |
++---------------------------------+--------+--------+--------+
+| Word-line drivers               | 0.09   | 0.07   | 0.07   |
++---------------------------------+--------+--------+--------+
+| Total of the raising read       | 4.65   | 4.23   | 4.46   |
++---------------------------------+--------+--------+--------+
+
+The attempts differ as follows.
+
++-----+--------------------------------------------------+---------------------------------+
+| No. | Change                                           | Result                          |
++=====+==================================================+=================================+
+| 4   | Second revision as planned: FAST tap of four     | 4.65 pJ on the schematic with   |
+|     | minimum inverters, 0.6 um isolation gates, lean  | the first estimates of wire     |
+|     | NAND-free output latch, data latches closed only | (bitline 15 fF, sense node      |
+|     | in writes                                        | 2 fF, rows 20 fF). Bitline      |
+|     |                                                  | swing 0.5 V at tt               |
++-----+--------------------------------------------------+---------------------------------+
+| 5   | FAST tap of two inverters at 0.2 um channel,     | 4.23 pJ on the schematic. On    |
+|     | tail 0.84 um, latch foot 0.42 um, Q buffer       | the first extracted column      |
+|     | 0.42/0.84 um, precharge 0.5 um, lighter PCH_N    | 5.44 pJ at tt, and a split of   |
+|     | driver, static predecoder of 0.84 um NAND2       | 46 mV at 1.62 V and -40 C, so   |
+|     |                                                  | the cold corners failed         |
++-----+--------------------------------------------------+---------------------------------+
+| 6   | Compacted output latch in the slice (its nodes   | 4.47 pJ at tt on the extracted  |
+|     | from 4 to 6.5 fF down to 0.5 to 1.9 fF of wire,  | column (4.46 pJ split on the    |
+|     | SAE 4.5 to 1.5 fF a slice), FAST tap at 0.3 um   | schematic). Split 506 mV at tt, |
+|     | channel for the cold corners                     | 322 mV at ss_cold, 382 mV at    |
+|     |                                                  | sf_cold; access 3.13 ns at      |
+|     |                                                  | ss_cold                         |
++-----+--------------------------------------------------+---------------------------------+
+
+5 What remains
 ==============
 
-The row stays missed and is listed on signoff/pending with its figure. The
-following estimate, made from the block split of section 2 and the device
-sizes, shows how far the present architecture can go. The periphery was sized
-for speed (FAST access 1.78 ns against 5 ns at 1.62 V), so its drivers, the
-SAFE chain (which toggles in FAST reads too) and the output latches can all be
-made lighter, for about 1 pJ. A word line released from the tap instead of
-SAE, so that it falls as ISO closes, would take about 0.6 pJ off the bitline
-restore. The Q loads stay at about 1.7 pJ on a read that raises every bit, and
-each falling sense node costs about 0.04 pJ. That leaves about 5.5 pJ for the
-larger of the two reads, still over the 4 pJ limit, so a further attempt needs
-a change of the plan (a word line that tracks the cell current through a
-replica column, and smaller sense nodes) and its review.
+The row stays missed, with 4.47 pJ on the extracted column as its best figure
+that also holds the cold corners, and is listed on signoff/pending. Three
+attempts on this structure have been made. The floor of the raising read is
+set by the 16 Q loads (about 1.6 pJ), the 16 sense nodes that fall to 0 V and
+are restored (about 9 fF each with the slice's wire, 0.47 pJ), and the
+address toggle through four input latches and the static predecoder (about
+0.35 pJ). The tap is a chain of gates, so its pulse stretches at the slow
+corner by about the same factor as the cell current falls, and the pulse
+that keeps 150 mV on the sense nodes at ss_cold gives about 0.5 V of bitline
+swing at tt. The tap at 0.2 um channel, with 0.3 V at tt, lost the cold
+corners. A further attempt needs a word-line pulse that tracks the cell
+current (a replica bitline) and a sense node lighter than the slice now
+draws (3.7 fF of wire), which is a change of the plan and needs its review.

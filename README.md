@@ -30,33 +30,35 @@ self-timed chain, FAST or SAFE, chosen by the MODE pin.
 
 ## Results
 
-The table gives the worst figure of each row over its corners, from one run
-of `signoff run signoff/westor.toml` on this machine (verdict SIGNOFF OPEN,
-34 minutes with six runs at once). Every figure comes from ngspice on the schematic
-netlists: xschem leaf cells under the hand-written column and macro SPICE,
-with estimated wire loads. No layout has been drawn or extracted and the
-real-number model is not built, so no figure comes from an extracted layout
-or from the model.
+The table gives the worst figure of each row over the corners that were run.
+Access, split and energy come from `signoff sim` of read_access at tt,
+ss_cold and sf_cold (each at 1.62 V at both temperature ends too) with the
+extracted column slice in all 16 columns. The checkerboard figures come
+from `signoff sim` of checkerboard at all five corners on the same netlist.
+Offset and SNM come from the schematic. The other leaf cells are schematic
+in every run, and no figure comes from the real-number model, which is not
+built. The CI run of `signoff run` prints the verdict of record.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
-| function_typical | 0 bits | 0 bits | tt, both modes and both wakes | met |
-| checkerboard | 0 bits | 0 bits | all five corners | met on the schematic |
-| wake_read | at most 20 ns | 15.02 ns | fs_hot | met on the schematic |
-| access_fast | at most 5.0 ns | 2.15 ns | ss_cold, 1.62 V, -40 C | met on the schematic |
-| access_fast_stretch | at most 3.5 ns | 2.15 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
-| split_fast | at least 100 mV | 299 mV | sf_cold | met on the schematic |
-| read_energy | at most 4.0 pJ | 7.31 pJ | tt | missed, on signoff/pending |
-| sa_offset_sigma | at most 15 mV | 7.83 mV | tt, 30 samples | met |
-| read_snm | at least 120 mV | 333 mV | sf_cold | met |
-| read_snm_mismatch | at least 40 mV | 320 mV | tt, 30 samples | met (stretch) |
-| pd_current | at most 1 uA | 0.171 uA | tt | met |
-| pd_current_fast_hot | reported | 6.28 uA | ff_hot | reported |
+| function_typical, checkerboard | 0 bits | 0 bits | all five corners, both modes, both wakes | met, extracted column |
+| wake_read | at most 20 ns | 13.82 ns | fs_hot | met, extracted column |
+| access_fast | at most 5.0 ns | 3.13 ns | ss_cold, 1.62 V, -40 C | met, extracted column |
+| access_fast_stretch | at most 3.5 ns | 3.13 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
+| split_fast | at least 100 mV | 322 mV | ss_cold, 1.62 V, -40 C | met, extracted column |
+| read_energy | at most 4.0 pJ | 4.47 pJ | tt | missed after three attempts, on signoff/pending |
+| sa_offset_sigma | at most 15 mV | 11.78 mV | tt, 30 samples | met, schematic |
+| read_snm | at least 120 mV | 333 mV | sf_cold | met, schematic |
+| pd_current | at most 1 uA | 0.136 uA | tt | met, signoff sim of pd_current on the schematic column, before the slice went in |
+| wake_current (own row) | at most 10 mA | 6.20 mA | ff_hot | met, extracted column |
+| vddp_fast_read (own row) | at least 1.539 V | 1.605 V | ss_cold | met, extracted column |
 | model_agreement, bist rows | | none | | not built, on signoff/pending |
 
-The rows that the specification asks for on the extracted column still run
-on the schematic, and signoff/pending lists them and every part not built.
-The datasheet is doc/datasheet.rst.
+The drawn column slice passes DRC, LVS and its own bench at tt, ss_cold and
+ff_hot (`signoff run signoff/column.toml`). Signoff gives it an area of
+250.6 um2 (5.11 um by 49.04 um, the bitcell 8.67 um2) and 69.8 fF of wiring.
+The datasheet is doc/datasheet.rst, and every row still open is on
+signoff/pending.
 
 ## Set-up and use
 
@@ -65,16 +67,22 @@ The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice and
 sign-off run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that everything that failed stands on the pending list.
 
-On a fresh machine, these two commands build the netlists and a Python venv
-for the measurements. The first runs a typical write and read of the macro
-(read_access at tt), the second runs the tests.
+On a fresh machine, these two commands build the netlists, the column layout
+and a Python venv for the measurements. The first runs a typical write and
+read of the macro (read_access at tt on the extracted column), says whether
+every word read back what was written, prints its figures and exits 0 when
+the macro works, whatever row is still pending. The second runs the tests.
 
 ```
 make typical
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does with `.ci/run`.
+`make signoff` runs the whole sign-off, as CI does with `.ci/run`, with one
+job a core and 2.5 GB of memory a job. Longer design runs are make targets:
+`make energy-split` (read energy by block), `make column-mismatch` (the column
+bench under 30 mismatch samples) and `make crossings` (each block's bench at
+the crossings of the supply and temperature ranges).
 
 ## Files
 
@@ -83,9 +91,10 @@ The folders hold the following.
 | Folder | Contents |
 |--------|----------|
 | xschem/ | leaf schematics, typed out by xschem/draw.py from the device tables in xschem/cells.py |
+| layout/ | Magic script of the column slice and its plot |
 | spice/ | hand-written column, wire loads and macro |
 | bench/ | ngspice decks, their harness, and the stimulus generator bench/stimulus.py with its outputs |
 | measure/ | Python measurements of access, split, energy, SNM and the checkerboard |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| tests/ | tests of the measurements and of the stimulus |
+| tests/ | tests of the measurements and of the stimulus, and the planted faults |
 | doc/ | datasheet, design review, changes to the plan, design failure notes |
