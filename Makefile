@@ -91,8 +91,8 @@ plots: $(PYTHON)
 
 .PHONY: column-mismatch
 
-# 30 samples at ss_cold and at sf_cold, still on the schematic column.
-column-mismatch: netlists
+# 30 samples at ss_cold and at sf_cold, on the extracted slice.
+column-mismatch: netlists layout
 	signoff sim bench/column_mismatch.toml column -j 2 --out build/column_mismatch
 
 # ----------------------------------------------------------------------------

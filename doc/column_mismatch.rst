@@ -87,3 +87,14 @@ read and the sample gave no figure. The source pulse is now 0.15 ns. At the
 WL port it is 0.21 ns at ss_cold and 0.22 ns at sf_cold in the nominal runs,
 wider than the 0.12 ns that the macro's FAST tap is meant to give, so these
 splits stand above those of a FAST read in the macro.
+
+5 Changes since this run
+========================
+
+The run above used the schematic column with a sense pair of 1.0 um, whose
+offset sigma of 15.55 mV is over the limit of the specification. The pair is
+now 1.4 um over two fingers, with an offset sigma of 11.78 mV (signoff sim of
+sa_offset at tt, 30 samples), so six sigmas are 70.7 mV, and the split row of
+bench/column_mismatch.toml holds that figure. The configuration now runs the
+extracted slice as drawn after its output latch was compacted. The run has
+not been made again on that netlist, and signoff/pending lists it.

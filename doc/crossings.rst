@@ -327,3 +327,13 @@ shows 439 mV to 505 mV at the same points. Note that its word-line pulse is
 widened to 0.15 ns at the source, against the macro's FAST pulse of about
 0.12 ns at ss_cold. ff_hot_1v62 passes with 109 mV, the smallest margin among
 the points that pass.
+
+10 Changes since this run
+=========================
+
+After this run the FAST tap was lengthened from a channel of 0.2 um to 0.3
+um and the output latch of the slice was compacted. On that design, signoff
+sim of read_access gave a split of 322 mV at ss_cold and 382 mV at sf_cold
+(1.62 V, -40 C) on the extracted column, and the checkerboard read every word
+at all five corners. The crossings have not been run again on it, and
+signoff/pending lists them.
