@@ -200,24 +200,63 @@ and sense-node restore takes 2.0 pJ because the cell reads 133 uA at tt.
 8 Verification runs
 ===================
 
-The CPU time of each run is given below, for one ngspice thread with the KLU
-solver on this machine. The tt checkerboard ran alone. The ss_cold one ran
-with six other macro runs beside it, by `signoff sim signoff/westor.toml
-checkerboard --corner ss_cold`, and is under the 25 CPU-minutes that the
-plan allows a checkerboard run, so the bench keeps its shape and its
-`minutes` of 40. Every macro run holds about 2.5 GB, so CI runs sign-off
-with six runs at once.
+The figures of the present design come from one run of .ci/run on a clean
+clone of main (commit f83c80a) with an empty HOME and nothing beside it, on
+this machine with 8 cores, in which signoff chose 8 jobs. Every macro run
+holds the extracted column slice in all 16 columns, with the other leaf cells
+on the schematic. The verdicts were SIGNOFF PASS for the column and SIGNOFF
+OPEN for the macro, whose open rows are all on signoff/pending. The following
+table gives the worst figure of each row in that run.
 
-+-------------------------------+-------------------+
-| Run                           | CPU time          |
-+===============================+===================+
-| checkerboard, tt              | 21.0 min          |
-+-------------------------------+-------------------+
-| checkerboard, ss_cold         | 23.2 min          |
-+-------------------------------+-------------------+
-| read_access, tt               | 3.0 min           |
-+-------------------------------+-------------------+
++-----------------------+------------+-------------+-----------------------------+
+| Row                   | Limit      | Worst       | Where                       |
++=======================+============+=============+=============================+
+| checkerboard          | 0 bits     | 0 bits      | all five corners            |
++-----------------------+------------+-------------+-----------------------------+
+| wake_read             | 20 ns      | 13.82 ns    | fs_hot                      |
++-----------------------+------------+-------------+-----------------------------+
+| access_fast           | 5.0 ns     | 3.13 ns     | ss_cold, 1.62 V, -40 C      |
++-----------------------+------------+-------------+-----------------------------+
+| split_fast            | 100 mV     | 322 mV      | ss_cold                     |
++-----------------------+------------+-------------+-----------------------------+
+| read_energy           | 4.0 pJ     | 4.47 pJ     | tt (missed, pending)        |
++-----------------------+------------+-------------+-----------------------------+
+| sa_offset_sigma       | 15 mV      | 11.78 mV    | tt, 30 samples              |
++-----------------------+------------+-------------+-----------------------------+
+| read_snm              | 120 mV     | 332.8 mV    | sf_cold                     |
++-----------------------+------------+-------------+-----------------------------+
+| pd_current            | 1 uA       | 0.137 uA    | tt                          |
++-----------------------+------------+-------------+-----------------------------+
+| pd_current_fast_hot   | reported   | 5.81 uA     | ff_hot                      |
++-----------------------+------------+-------------+-----------------------------+
+| wake_current (own)    | 10 mA      | 6.20 mA     | ff_hot                      |
++-----------------------+------------+-------------+-----------------------------+
+| vddp_fast_read (own)  | 1.539 V    | 1.605 V     | ss_cold                     |
++-----------------------+------------+-------------+-----------------------------+
+| column_errors         | 0 bits     | 0 bits      | tt, ss_cold, ff_hot, slice  |
++-----------------------+------------+-------------+-----------------------------+
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 35
-minutes of wall time and 187 CPU-minutes on 8 cores, with sign-off running
-six runs at once.
+The CPU time of each bench in the same run is given below. Each ngspice run
+has one thread, so the time from its start to its end is its CPU time.
+
++-----------------------+------+-------------+
+| Bench                 | Runs | CPU-minutes |
++=======================+======+=============+
+| checkerboard          | 5    | 123.1       |
++-----------------------+------+-------------+
+| read_access           | 15   | 71.5        |
++-----------------------+------+-------------+
+| pd_current            | 2    | 19.2        |
++-----------------------+------+-------------+
+| sa_offset             | 30   | 1.5         |
++-----------------------+------+-------------+
+| snm, with its fault   | 35   | 0.3         |
++-----------------------+------+-------------+
+| column                | 3    | 0.3         |
++-----------------------+------+-------------+
+
+The whole run took 34 minutes of wall time and 216 CPU-minutes, which is
+over the 180 CPU-minutes that the plan allows CI. A checkerboard run took
+about 25 CPU-minutes with eight runs sharing the machine, against its
+time-out of 40 minutes, so one run on one core stays inside it. A run held to
+two cores has not been made.

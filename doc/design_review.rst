@@ -159,9 +159,9 @@ stand are listed below.
 |     |                                  |             | lighter                          | Attempts, attempts 4 onward)     |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R9  | The CPU table of the plan sums   | Breaks CI   | The checkerboard runs at a 7 ns  | the CPU minutes of each bench    |
-|     | to about 320 CPU-minutes, 160    |             | period (838.7 ns in all), and    | and of one measured CI run,      |
-|     | minutes on a 2-core machine      |             | faults aim at the snm bench and  | recorded in the Westor           |
-|     |                                  |             | the column's LVS                 | Datasheet, section 8             |
+|     | to about 320 CPU-minutes, 160    |             | period (838.7 ns in all), and    | and of one measured CI run       |
+|     | minutes on a 2-core machine      |             | faults aim at the snm bench and  | (Westor Datasheet, section 8):   |
+|     |                                  |             | the column's LVS                 | 216 CPU-minutes, still over 180  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R10 | CI ran six jobs on any machine,  | Breaks CI   | .ci/run sets the jobs from the   | .ci/run prints the jobs it       |
 |     | so on two cores every            |             | cores and from 2.5 GB of memory  | chose. A run held to two cores   |
