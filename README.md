@@ -49,7 +49,7 @@ built. The CI run of `signoff run` prints the verdict of record.
 | read_energy | at most 4.0 pJ | 4.47 pJ | tt | missed after three attempts, on signoff/pending |
 | sa_offset_sigma | at most 15 mV | 11.78 mV | tt, 30 samples | met, schematic |
 | read_snm | at least 120 mV | 333 mV | sf_cold | met, schematic |
-| pd_current | at most 1 uA | 0.136 uA | tt | met, signoff sim of pd_current on the schematic column, before the slice went in |
+| pd_current | at most 1 uA | 0.137 uA | tt | met, CI run of section 8 of the datasheet |
 | wake_current (own row) | at most 10 mA | 6.20 mA | ff_hot | met, extracted column |
 | vddp_fast_read (own row) | at least 1.539 V | 1.605 V | ss_cold | met, extracted column |
 | model_agreement, bist rows | | none | | not built, on signoff/pending |
