@@ -11,7 +11,7 @@ if __package__ in (None, ""):
 
 from bench import stimulus
 from measure.crossing import (FALLING, NS, RISING, crossing_near, run, signoff_dir, signoff_vdd,
-                              value_at, window_max, window_min)
+                              window_max, window_min, word_at)
 from measure.wavefile import read
 
 WORDS = 16
@@ -34,17 +34,19 @@ def measure(wave, vdd, sequence):
     def clock_edge(cycle):
         return crossing_near(time, wave["clk"], half, RISING, cycle.edge * NS, "clk")
 
-    # read data
+    # read data, and the VDDP droop of FAST reads
     errors = {stimulus.FAST: 0, stimulus.SAFE: 0}
+    droop = []
     for cycle in sequence.reads:
-        sample = clock_edge(cycle) + SAMPLE
-        word = sum(1 << bit for bit in range(BITS) if value_at(time, q[bit], sample) > half)
+        edge = clock_edge(cycle)
+        word = word_at(wave, edge + SAMPLE, half, BITS)
         errors[cycle.mode] += bin(word ^ cycle.data).count("1")
+        if cycle.mode == stimulus.FAST:
+            droop.append(window_min(time, vddp, edge, edge + READ))
     figures = {"errors": errors[stimulus.FAST] + errors[stimulus.SAFE],
                "errors_fast": errors[stimulus.FAST],
-               "errors_safe": errors[stimulus.SAFE]}
-    figures["vddp_min_fast_read_v"] = min(window_min(time, vddp, clock_edge(cycle), clock_edge(cycle) + READ)
-                                          for cycle in sequence.reads if cycle.mode == stimulus.FAST)
+               "errors_safe": errors[stimulus.SAFE],
+               "vddp_min_fast_read_v": min(droop)}
 
     # power-downs
     wake = []

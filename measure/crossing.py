@@ -61,6 +61,10 @@ def value_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
+def word_at(wave, moment, half, bits=16):
+    return sum(1 << bit for bit in range(bits) if value_at(wave.time, wave[f"q{bit}"], moment) > half)
+
+
 def window(time, values, start, stop):
     if start < time[0] - SLACK or stop > time[-1] + SLACK or stop <= start:
         raise MeasureError(f"window {start / NS:.3f} ns to {stop / NS:.3f} ns lies outside the record")

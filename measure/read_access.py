@@ -14,7 +14,7 @@ import numpy as np
 from bench import stimulus
 from measure.crossing import (FALLING, NS, RISING, crossing_near, crossings_between,
                               first_crossing, integral, run, signoff_dir, signoff_vdd, value_at,
-                              window_min)
+                              window_min, word_at)
 from measure.wavefile import MeasureError, read
 
 BITS = 16
@@ -67,7 +67,7 @@ def wrong_bits(wave, vdd, sequence):
     wrong = 0
     for cycle in sequence.reads:
         sample = min(cycle.edge * NS + CYCLE, sequence.stop * NS) - 0.5 * NS
-        word = sum(1 << bit for bit in range(BITS) if value_at(wave.time, wave[f"q{bit}"], sample) > vdd / 2)
+        word = word_at(wave, sample, vdd / 2, BITS)
         wrong += bin(word ^ cycle.data).count("1")
     return wrong
 

@@ -1,9 +1,11 @@
 * ============================================================================
 * wires.spice - estimated wire loads of the column and the rows
 * ============================================================================
-* The column estimate is the wire of the extracted slice (BL 6.2 fF, SN 6.3
-* fF, Q 1.6 fF), kept for schematic runs of the split by block. The macro runs the
-* extracted slice, which carries its own 5.11 um share of every row line, so
+* The column estimate is the wire of the first extracted slice (BL 6.2 fF,
+* SN 6.3 fF, Q 1.6 fF), kept for schematic runs of the split by block. The
+* compacted slice has 3.7 fF on SN and 0.3 fF on Q, so the split overstates
+* those two nodes. The macro runs the extracted slice, which carries its own
+* 5.11 um share of every row line, so
 * the row estimates cover only the run from the periphery to the array edge
 * (about 40 um of metal at 0.1 fF/um) and the periphery's own lines.
 
