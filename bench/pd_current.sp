@@ -15,7 +15,10 @@ Westor supply current in power-down
 
 .control
 save vidd#branch v(xdut.vddp)
-tran 50p 420n 0 50p
+* Steps of up to 1 ns: the writes take no figure, and the current in
+* power-down changes slowly. At tt the current is within 0.1% of that with
+* 50 ps steps, for about a third of the CPU.
+tran 50p 420n 0 1n
 meas tran idd_avg avg i(vidd) from=320n to=420n
 meas tran vddp_end_v find v(xdut.vddp) at=419n
 let idd_ua = idd_avg * 1e6
