@@ -5,8 +5,8 @@ Westor Column Under Mismatch
 1 Testbench
 ===========
 
-The column testbench simulates one column of the array alone, with its
-estimated wire loads beside it. Every control (the 16 word lines, PCH_N,
+The column testbench simulates one column of the array alone: the slice
+extracted from its drawn layout, with its wiring capacitance. Every control (the 16 word lines, PCH_N,
 WCLK, D, DB, ISO, SAE and QRST) is driven from a PWL source with 100 ps
 edges through sky130_fd_sc_hd__buf_2, VDD and VDDP are fed through 0.5 ohm
 each, and Q is loaded with the input of sky130_fd_sc_hd__inv_2 and 20 fF.
@@ -45,56 +45,68 @@ The testbench prints the following figures.
 The mismatch run is ``make column-mismatch``, which runs the column testbench
 with 30 fixed-seed mismatch samples at ss_cold (1.62 V, -40 C) and at sf_cold
 (1.62 V, -40 C) and writes its figures under build/column_mismatch. Every
-figure here comes from that run on the schematic netlists: xschem leaf cells
-under the hand-written column SPICE, with the estimated wire loads. No
-extracted layout was simulated. The kit buffers carry mismatch as well, so
-the word-line pulse at the column varies from sample to sample.
+figure here comes from one run on commit 2355ae7 with a clean working tree,
+on the column slice extracted from build/layout/column.gds (capacitance
+only). The kit buffers carry mismatch as well, so the word-line pulse at the
+column varies from sample to sample. The run took 4.3 minutes with two
+simulations at once, and 8.2 CPU-minutes.
 
 The offset limit comes from one run of the sa_offset testbench at tt with 30
-samples, which gave a sigma of 15.55 mV on the sense amplifier as simulated
-here. That sigma is above the 15 mV limit of the sense amplifier's own row.
-Six sigmas are 93.3 mV. The sigma was not measured at the slow corners.
+samples, which gave a sigma of 11.78 mV on the sense amplifier with its pair
+of 1.4 um over two fingers. Six sigmas are 70.7 mV, the limit of the split
+row of bench/column_mismatch.toml. The sigma was not measured at the slow
+corners.
 
 3 Results
 =========
 
-Every sample of both corners read every bit correctly and flipped every
-written cell. The figures over the 30 samples of each corner are given below.
+Every sample of sf_cold, and 29 of the 30 samples of ss_cold, read every bit
+correctly and flipped every written cell. ss_cold sample 24 failed, as
+section 4 explains, so the rows of the run end "not measured" and the run
+exits with an error. The figures over the samples that passed are given
+below.
 
-+---------+-------------+--------------+-----------------+---------------+--------------+
-| Corner  | read_errors | write_errors | Smallest split  | Mean split    | Split sigma  |
-+=========+=============+==============+=================+===============+==============+
-| ss_cold | 0           | 0            | 398.6 mV        | 508.1 mV      | 33.3 mV      |
-|         |             |              | (sample 24)     |               |              |
-+---------+-------------+--------------+-----------------+---------------+--------------+
-| sf_cold | 0           | 0            | 521.1 mV        | 549.9 mV      | 15.9 mV      |
-|         |             |              | (sample 2)      |               |              |
-+---------+-------------+--------------+-----------------+---------------+--------------+
++---------+---------+-------------+--------------+-----------------+------------+-------------+
+| Corner  | Samples | read_errors | write_errors | Smallest split  | Mean split | Split sigma |
++=========+=========+=============+==============+=================+============+=============+
+| ss_cold | 29      | 0           | 0            | 419.3 mV        | 467.0 mV   | 17.6 mV     |
+|         |         |             |              | (sample 18)     |            |             |
++---------+---------+-------------+--------------+-----------------+------------+-------------+
+| sf_cold | 30      | 0           | 0            | 466.0 mV        | 492.7 mV   | 13.4 mV     |
+|         |         |             |              | (sample 13)     |            |             |
++---------+---------+-------------+--------------+-----------------+------------+-------------+
 
-The smallest split, 398.6 mV, is 4.3 times the six-sigma offset of 93.3 mV.
+The smallest split, 419.3 mV, is 5.9 times the six-sigma offset of 70.7 mV.
 In the sample that gave it, the word-line buffer's own mismatch shortened the
-pulse at the port to 158 ps, against 215 ps in the nominal run at ss_cold, so
-part of the spread of the split comes from the testbench buffer and not from
-the column. The 60 runs took about 5.7 CPU-minutes, 5.7 s each.
+pulse at the port to 176 ps, the shortest of the samples that passed, so part
+of the spread of the split comes from the testbench buffer and not from the
+column. The smallest bitline split as ISO closed was 464 mV at ss_cold.
 
-4 Limitations
-=============
+4 Failure
+=========
+
+In ss_cold sample 24 the sky130_fd_sc_hd__buf_2 on WL0 turned the 0.15 ns
+source pulse into a runt that peaked at 0.79 V, under the half level, in both
+reads of the farthest cell. The cell was never opened, the bitlines split by
+0.57 mV, and the testbench counted one read error and two write errors, as
+it judges each write on the read after it. A rerun of the sample's deck
+under the sign-off start-up file gave the same figures and the word-line
+peak. The same sample passed on the schematic column with 158 ps at the
+port, so the drawn word-line wire is what brings the buffer under its limit.
+
+The sample stays in the run, and signoff/pending lists it. The testbench's
+word-line drive is a kit buffer, while the macro drives each word line from
+its own NOR driver with a FAST pulse that is 0.33 ns wide at the half level
+and peaks at 1.25 V at ss_cold and -40 C. The macro's pulse path has not been
+run under mismatch. The design note Read Pulse Swallowed by a Testbench
+Buffer gives the history of this failure.
+
+5 Earlier runs
+==============
 
 The first mismatch run used a word-line pulse of 0.12 ns at the source, the
-FAST pulse at ss_cold. In ss_cold sample 24 the buffer on WL0 swallowed the
-read pulse (the word line peaked at 0.44 V), so the farthest cell was never
-read and the sample gave no figure. The source pulse is now 0.15 ns. At the
-WL port it is 0.21 ns at ss_cold and 0.22 ns at sf_cold in the nominal runs,
-wider than the 0.12 ns that the macro's FAST tap is meant to give, so these
-splits stand above those of a FAST read in the macro.
-
-5 Changes since this run
-========================
-
-The run above used the schematic column with a sense pair of 1.0 um, whose
-offset sigma of 15.55 mV is over the limit of the specification. The pair is
-now 1.4 um over two fingers, with an offset sigma of 11.78 mV (signoff sim of
-sa_offset at tt, 30 samples), so six sigmas are 70.7 mV, and the split row of
-bench/column_mismatch.toml holds that figure. The configuration now runs the
-extracted slice as drawn after its output latch was compacted. The run has
-not been made again on that netlist, and signoff/pending lists it.
+FAST pulse at ss_cold, and lost ss_cold sample 24 the same way (the word
+line peaked at 0.44 V). The source pulse was widened to 0.15 ns. A second
+run, on the schematic column with a sense pair of 1.0 um (offset sigma
+15.55 mV, over the limit of the specification), passed all 60 samples with
+a smallest split of 398.6 mV.

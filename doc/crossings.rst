@@ -11,12 +11,11 @@ with one supply and one temperature end. This document gives the shortest
 testbench of each block at the crossings of those ranges that the corners
 leave out.
 
-Every figure comes from one run of ``make crossings``, whose figures and logs
-are written under build/crossings. The run was made on commit 43de77d of
-2026-12-24, with a working tree that held uncommitted changes. Among them,
-the macro netlist had dropped the column's estimated wire loads, and the
-models configuration listed the drawn column with its layout. The run took
-27 minutes with at most three simulations at once, and 80 CPU-minutes.
+Every figure comes from one run of ``make crossings`` on commit 2355ae7 of
+2026-12-24, with a clean working tree, whose figures and logs are written
+under build/crossings. The run took 27.5 minutes with at most three
+simulations at once, and 80 CPU-minutes. Section 9 gives the failures of the
+first run, made on an earlier state of the design, and how they were mended.
 
 The netlist behind each testbench is given below. Only the column is drawn,
 so every other block is simulated from its schematic.
@@ -194,75 +193,76 @@ cell, gives the figures below. The split is taken on the sense nodes at SAE.
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
 | Point          | Read errors | Write errors | Split (mV) | Bitline split (mV) | WL pulse (ps) | Status |
 +================+=============+==============+============+====================+===============+========+
-| ss_cold_1v62   | 0           | 0            | 439        | 785                | 214           | met    |
+| ss_cold_1v62   | 0           | 0            | 481        | 833                | 214           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ss_cold_1v98   | 0           | 0            | 751        | 1202               | 197           | met    |
+| ss_cold_1v98   | 0           | 0            | 800        | 1297               | 197           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ff_hot_1v62    | 0           | 0            | 657        | 701                | 178           | met    |
+| ff_hot_1v62    | 0           | 0            | 708        | 765                | 178           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_cold_1v62   | 0           | 0            | 465        | 1413               | 237           | met    |
+| sf_cold_1v62   | 0           | 0            | 498        | 1453               | 237           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_cold_1v98   | 0           | 0            | 760        | 1684               | 200           | met    |
+| sf_cold_1v98   | 0           | 0            | 793        | 1751               | 200           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_hot_1v62    | 0           | 0            | 607        | 872                | 198           | met    |
+| sf_hot_1v62    | 0           | 0            | 645        | 947                | 198           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_hot_1v98    | 0           | 0            | 839        | 1135               | 184           | met    |
+| sf_hot_1v98    | 0           | 0            | 879        | 1238               | 184           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_cold_1v62   | 0           | 0            | 505        | 531                | 173           | met    |
+| fs_cold_1v62   | 0           | 0            | 562        | 579                | 173           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_cold_1v98   | 0           | 0            | 875        | 961                | 170           | met    |
+| fs_cold_1v98   | 0           | 0            | 924        | 1058               | 170           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_hot_1v62    | 0           | 0            | 346        | 338                | 152           | met    |
+| fs_hot_1v62    | 0           | 0            | 387        | 370                | 152           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_hot_1v98    | 0           | 0            | 644        | 636                | 159           | met    |
+| fs_hot_1v98    | 0           | 0            | 705        | 695                | 159           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ss_cold_low_rc | 0           | 0            | 439        | 785                | 214           | met    |
+| ss_cold_low_rc | 0           | 0            | 481        | 833                | 214           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ff_hot_high_rc | 0           | 0            | 912        | 986                | 171           | met    |
+| ff_hot_high_rc | 0           | 0            | 977        | 1074               | 171           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
 
 7 Read Path
 ===========
 
 The FAST read of the macro gives the access time, the split on the sense
-nodes at sense enable and the read energy per word below. The split is under
-100 mV at four points, all at 1.62 V and -40 C. The read_access testbench
-prints no bit error count, so this run does not show whether those reads
-returned the right data.
+nodes at sense enable and the read energy per word below. The smallest split
+is 322 mV at ss_cold_1v62, 3.2 times the 100 mV limit. The read_access
+testbench prints no bit error count, so this run does not show whether those
+reads returned the right data. The checkerboard shows that at the five
+sign-off corners only.
 
-+----------------+-------------+------------+-------------+-------------------+
-| Point          | Access (ns) | Split (mV) | Energy (pJ) | Status            |
-+================+=============+============+=============+===================+
-| ss_cold_1v62   | 4.21        | 46         | 4.25        | **fails** (split) |
-+----------------+-------------+------------+-------------+-------------------+
-| ss_cold_1v98   | 2.62        | 214        | 6.48        | met               |
-+----------------+-------------+------------+-------------+-------------------+
-| ff_hot_1v62    | 2.49        | 109        | 4.83        | met               |
-+----------------+-------------+------------+-------------+-------------------+
-| sf_cold_1v62   | 3.53        | 73         | 4.03        | **fails** (split) |
-+----------------+-------------+------------+-------------+-------------------+
-| sf_cold_1v98   | 2.21        | 238        | 6.23        | met               |
-+----------------+-------------+------------+-------------+-------------------+
-| sf_hot_1v62    | 2.94        | 149        | 4.35        | met               |
-+----------------+-------------+------------+-------------+-------------------+
-| sf_hot_1v98    | 2.16        | 278        | 6.73        | met               |
-+----------------+-------------+------------+-------------+-------------------+
-| fs_cold_1v62   | 3.33        | 72         | 4.56        | **fails** (split) |
-+----------------+-------------+------------+-------------+-------------------+
-| fs_cold_1v98   | 2.18        | 211        | 6.78        | met               |
-+----------------+-------------+------------+-------------+-------------------+
-| fs_hot_1v62    | 3.27        | 179        | 5.10        | met               |
-+----------------+-------------+------------+-------------+-------------------+
-| fs_hot_1v98    | 2.36        | 297        | 7.75        | met               |
-+----------------+-------------+------------+-------------+-------------------+
-| ss_cold_low_rc | 4.21        | 46         | 4.25        | **fails** (split) |
-+----------------+-------------+------------+-------------+-------------------+
-| ff_hot_high_rc | 1.88        | 235        | 7.64        | met               |
-+----------------+-------------+------------+-------------+-------------------+
++----------------+-------------+------------+-------------+--------+
+| Point          | Access (ns) | Split (mV) | Energy (pJ) | Status |
++================+=============+============+=============+========+
+| ss_cold_1v62   | 3.13        | 322        | 3.44        | met    |
++----------------+-------------+------------+-------------+--------+
+| ss_cold_1v98   | 1.99        | 529        | 5.31        | met    |
++----------------+-------------+------------+-------------+--------+
+| ff_hot_1v62    | 1.92        | 447        | 4.03        | met    |
++----------------+-------------+------------+-------------+--------+
+| sf_cold_1v62   | 2.65        | 382        | 3.37        | met    |
++----------------+-------------+------------+-------------+--------+
+| sf_cold_1v98   | 1.69        | 568        | 5.19        | met    |
++----------------+-------------+------------+-------------+--------+
+| sf_hot_1v62    | 2.26        | 476        | 3.62        | met    |
++----------------+-------------+------------+-------------+--------+
+| sf_hot_1v98    | 1.69        | 635        | 5.61        | met    |
++----------------+-------------+------------+-------------+--------+
+| fs_cold_1v62   | 2.50        | 353        | 3.63        | met    |
++----------------+-------------+------------+-------------+--------+
+| fs_cold_1v98   | 1.67        | 543        | 5.51        | met    |
++----------------+-------------+------------+-------------+--------+
+| fs_hot_1v62    | 2.51        | 433        | 4.15        | met    |
++----------------+-------------+------------+-------------+--------+
+| fs_hot_1v98    | 1.83        | 594        | 6.42        | met    |
++----------------+-------------+------------+-------------+--------+
+| ss_cold_low_rc | 3.13        | 322        | 3.44        | met    |
++----------------+-------------+------------+-------------+--------+
+| ff_hot_high_rc | 1.48        | 619        | 6.45        | met    |
++----------------+-------------+------------+-------------+--------+
 
-The access time stays under the 5 ns limit at every point, and the slowest
-read (4.21 ns at ss_cold_1v62) is over the 3.5 ns stretch goal. The read
-energy is limited at tt only, so it is given here for reference.
+The access time stays under the 3.5 ns stretch goal at every point, and the
+slowest read is 3.13 ns at ss_cold_1v62. The read energy is limited at tt
+only, so it is given here for reference.
 
 8 Wake
 ======
@@ -274,39 +274,41 @@ ready is the time from PD release until VDDP is within 5% of VDD.
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
 | Point          | Wake peak (mA) | Wake errors | VDDP ready (ns) | VDDP min in read (V) | Droop (%) | Status |
 +================+================+=============+=================+======================+===========+========+
-| ss_cold_1v62   | 2.66           | 0           | 4.13            | 1.602                | 1.12      | met    |
+| ss_cold_1v62   | 2.67           | 0           | 4.06            | 1.601                | 1.19      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ss_cold_1v98   | 5.73           | 0           | 2.79            | 1.954                | 1.30      | met    |
+| ss_cold_1v98   | 5.74           | 0           | 2.74            | 1.953                | 1.37      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ff_hot_1v62    | 3.91           | 0           | 3.58            | 1.593                | 1.68      | met    |
+| ff_hot_1v62    | 3.92           | 0           | 3.49            | 1.592                | 1.75      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_cold_1v62   | 2.71           | 0           | 4.08            | 1.600                | 1.23      | met    |
+| sf_cold_1v62   | 2.72           | 0           | 4.02            | 1.600                | 1.25      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_cold_1v98   | 5.65           | 0           | 2.81            | 1.951                | 1.45      | met    |
+| sf_cold_1v98   | 5.67           | 0           | 2.76            | 1.951                | 1.47      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_hot_1v62    | 3.77           | 0           | 3.65            | 1.597                | 1.42      | met    |
+| sf_hot_1v62    | 3.78           | 0           | 3.57            | 1.596                | 1.51      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_hot_1v98    | 6.32           | 0           | 2.85            | 1.949                | 1.56      | met    |
+| sf_hot_1v98    | 6.33           | 0           | 2.79            | 1.948                | 1.63      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_cold_1v62   | 3.95           | 0           | 3.17            | 1.599                | 1.30      | met    |
+| fs_cold_1v62   | 3.96           | 0           | 3.11            | 1.598                | 1.37      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_cold_1v98   | 7.32           | 0           | 2.36            | 1.951                | 1.47      | met    |
+| fs_cold_1v98   | 7.35           | 0           | 2.31            | 1.950                | 1.54      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_hot_1v62    | 4.57           | 0           | 3.28            | 1.598                | 1.37      | met    |
+| fs_hot_1v62    | 4.57           | 0           | 3.23            | 1.596                | 1.46      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_hot_1v98    | 7.35           | 0           | 2.62            | 1.950                | 1.49      | met    |
+| fs_hot_1v98    | 7.35           | 0           | 2.58            | 1.949                | 1.59      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ss_cold_low_rc | 2.66           | 0           | 4.13            | 1.602                | 1.12      | met    |
+| ss_cold_low_rc | 2.67           | 0           | 4.06            | 1.601                | 1.19      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ff_hot_high_rc | 6.18           | 0           | 2.85            | 1.944                | 1.80      | met    |
+| ff_hot_high_rc | 6.20           | 0           | 2.79            | 1.943                | 1.85      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
 
-9 Failing Points
-================
+9 Failures of the First Run
+===========================
 
-Every failing point of this run is listed below. All four are a FAST split
-under 100 mV in the macro at 1.62 V and -40 C. No other block failed at any
-point.
+No point of the run above fails. The first run of ``make crossings`` was
+made on commit 43de77d with uncommitted changes, with a FAST tap of two
+inverters of 0.2 um channel, and before the output latch of the slice was
+compacted. Its FAST split was under 100 mV at four points, all at 1.62 V and
+-40 C. No other block failed at any point.
 
 +----------------+---------------+------------+-------------+--------------------+
 | Point          | Testbench     | Split (mV) | Access (ns) | Limit missed       |
@@ -320,20 +322,11 @@ point.
 | fs_cold_1v62   | read_access   | 72         | 3.33        | split >= 100 mV    |
 +----------------+---------------+------------+-------------+--------------------+
 
-Because ss_cold_1v62 and sf_cold_1v62 are the sign-off corners ss_cold and
-sf_cold, the row split_fast is expected to fail at both in a sign-off run of
-the same working tree, which lists the drawn column. The column testbench
-shows 439 mV to 505 mV at the same points. Note that its word-line pulse is
-widened to 0.15 ns at the source, against the macro's FAST pulse of about
-0.12 ns at ss_cold. ff_hot_1v62 passes with 109 mV, the smallest margin among
-the points that pass.
-
-10 Changes since this run
-=========================
-
-After this run the FAST tap was lengthened from a channel of 0.2 um to 0.3
-um and the output latch of the slice was compacted. On that design, signoff
-sim of read_access gave a split of 322 mV at ss_cold and 382 mV at sf_cold
-(1.62 V, -40 C) on the extracted column, and the checkerboard read every word
-at all five corners. The crossings have not been run again on it, and
-signoff/pending lists them.
+At 1.62 V and -40 C the FAST word-line pulse was too short for the cell
+current of the slow corners to split the sense nodes by 100 mV. The tap's
+channel was lengthened to 0.3 um, which widens the pulse, and the latch nodes
+of the slice lost 2 to 4 fF. The run above is of the mended design. Because
+ss_cold_1v62 and sf_cold_1v62 are the sign-off corners ss_cold and sf_cold,
+split_fast of the sign-off run covers two of those points. The other two,
+fs_cold_1v62 and ss_cold_low_rc, stand only in this document, at 353 mV and
+322 mV.

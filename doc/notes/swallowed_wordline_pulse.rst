@@ -25,3 +25,22 @@ pulse, and the column mismatch datasheet says so.
 A write is now judged failed unless the read after it shows the written value
 on the bitlines by at least 20 mV. With a sign test alone, the unopened cell
 of this sample had counted as written.
+
+3 Recurrence on the extracted slice
+===================================
+
+The run of ``make column-mismatch`` on the extracted slice (commit 2355ae7)
+failed in the same sample, ss_cold sample 24, with the 0.15 ns source pulse:
+one read error and two write errors, and a bitline split of 0.57 mV in the
+first read. A rerun of that sample's deck under the sign-off start-up file
+showed WL0 peaking at 0.79 V, under the half level of 0.81 V, while its
+source reached 1.62 V. The same buffer draw that passed 158 ps into the
+schematic column's word line leaves a runt on the extracted one, whose word
+line carries its drawn wire.
+
+The testbench was not changed. The macro drives each word line from its own
+NOR driver, not from a kit buffer, and its FAST pulse at ss_cold and -40 C is
+0.33 ns wide at the half level and peaks at 1.25 V (read_access at ss_cold
+with the word lines saved, extracted column). A wider source pulse would
+hide the fault of the buffer, not mend the column, and the macro's pulse path
+has not been run under mismatch at all. Both stay open on signoff/pending.
