@@ -201,12 +201,12 @@ and sense-node restore takes 2.0 pJ because the cell reads 133 uA at tt.
 ===================
 
 The figures of the present design come from one run of .ci/run on a clean
-clone of main (commit f83c80a) with an empty HOME and nothing beside it, on
-this machine with 8 cores, in which signoff chose 8 jobs. Every macro run
-holds the extracted column slice in all 16 columns, with the other leaf cells
-on the schematic. The verdicts were SIGNOFF PASS for the column and SIGNOFF
-OPEN for the macro, whose open rows are all on signoff/pending. The following
-table gives the worst figure of each row in that run.
+clone of main (commit fff6211) with an empty HOME and nothing beside it,
+held to two cores of this machine, so that signoff chose 2 jobs. Every macro
+run holds the extracted column slice in all 16 columns, with the other leaf
+cells on the schematic. The verdicts were SIGNOFF PASS for the column and
+SIGNOFF OPEN for the macro, whose open rows are all on signoff/pending. The
+following table gives the worst figure of each row in that run.
 
 +-----------------------+------------+-------------+-----------------------------+
 | Row                   | Limit      | Worst       | Where                       |
@@ -215,11 +215,11 @@ table gives the worst figure of each row in that run.
 +-----------------------+------------+-------------+-----------------------------+
 | wake_read             | 20 ns      | 13.82 ns    | fs_hot                      |
 +-----------------------+------------+-------------+-----------------------------+
-| access_fast           | 5.0 ns     | 3.13 ns     | ss_cold, 1.62 V, -40 C      |
+| access_fast           | 5.0 ns     | 3.15 ns     | ss_cold, 1.62 V, -40 C      |
 +-----------------------+------------+-------------+-----------------------------+
-| split_fast            | 100 mV     | 322 mV      | ss_cold                     |
+| split_fast            | 100 mV     | 319 mV      | ss_cold                     |
 +-----------------------+------------+-------------+-----------------------------+
-| read_energy           | 4.0 pJ     | 4.47 pJ     | tt (missed, pending)        |
+| read_energy           | 4.0 pJ     | 4.49 pJ     | tt (missed, pending)        |
 +-----------------------+------------+-------------+-----------------------------+
 | sa_offset_sigma       | 15 mV      | 11.78 mV    | tt, 30 samples              |
 +-----------------------+------------+-------------+-----------------------------+
@@ -229,12 +229,18 @@ table gives the worst figure of each row in that run.
 +-----------------------+------------+-------------+-----------------------------+
 | pd_current_fast_hot   | reported   | 5.81 uA     | ff_hot                      |
 +-----------------------+------------+-------------+-----------------------------+
-| wake_current (own)    | 10 mA      | 6.20 mA     | ff_hot                      |
+| wake_current (own)    | 10 mA      | 6.24 mA     | ff_hot                      |
 +-----------------------+------------+-------------+-----------------------------+
-| vddp_fast_read (own)  | 1.539 V    | 1.605 V     | ss_cold                     |
+| vddp_fast_read (own)  | 1.539 V    | 1.606 V     | ss_cold                     |
 +-----------------------+------------+-------------+-----------------------------+
 | column_errors         | 0 bits     | 0 bits      | tt, ss_cold, ff_hot, slice  |
 +-----------------------+------------+-------------+-----------------------------+
+
+The read_access testbench now runs with trtol=1 and steps of up to 100 ps,
+in place of 20 ps steps at the default trtol. That setting moved the access
+at ss_cold from 3.13 to 3.15 ns, the split from 322 to 319 mV and the read
+energy at tt from 4.47 to 4.49 pJ. The checkerboard takes steps of up to
+200 ps and the power-down current bench steps of up to 1 ns.
 
 The CPU time of each bench in the same run is given below. Each ngspice run
 has one thread, so the time from its start to its end is its CPU time.
@@ -242,21 +248,21 @@ has one thread, so the time from its start to its end is its CPU time.
 +-----------------------+------+-------------+
 | Bench                 | Runs | CPU-minutes |
 +=======================+======+=============+
-| checkerboard          | 5    | 123.1       |
+| checkerboard          | 5    | 71.5        |
 +-----------------------+------+-------------+
-| read_access           | 15   | 71.5        |
+| read_access           | 15   | 36.4        |
 +-----------------------+------+-------------+
-| pd_current            | 2    | 19.2        |
+| pd_current            | 2    | 5.3         |
 +-----------------------+------+-------------+
-| sa_offset             | 30   | 1.5         |
+| sa_offset             | 30   | 1.7         |
 +-----------------------+------+-------------+
-| snm, with its fault   | 35   | 0.3         |
+| snm, with its fault   | 41   | 0.4         |
 +-----------------------+------+-------------+
-| column                | 3    | 0.3         |
+| column and its fault  | 4    | 0.4         |
 +-----------------------+------+-------------+
 
-The whole run took 34 minutes of wall time and 216 CPU-minutes, which is
-over the 180 CPU-minutes that the plan allows CI. A checkerboard run took
-about 25 CPU-minutes with eight runs sharing the machine, against its
-time-out of 40 minutes, so one run on one core stays inside it. A run held to
-two cores has not been made.
+The whole run took 58.5 minutes of wall time and 115.3 CPU-minutes of user
+time, against the 120 minutes and 180 CPU-minutes allowed. A checkerboard
+run took about 14 CPU-minutes, against its time-out of 40 minutes. The
+machine's other six cores were busy with other simulations during the run.
+

@@ -159,14 +159,16 @@ stand are listed below.
 |     |                                  |             | lighter                          | Attempts, attempts 4 onward)     |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R9  | The CPU table of the plan sums   | Breaks CI   | The checkerboard runs at a 7 ns  | the CPU minutes of each bench    |
-|     | to about 320 CPU-minutes, 160    |             | period (838.7 ns in all), and    | and of one measured CI run       |
-|     | minutes on a 2-core machine      |             | faults aim at the snm bench and  | (Westor Datasheet, section 8):   |
-|     |                                  |             | the column's LVS                 | 216 CPU-minutes, still over 180  |
+|     | to about 320 CPU-minutes, 160    |             | period (838.7 ns in all) with    | and of one CI run held to two    |
+|     | minutes on a 2-core machine      |             | steps of up to 200 ps, the read  | cores (Westor Datasheet, section |
+|     |                                  |             | bench uses trtol=1 and 100 ps    | 8): 115 CPU-minutes and 58.5     |
+|     |                                  |             | steps, and faults aim at the snm | minutes of wall time             |
+|     |                                  |             | bench and the column's LVS       |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| R10 | CI ran six jobs on any machine,  | Breaks CI   | .ci/run sets the jobs from the   | .ci/run prints the jobs it       |
-|     | so on two cores every            |             | cores and from 2.5 GB of memory  | chose. A run held to two cores   |
-|     | checkerboard passed its          |             | a run, and each bench's time-out | has not been made; the measured  |
-|     | 40-minute time-out               |             | covers one run on one core       | CPU minutes bound it             |
+| R10 | CI ran six jobs on any machine,  | Breaks CI   | .ci/run sets the jobs from the   | .ci/run held to two cores chose  |
+|     | so on two cores every            |             | cores and from 2.5 GB of memory  | 2 jobs, and its longest run, a   |
+|     | checkerboard passed its          |             | a run, and each bench's time-out | checkerboard, took about 16      |
+|     | 40-minute time-out               |             | covers one run on one core       | minutes against its 40           |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R11 | The leaf schematics are typed    | Costs       | Not fixed yet: every leaf is to  | none yet                         |
 |     | out by a script, with no wires   | margin      | be drawn with wires and a        |                                  |

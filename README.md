@@ -30,28 +30,25 @@ self-timed chain, FAST or SAFE, chosen by the MODE pin.
 
 ## Results
 
-The table gives the worst figure of each row over the corners that were run.
-Access, split and energy come from `signoff sim` of read_access at tt,
-ss_cold and sf_cold (each at 1.62 V at both temperature ends too) with the
-extracted column slice in all 16 columns. The checkerboard figures come
-from `signoff sim` of checkerboard at all five corners on the same netlist.
-Offset and SNM come from the schematic. The other leaf cells are schematic
-in every run, and no figure comes from the real-number model, which is not
-built. The CI run of `signoff run` prints the verdict of record.
+The table gives the worst figure of each row in one run of `.ci/run` on a
+clean clone of commit fff6211, held to two cores (Westor Datasheet, section
+8). Every macro run holds the extracted column slice in all 16 columns, and
+the other leaf cells are schematic. Offset and SNM come from the schematic.
+No figure comes from the real-number model, which is not built.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
 | function_typical, checkerboard | 0 bits | 0 bits | all five corners, both modes, both wakes | met, extracted column |
 | wake_read | at most 20 ns | 13.82 ns | fs_hot | met, extracted column |
-| access_fast | at most 5.0 ns | 3.13 ns | ss_cold, 1.62 V, -40 C | met, extracted column |
-| access_fast_stretch | at most 3.5 ns | 3.13 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
-| split_fast | at least 100 mV | 322 mV | ss_cold, 1.62 V, -40 C | met, extracted column |
-| read_energy | at most 4.0 pJ | 4.47 pJ | tt | missed after three attempts, on signoff/pending |
+| access_fast | at most 5.0 ns | 3.15 ns | ss_cold, 1.62 V, -40 C | met, extracted column |
+| access_fast_stretch | at most 3.5 ns | 3.15 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
+| split_fast | at least 100 mV | 319 mV | ss_cold, 1.62 V, -40 C | met, extracted column |
+| read_energy | at most 4.0 pJ | 4.49 pJ | tt | missed after three attempts, on signoff/pending |
 | sa_offset_sigma | at most 15 mV | 11.78 mV | tt, 30 samples | met, schematic |
 | read_snm | at least 120 mV | 333 mV | sf_cold | met, schematic |
-| pd_current | at most 1 uA | 0.137 uA | tt | met, CI run of section 8 of the datasheet |
-| wake_current (own row) | at most 10 mA | 6.20 mA | ff_hot | met, extracted column |
-| vddp_fast_read (own row) | at least 1.539 V | 1.605 V | ss_cold | met, extracted column |
+| pd_current | at most 1 uA | 0.137 uA | tt | met, schematic periphery, extracted column |
+| wake_current (own row) | at most 10 mA | 6.24 mA | ff_hot | met, extracted column |
+| vddp_fast_read (own row) | at least 1.539 V | 1.606 V | ss_cold | met, extracted column |
 | model_agreement, bist rows | | none | | not built, on signoff/pending |
 
 The drawn column slice passes DRC, LVS and its own bench at tt, ss_cold and
