@@ -6,10 +6,11 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 CELLS   := bitcell precharge write_driver sense_amp output_latch input_latch \
            predecoder predecoder_static wordline_driver sae_chain control header power_control
+GATES   := inv nand2 nand3 nor2
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 
-.PHONY: all netlists schematics test signoff typical plots clean energy-split
+.PHONY: all netlists test signoff typical plots clean energy-split
 
 all: netlists
 
@@ -27,14 +28,11 @@ $(PYTHON):
 
 netlists: $(NETLIST)
 
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+# Every leaf depends on the gate schematics, which only some of them use.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(GATES:%=xschem/%.sch) $(GATES:%=xschem/%.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@test -s $@
-
-# The schematics are typed out from the device tables; rerun after editing them.
-schematics:
-	/usr/bin/python3 xschem/draw.py
 
 # ----------------------------------------------------------------------------
 # Column layout

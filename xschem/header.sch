@@ -1,60 +1,93 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* made by xschem/place.py
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {header - typed out by xschem/draw.py from xschem/cells.py} 0 -120 0 0 0.4 0.4 {}
-C {ipin.sym} 0 0 0 0 {name=p0 lab=HDR_N}
-C {ipin.sym} 0 20 0 0 {name=p1 lab=HDRS_N}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=VDDP}
-C {iopin.sym} 0 60 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 0 80 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 200 0 0 {name=MHS L=0.15 W=48 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l_MHS_D sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 180 200 0 0 {name=l_MHS_G sig_type=std_logic lab=HDRS_N}
-C {lab_pin.sym} 220 170 0 1 {name=l_MHS_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 200 0 1 {name=l_MHS_B sig_type=std_logic lab=VDD}
-T {6 mA saturated at ff_hot bounds the wake current} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 200 0 0 {name=MH L=0.15 W=400 nf=40 mult=1 ad=58 as=60.9 pd=411.6 ps=432.2 nrd=0.000725 nrs=0.000725 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 640 230 0 1 {name=l_MH_D sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 600 200 0 0 {name=l_MH_G sig_type=std_logic lab=HDR_N}
-C {lab_pin.sym} 640 170 0 1 {name=l_MH_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 640 200 0 1 {name=l_MH_B sig_type=std_logic lab=VDD}
-T {13 ohm at ss_cold carries the read mean, hvt for leakage} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MC0 L=10 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l_MC0_D sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 200 0 0 {name=l_MC0_G sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1060 230 0 1 {name=l_MC0_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 200 0 1 {name=l_MC0_B sig_type=std_logic lab=VSS}
-T {0.85 pF each, six hold the busiest 0.1 ns of a read (0.5 pC) within 5%} 1100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 200 0 0 {name=MC1 L=10 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 170 0 1 {name=l_MC1_D sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1440 200 0 0 {name=l_MC1_G sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 230 0 1 {name=l_MC1_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 200 0 1 {name=l_MC1_B sig_type=std_logic lab=VSS}
-T {0.85 pF each, six hold the busiest 0.1 ns of a read (0.5 pC) within 5%} 1520 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MC2 L=10 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 430 0 1 {name=l_MC2_D sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 460 0 0 {name=l_MC2_G sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 220 490 0 1 {name=l_MC2_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 460 0 1 {name=l_MC2_B sig_type=std_logic lab=VSS}
-T {0.85 pF each, six hold the busiest 0.1 ns of a read (0.5 pC) within 5%} 260 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 460 0 0 {name=MC3 L=10 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 430 0 1 {name=l_MC3_D sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 600 460 0 0 {name=l_MC3_G sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 640 490 0 1 {name=l_MC3_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 460 0 1 {name=l_MC3_B sig_type=std_logic lab=VSS}
-T {0.85 pF each, six hold the busiest 0.1 ns of a read (0.5 pC) within 5%} 680 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 460 0 0 {name=MC4 L=10 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 1 {name=l_MC4_D sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 460 0 0 {name=l_MC4_G sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1060 490 0 1 {name=l_MC4_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 460 0 1 {name=l_MC4_B sig_type=std_logic lab=VSS}
-T {0.85 pF each, six hold the busiest 0.1 ns of a read (0.5 pC) within 5%} 1100 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 460 0 0 {name=MC5 L=10 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 430 0 1 {name=l_MC5_D sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1440 460 0 0 {name=l_MC5_G sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 490 0 1 {name=l_MC5_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 460 0 1 {name=l_MC5_B sig_type=std_logic lab=VSS}
-T {0.85 pF each, six hold the busiest 0.1 ns of a read (0.5 pC) within 5%} 1520 500 0 0 0.2 0.2 {}
+T {header - power headers and VDDP decoupling (made by xschem/place.py)} -400 -560 0 0 0.4 0.4 {}
+C {ipin.sym} 400 -60 0 0 {name=p0 lab=HDR_N}
+C {ipin.sym} 0 -60 0 0 {name=p1 lab=HDRS_N}
+C {iopin.sym} 1980 0 0 0 {name=p2 lab=VDDP}
+C {iopin.sym} -400 -460 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -400 -440 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 180 -60 0 0 {name=MHS L=0.15 W=48 nf=8 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+N 200 -90 200 -110 {lab=VDD}
+C {lab_pin.sym} 200 -110 3 0 {name=l1 sig_type=std_logic lab=VDD}
+N 200 -60 220 -60 {lab=VDD}
+C {lab_pin.sym} 220 -60 0 1 {name=l2 sig_type=std_logic lab=VDD}
+T {MHS: 6 mA saturated at ff_hot bounds the wake current} 240 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 580 -60 0 0 {name=MH L=0.15 W=400 nf=40 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+N 600 -90 600 -110 {lab=VDD}
+C {lab_pin.sym} 600 -110 3 0 {name=l3 sig_type=std_logic lab=VDD}
+N 600 -60 620 -60 {lab=VDD}
+C {lab_pin.sym} 620 -60 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {MH: 13 ohm at ss_cold carries the read mean, hvt for leakage} 640 -40 0 0 0.2 0.2 {}
+N 0 -60 160 -60 {lab=HDRS_N}
+N 400 -60 560 -60 {lab=HDR_N}
+N 200 -30 200 0 {lab=VDDP}
+N 200 0 600 0 {lab=VDDP}
+N 600 -30 600 0 {lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=MC0 L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 820 110 820 130 {lab=VSS}
+C {lab_pin.sym} 820 130 3 0 {name=l5 sig_type=std_logic lab=VSS}
+N 600 0 780 0 {lab=VDDP}
+N 780 0 780 80 {lab=VDDP}
+N 820 50 840 50 {lab=VSS}
+N 840 50 840 80 {lab=VSS}
+N 840 80 840 110 {lab=VSS}
+N 840 110 820 110 {lab=VSS}
+N 820 80 840 80 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 80 0 0 {name=MC1 L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1020 110 1020 130 {lab=VSS}
+C {lab_pin.sym} 1020 130 3 0 {name=l6 sig_type=std_logic lab=VSS}
+N 780 0 980 0 {lab=VDDP}
+N 980 0 980 80 {lab=VDDP}
+N 1020 50 1040 50 {lab=VSS}
+N 1040 50 1040 80 {lab=VSS}
+N 1040 80 1040 110 {lab=VSS}
+N 1040 110 1020 110 {lab=VSS}
+N 1020 80 1040 80 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 80 0 0 {name=MC2 L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1220 110 1220 130 {lab=VSS}
+C {lab_pin.sym} 1220 130 3 0 {name=l7 sig_type=std_logic lab=VSS}
+N 980 0 1180 0 {lab=VDDP}
+N 1180 0 1180 80 {lab=VDDP}
+N 1220 50 1240 50 {lab=VSS}
+N 1240 50 1240 80 {lab=VSS}
+N 1240 80 1240 110 {lab=VSS}
+N 1240 110 1220 110 {lab=VSS}
+N 1220 80 1240 80 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 80 0 0 {name=MC3 L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1420 110 1420 130 {lab=VSS}
+C {lab_pin.sym} 1420 130 3 0 {name=l8 sig_type=std_logic lab=VSS}
+N 1180 0 1380 0 {lab=VDDP}
+N 1380 0 1380 80 {lab=VDDP}
+N 1420 50 1440 50 {lab=VSS}
+N 1440 50 1440 80 {lab=VSS}
+N 1440 80 1440 110 {lab=VSS}
+N 1440 110 1420 110 {lab=VSS}
+N 1420 80 1440 80 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 80 0 0 {name=MC4 L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1620 110 1620 130 {lab=VSS}
+C {lab_pin.sym} 1620 130 3 0 {name=l9 sig_type=std_logic lab=VSS}
+N 1380 0 1580 0 {lab=VDDP}
+N 1580 0 1580 80 {lab=VDDP}
+N 1620 50 1640 50 {lab=VSS}
+N 1640 50 1640 80 {lab=VSS}
+N 1640 80 1640 110 {lab=VSS}
+N 1640 110 1620 110 {lab=VSS}
+N 1620 80 1640 80 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 80 0 0 {name=MC5 L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1820 110 1820 130 {lab=VSS}
+C {lab_pin.sym} 1820 130 3 0 {name=l10 sig_type=std_logic lab=VSS}
+N 1580 0 1780 0 {lab=VDDP}
+N 1780 0 1780 80 {lab=VDDP}
+N 1820 50 1840 50 {lab=VSS}
+N 1840 50 1840 80 {lab=VSS}
+N 1840 80 1840 110 {lab=VSS}
+N 1840 110 1820 110 {lab=VSS}
+N 1820 80 1840 80 {lab=VSS}
+N 1780 0 1980 0 {lab=VDDP}
+T {MC0 to MC5 10/10: 0.85 pF each, six hold the busiest 0.1 ns of a read (0.5 pC) within 5%} 780 160 0 0 0.2 0.2 {}

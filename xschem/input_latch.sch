@@ -1,160 +1,149 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* made by xschem/place.py
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {input_latch - typed out by xschem/draw.py from xschem/cells.py} 0 -120 0 0 0.4 0.4 {}
-C {ipin.sym} 0 0 0 0 {name=p0 lab=D}
-C {ipin.sym} 0 20 0 0 {name=p1 lab=G}
-C {ipin.sym} 0 40 0 0 {name=p2 lab=GB}
-C {ipin.sym} 0 60 0 0 {name=p3 lab=RST}
-C {opin.sym} 0 80 0 0 {name=p4 lab=Q}
-C {opin.sym} 0 100 0 0 {name=p5 lab=QB}
-C {iopin.sym} 0 120 0 0 {name=p6 lab=VDDP}
-C {iopin.sym} 0 140 0 0 {name=p7 lab=VDD}
-C {iopin.sym} 0 160 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNIN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l_MNIN_D sig_type=std_logic lab=din1}
-C {lab_pin.sym} 180 200 0 0 {name=l_MNIN_G sig_type=std_logic lab=D}
-C {lab_pin.sym} 220 230 0 1 {name=l_MNIN_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 200 0 1 {name=l_MNIN_B sig_type=std_logic lab=VSS}
-T {input stage, small pin load} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=MPIN L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 230 0 1 {name=l_MPIN_D sig_type=std_logic lab=din1}
-C {lab_pin.sym} 600 200 0 0 {name=l_MPIN_G sig_type=std_logic lab=D}
-C {lab_pin.sym} 640 170 0 1 {name=l_MPIN_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 640 200 0 1 {name=l_MPIN_B sig_type=std_logic lab=VDD}
-T {input stage, small pin load} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MNID0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l_MNID0_D sig_type=std_logic lab=ID0}
-C {lab_pin.sym} 1020 200 0 0 {name=l_MNID0_G sig_type=std_logic lab=din1}
-C {lab_pin.sym} 1060 230 0 1 {name=l_MNID0_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 200 0 1 {name=l_MNID0_B sig_type=std_logic lab=VSS}
-T {delays D past the latch closing, negative hold} 1100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=MPID0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 230 0 1 {name=l_MPID0_D sig_type=std_logic lab=ID0}
-C {lab_pin.sym} 1440 200 0 0 {name=l_MPID0_G sig_type=std_logic lab=din1}
-C {lab_pin.sym} 1480 170 0 1 {name=l_MPID0_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 200 0 1 {name=l_MPID0_B sig_type=std_logic lab=VDD}
-T {delays D past the latch closing, negative hold} 1520 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MNID1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 430 0 1 {name=l_MNID1_D sig_type=std_logic lab=ID1}
-C {lab_pin.sym} 180 460 0 0 {name=l_MNID1_G sig_type=std_logic lab=ID0}
-C {lab_pin.sym} 220 490 0 1 {name=l_MNID1_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 460 0 1 {name=l_MNID1_B sig_type=std_logic lab=VSS}
-T {delays D past the latch closing, negative hold} 260 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 460 0 0 {name=MPID1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 490 0 1 {name=l_MPID1_D sig_type=std_logic lab=ID1}
-C {lab_pin.sym} 600 460 0 0 {name=l_MPID1_G sig_type=std_logic lab=ID0}
-C {lab_pin.sym} 640 430 0 1 {name=l_MPID1_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 640 460 0 1 {name=l_MPID1_B sig_type=std_logic lab=VDD}
-T {delays D past the latch closing, negative hold} 680 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 460 0 0 {name=MNID2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 1 {name=l_MNID2_D sig_type=std_logic lab=ID2}
-C {lab_pin.sym} 1020 460 0 0 {name=l_MNID2_G sig_type=std_logic lab=ID1}
-C {lab_pin.sym} 1060 490 0 1 {name=l_MNID2_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 460 0 1 {name=l_MNID2_B sig_type=std_logic lab=VSS}
-T {delays D past the latch closing, negative hold} 1100 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 460 0 0 {name=MPID2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 490 0 1 {name=l_MPID2_D sig_type=std_logic lab=ID2}
-C {lab_pin.sym} 1440 460 0 0 {name=l_MPID2_G sig_type=std_logic lab=ID1}
-C {lab_pin.sym} 1480 430 0 1 {name=l_MPID2_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 460 0 1 {name=l_MPID2_B sig_type=std_logic lab=VDD}
-T {delays D past the latch closing, negative hold} 1520 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MNID3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 690 0 1 {name=l_MNID3_D sig_type=std_logic lab=din}
-C {lab_pin.sym} 180 720 0 0 {name=l_MNID3_G sig_type=std_logic lab=ID2}
-C {lab_pin.sym} 220 750 0 1 {name=l_MNID3_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 720 0 1 {name=l_MNID3_B sig_type=std_logic lab=VSS}
-T {delays D past the latch closing, negative hold} 260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 720 0 0 {name=MPID3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 750 0 1 {name=l_MPID3_D sig_type=std_logic lab=din}
-C {lab_pin.sym} 600 720 0 0 {name=l_MPID3_G sig_type=std_logic lab=ID2}
-C {lab_pin.sym} 640 690 0 1 {name=l_MPID3_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 640 720 0 1 {name=l_MPID3_B sig_type=std_logic lab=VDD}
-T {delays D past the latch closing, negative hold} 680 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 720 0 0 {name=MNT L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 690 0 1 {name=l_MNT_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 1020 720 0 0 {name=l_MNT_G sig_type=std_logic lab=G}
-C {lab_pin.sym} 1060 750 0 1 {name=l_MNT_S sig_type=std_logic lab=din}
-C {lab_pin.sym} 1060 720 0 1 {name=l_MNT_B sig_type=std_logic lab=VSS}
-T {transmission gate} 1100 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 720 0 0 {name=MPT L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 750 0 1 {name=l_MPT_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 1440 720 0 0 {name=l_MPT_G sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1480 690 0 1 {name=l_MPT_S sig_type=std_logic lab=din}
-C {lab_pin.sym} 1480 720 0 1 {name=l_MPT_B sig_type=std_logic lab=VDD}
-T {transmission gate} 1520 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 980 0 0 {name=MPS_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1010 0 1 {name=l_MPS_a_D sig_type=std_logic lab=y}
-C {lab_pin.sym} 180 980 0 0 {name=l_MPS_a_G sig_type=std_logic lab=x}
-C {lab_pin.sym} 220 950 0 1 {name=l_MPS_a_S sig_type=std_logic lab=S_p0}
-C {lab_pin.sym} 220 980 0 1 {name=l_MPS_a_B sig_type=std_logic lab=VDD}
-T {storage NOR, RST forces Q low} 260 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 980 0 0 {name=MPS_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 1 {name=l_MPS_b_D sig_type=std_logic lab=S_p0}
-C {lab_pin.sym} 600 980 0 0 {name=l_MPS_b_G sig_type=std_logic lab=RST}
-C {lab_pin.sym} 640 950 0 1 {name=l_MPS_b_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 640 980 0 1 {name=l_MPS_b_B sig_type=std_logic lab=VDD}
-T {storage NOR, RST forces Q low} 680 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=MNS_a L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 950 0 1 {name=l_MNS_a_D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1020 980 0 0 {name=l_MNS_a_G sig_type=std_logic lab=x}
-C {lab_pin.sym} 1060 1010 0 1 {name=l_MNS_a_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 980 0 1 {name=l_MNS_a_B sig_type=std_logic lab=VSS}
-T {storage NOR, RST forces Q low} 1100 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=MNS_b L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 950 0 1 {name=l_MNS_b_D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1440 980 0 0 {name=l_MNS_b_G sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1480 1010 0 1 {name=l_MNS_b_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 980 0 1 {name=l_MNS_b_B sig_type=std_logic lab=VSS}
-T {storage NOR, RST forces Q low} 1520 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1240 0 0 {name=MPF1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 1 {name=l_MPF1_D sig_type=std_logic lab=f1}
-C {lab_pin.sym} 180 1240 0 0 {name=l_MPF1_G sig_type=std_logic lab=y}
-C {lab_pin.sym} 220 1210 0 1 {name=l_MPF1_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 220 1240 0 1 {name=l_MPF1_B sig_type=std_logic lab=VDD}
-T {keeper, on only when closed} 260 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1240 0 0 {name=MPF2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1270 0 1 {name=l_MPF2_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 600 1240 0 0 {name=l_MPF2_G sig_type=std_logic lab=G}
-C {lab_pin.sym} 640 1210 0 1 {name=l_MPF2_S sig_type=std_logic lab=f1}
-C {lab_pin.sym} 640 1240 0 1 {name=l_MPF2_B sig_type=std_logic lab=VDD}
-T {keeper, on only when closed} 680 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=MNF2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1210 0 1 {name=l_MNF2_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 1020 1240 0 0 {name=l_MNF2_G sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1060 1270 0 1 {name=l_MNF2_S sig_type=std_logic lab=f2}
-C {lab_pin.sym} 1060 1240 0 1 {name=l_MNF2_B sig_type=std_logic lab=VSS}
-T {keeper, on only when closed} 1100 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1240 0 0 {name=MNF1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1210 0 1 {name=l_MNF1_D sig_type=std_logic lab=f2}
-C {lab_pin.sym} 1440 1240 0 0 {name=l_MNF1_G sig_type=std_logic lab=y}
-C {lab_pin.sym} 1480 1270 0 1 {name=l_MNF1_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 1240 0 1 {name=l_MNF1_B sig_type=std_logic lab=VSS}
-T {keeper, on only when closed} 1520 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MNB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1470 0 1 {name=l_MNB_D sig_type=std_logic lab=QB}
-C {lab_pin.sym} 180 1500 0 0 {name=l_MNB_G sig_type=std_logic lab=y}
-C {lab_pin.sym} 220 1530 0 1 {name=l_MNB_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 1500 0 1 {name=l_MNB_B sig_type=std_logic lab=VSS}
-T {drives two decoder gates} 260 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1500 0 0 {name=MPB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1530 0 1 {name=l_MPB_D sig_type=std_logic lab=QB}
-C {lab_pin.sym} 600 1500 0 0 {name=l_MPB_G sig_type=std_logic lab=y}
-C {lab_pin.sym} 640 1470 0 1 {name=l_MPB_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 640 1500 0 1 {name=l_MPB_B sig_type=std_logic lab=VDD}
-T {drives two decoder gates} 680 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1500 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1470 0 1 {name=l_MNO_D sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1020 1500 0 0 {name=l_MNO_G sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1060 1530 0 1 {name=l_MNO_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 1500 0 1 {name=l_MNO_B sig_type=std_logic lab=VSS}
-T {drives two decoder gates} 1100 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1500 0 0 {name=MPO L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1530 0 1 {name=l_MPO_D sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1440 1500 0 0 {name=l_MPO_G sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1480 1470 0 1 {name=l_MPO_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 1500 0 1 {name=l_MPO_B sig_type=std_logic lab=VDD}
-T {drives two decoder gates} 1520 1540 0 0 0.2 0.2 {}
+T {input_latch - transparent input latch with reset (made by xschem/place.py)} -400 -560 0 0 0.4 0.4 {}
+C {ipin.sym} -100 0 0 0 {name=p0 lab=D}
+C {ipin.sym} -400 -460 0 0 {name=p1 lab=G}
+C {ipin.sym} -400 -440 0 0 {name=p2 lab=GB}
+C {ipin.sym} -400 -420 0 0 {name=p3 lab=RST}
+C {opin.sym} 2040 10 0 0 {name=p4 lab=Q}
+C {opin.sym} 1600 -460 0 0 {name=p5 lab=QB}
+C {iopin.sym} -400 -400 0 0 {name=p6 lab=VDDP}
+C {iopin.sym} -400 -380 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -400 -360 0 0 {name=p8 lab=VSS}
+C {inv.sym} 0 0 0 0 {name=XIN wn=0.42 wp=0.84 l=0.15 nf=1}
+N 0 -40 0 -60 {lab=VDDP}
+C {lab_pin.sym} 0 -60 3 0 {name=l1 sig_type=std_logic lab=VDDP}
+N 20 -40 20 -60 {lab=VDD}
+C {lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=VDD}
+N 0 40 0 60 {lab=VSS}
+C {lab_pin.sym} 0 60 3 0 {name=l3 sig_type=std_logic lab=VSS}
+T {input stage, small pin load} -40 70 0 0 0.15 0.15 {}
+N -100 0 -40 0 {lab=D}
+C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=din1}
+C {inv.sym} 200 0 0 0 {name=XID0 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 200 -40 200 -60 {lab=VDDP}
+C {lab_pin.sym} 200 -60 3 0 {name=l5 sig_type=std_logic lab=VDDP}
+N 220 -40 220 -60 {lab=VDD}
+C {lab_pin.sym} 220 -60 0 1 {name=l6 sig_type=std_logic lab=VDD}
+N 200 40 200 60 {lab=VSS}
+C {lab_pin.sym} 200 60 3 0 {name=l7 sig_type=std_logic lab=VSS}
+T {delays D past the latch closing, negative hold} 160 70 0 0 0.15 0.15 {}
+N 40 0 160 0 {lab=din1}
+C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=ID0}
+C {inv.sym} 400 0 0 0 {name=XID1 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 400 -40 400 -60 {lab=VDDP}
+C {lab_pin.sym} 400 -60 3 0 {name=l9 sig_type=std_logic lab=VDDP}
+N 420 -40 420 -60 {lab=VDD}
+C {lab_pin.sym} 420 -60 0 1 {name=l10 sig_type=std_logic lab=VDD}
+N 400 40 400 60 {lab=VSS}
+C {lab_pin.sym} 400 60 3 0 {name=l11 sig_type=std_logic lab=VSS}
+N 240 0 360 0 {lab=ID0}
+C {lab_pin.sym} 440 0 0 1 {name=l12 sig_type=std_logic lab=ID1}
+C {inv.sym} 600 0 0 0 {name=XID2 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 600 -40 600 -60 {lab=VDDP}
+C {lab_pin.sym} 600 -60 3 0 {name=l13 sig_type=std_logic lab=VDDP}
+N 620 -40 620 -60 {lab=VDD}
+C {lab_pin.sym} 620 -60 0 1 {name=l14 sig_type=std_logic lab=VDD}
+N 600 40 600 60 {lab=VSS}
+C {lab_pin.sym} 600 60 3 0 {name=l15 sig_type=std_logic lab=VSS}
+N 440 0 560 0 {lab=ID1}
+C {lab_pin.sym} 640 0 0 1 {name=l16 sig_type=std_logic lab=ID2}
+C {inv.sym} 800 0 0 0 {name=XID3 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 800 -40 800 -60 {lab=VDDP}
+C {lab_pin.sym} 800 -60 3 0 {name=l17 sig_type=std_logic lab=VDDP}
+N 820 -40 820 -60 {lab=VDD}
+C {lab_pin.sym} 820 -60 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 800 40 800 60 {lab=VSS}
+C {lab_pin.sym} 800 60 3 0 {name=l19 sig_type=std_logic lab=VSS}
+N 640 0 760 0 {lab=ID2}
+C {lab_pin.sym} 840 0 0 1 {name=l20 sig_type=std_logic lab=din}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -80 0 0 {name=MPT L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1160 -80 1140 -80 {lab=GB}
+C {lab_pin.sym} 1140 -80 0 0 {name=l21 sig_type=std_logic lab=GB}
+N 1200 -80 1220 -80 {lab=VDD}
+C {lab_pin.sym} 1220 -80 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 80 0 0 {name=MNT L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1160 80 1140 80 {lab=G}
+C {lab_pin.sym} 1140 80 0 0 {name=l23 sig_type=std_logic lab=G}
+N 1200 80 1220 80 {lab=VSS}
+C {lab_pin.sym} 1220 80 0 1 {name=l24 sig_type=std_logic lab=VSS}
+N 1200 -50 1200 0 {lab=x}
+N 1200 0 1200 50 {lab=x}
+N 1200 -110 1120 -110 {lab=din}
+N 1120 -110 1120 0 {lab=din}
+N 1200 110 1120 110 {lab=din}
+N 1120 110 1120 0 {lab=din}
+T {transmission gate} 1240 -20 0 0 0.15 0.15 {}
+N 840 0 1120 0 {lab=din}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -200 0 0 {name=MPF1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1300 -230 1300 -250 {lab=VDDP}
+C {lab_pin.sym} 1300 -250 3 0 {name=l25 sig_type=std_logic lab=VDDP}
+N 1300 -200 1320 -200 {lab=VDD}
+C {lab_pin.sym} 1320 -200 0 1 {name=l26 sig_type=std_logic lab=VDD}
+N 1260 -200 1240 -200 {lab=y}
+C {lab_pin.sym} 1240 -200 0 0 {name=l27 sig_type=std_logic lab=y}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -100 0 0 {name=MPF2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1300 -100 1320 -100 {lab=VDD}
+C {lab_pin.sym} 1320 -100 0 1 {name=l28 sig_type=std_logic lab=VDD}
+N 1260 -100 1240 -100 {lab=G}
+C {lab_pin.sym} 1240 -100 0 0 {name=l29 sig_type=std_logic lab=G}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 100 0 0 {name=MNF2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1300 100 1320 100 {lab=VSS}
+C {lab_pin.sym} 1320 100 0 1 {name=l30 sig_type=std_logic lab=VSS}
+N 1260 100 1240 100 {lab=GB}
+C {lab_pin.sym} 1240 100 0 0 {name=l31 sig_type=std_logic lab=GB}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=MNF1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1300 230 1300 250 {lab=VSS}
+C {lab_pin.sym} 1300 250 3 0 {name=l32 sig_type=std_logic lab=VSS}
+N 1300 200 1320 200 {lab=VSS}
+C {lab_pin.sym} 1320 200 0 1 {name=l33 sig_type=std_logic lab=VSS}
+N 1260 200 1240 200 {lab=y}
+C {lab_pin.sym} 1240 200 0 0 {name=l34 sig_type=std_logic lab=y}
+N 1300 -170 1300 -130 {lab=f1}
+N 1300 130 1300 170 {lab=f2}
+C {lab_pin.sym} 1300 -170 0 1 {name=l35 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 1300 130 0 1 {name=l36 sig_type=std_logic lab=f2}
+N 1300 -70 1300 0 {lab=x}
+N 1300 0 1300 70 {lab=x}
+N 1200 0 1300 0 {lab=x}
+C {lab_pin.sym} 1300 0 0 1 {name=l37 sig_type=std_logic lab=x}
+T {MPF1, MPF2, MNF2, MNF1: keeper, on only when closed} 1340 220 0 0 0.15 0.15 {}
+C {nor2.sym} 1500 10 0 0 {name=XS wn=0.42 wp=0.84}
+N 1500 -30 1500 -50 {lab=VDDP}
+C {lab_pin.sym} 1500 -50 3 0 {name=l38 sig_type=std_logic lab=VDDP}
+N 1520 -30 1520 -50 {lab=VDD}
+C {lab_pin.sym} 1520 -50 0 1 {name=l39 sig_type=std_logic lab=VDD}
+N 1500 50 1500 70 {lab=VSS}
+C {lab_pin.sym} 1500 70 3 0 {name=l40 sig_type=std_logic lab=VSS}
+N 1460 20 1440 20 {lab=RST}
+C {lab_pin.sym} 1440 20 0 0 {name=l41 sig_type=std_logic lab=RST}
+T {storage NOR, RST forces Q low} 1460 80 0 0 0.15 0.15 {}
+N 1300 0 1460 0 {lab=x}
+C {lab_pin.sym} 1540 10 0 1 {name=l42 sig_type=std_logic lab=y}
+C {inv.sym} 1700 10 0 0 {name=XB wn=0.42 wp=0.84 l=0.15 nf=1}
+N 1700 -30 1700 -50 {lab=VDDP}
+C {lab_pin.sym} 1700 -50 3 0 {name=l43 sig_type=std_logic lab=VDDP}
+N 1720 -30 1720 -50 {lab=VDD}
+C {lab_pin.sym} 1720 -50 0 1 {name=l44 sig_type=std_logic lab=VDD}
+N 1700 50 1700 70 {lab=VSS}
+C {lab_pin.sym} 1700 70 3 0 {name=l45 sig_type=std_logic lab=VSS}
+T {drives two decoder gates} 1660 80 0 0 0.15 0.15 {}
+N 1540 10 1660 10 {lab=y}
+C {lab_pin.sym} 1740 10 0 1 {name=l46 sig_type=std_logic lab=QB}
+C {inv.sym} 1900 10 0 0 {name=XO wn=0.42 wp=0.84 l=0.15 nf=1}
+N 1900 -30 1900 -50 {lab=VDDP}
+C {lab_pin.sym} 1900 -50 3 0 {name=l47 sig_type=std_logic lab=VDDP}
+N 1920 -30 1920 -50 {lab=VDD}
+C {lab_pin.sym} 1920 -50 0 1 {name=l48 sig_type=std_logic lab=VDD}
+N 1900 50 1900 70 {lab=VSS}
+C {lab_pin.sym} 1900 70 3 0 {name=l49 sig_type=std_logic lab=VSS}
+T {drives two decoder gates} 1860 80 0 0 0.15 0.15 {}
+N 1740 10 1860 10 {lab=QB}
+C {lab_pin.sym} 1940 10 0 1 {name=l50 sig_type=std_logic lab=Q}
+N 1940 10 2040 10 {lab=Q}

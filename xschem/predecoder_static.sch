@@ -1,114 +1,72 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* made by xschem/place.py
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {predecoder_static - typed out by xschem/draw.py from xschem/cells.py} 0 -120 0 0 0.4 0.4 {}
-C {ipin.sym} 0 0 0 0 {name=p0 lab=A0}
-C {ipin.sym} 0 20 0 0 {name=p1 lab=A0B}
-C {ipin.sym} 0 40 0 0 {name=p2 lab=A1}
-C {ipin.sym} 0 60 0 0 {name=p3 lab=A1B}
-C {opin.sym} 0 80 0 0 {name=p4 lab=Y0_N}
-C {opin.sym} 0 100 0 0 {name=p5 lab=Y1_N}
-C {opin.sym} 0 120 0 0 {name=p6 lab=Y2_N}
-C {opin.sym} 0 140 0 0 {name=p7 lab=Y3_N}
-C {iopin.sym} 0 160 0 0 {name=p8 lab=VDDP}
-C {iopin.sym} 0 180 0 0 {name=p9 lab=VDD}
-C {iopin.sym} 0 200 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MND0_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l_MND0_a_D sig_type=std_logic lab=Y0_N}
-C {lab_pin.sym} 180 200 0 0 {name=l_MND0_a_G sig_type=std_logic lab=A1B}
-C {lab_pin.sym} 220 230 0 1 {name=l_MND0_a_S sig_type=std_logic lab=D0_n0}
-C {lab_pin.sym} 220 200 0 1 {name=l_MND0_a_B sig_type=std_logic lab=VSS}
-T {settles in the low phase} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=MND0_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 170 0 1 {name=l_MND0_b_D sig_type=std_logic lab=D0_n0}
-C {lab_pin.sym} 600 200 0 0 {name=l_MND0_b_G sig_type=std_logic lab=A0B}
-C {lab_pin.sym} 640 230 0 1 {name=l_MND0_b_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 200 0 1 {name=l_MND0_b_B sig_type=std_logic lab=VSS}
-T {settles in the low phase} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MPD0_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 1 {name=l_MPD0_a_D sig_type=std_logic lab=Y0_N}
-C {lab_pin.sym} 1020 200 0 0 {name=l_MPD0_a_G sig_type=std_logic lab=A1B}
-C {lab_pin.sym} 1060 170 0 1 {name=l_MPD0_a_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1060 200 0 1 {name=l_MPD0_a_B sig_type=std_logic lab=VDD}
-T {settles in the low phase} 1100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=MPD0_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 230 0 1 {name=l_MPD0_b_D sig_type=std_logic lab=Y0_N}
-C {lab_pin.sym} 1440 200 0 0 {name=l_MPD0_b_G sig_type=std_logic lab=A0B}
-C {lab_pin.sym} 1480 170 0 1 {name=l_MPD0_b_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 200 0 1 {name=l_MPD0_b_B sig_type=std_logic lab=VDD}
-T {settles in the low phase} 1520 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MND1_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 430 0 1 {name=l_MND1_a_D sig_type=std_logic lab=Y1_N}
-C {lab_pin.sym} 180 460 0 0 {name=l_MND1_a_G sig_type=std_logic lab=A1B}
-C {lab_pin.sym} 220 490 0 1 {name=l_MND1_a_S sig_type=std_logic lab=D1_n0}
-C {lab_pin.sym} 220 460 0 1 {name=l_MND1_a_B sig_type=std_logic lab=VSS}
-T {settles in the low phase} 260 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 460 0 0 {name=MND1_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 430 0 1 {name=l_MND1_b_D sig_type=std_logic lab=D1_n0}
-C {lab_pin.sym} 600 460 0 0 {name=l_MND1_b_G sig_type=std_logic lab=A0}
-C {lab_pin.sym} 640 490 0 1 {name=l_MND1_b_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 460 0 1 {name=l_MND1_b_B sig_type=std_logic lab=VSS}
-T {settles in the low phase} 680 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 460 0 0 {name=MPD1_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 490 0 1 {name=l_MPD1_a_D sig_type=std_logic lab=Y1_N}
-C {lab_pin.sym} 1020 460 0 0 {name=l_MPD1_a_G sig_type=std_logic lab=A1B}
-C {lab_pin.sym} 1060 430 0 1 {name=l_MPD1_a_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1060 460 0 1 {name=l_MPD1_a_B sig_type=std_logic lab=VDD}
-T {settles in the low phase} 1100 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 460 0 0 {name=MPD1_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 490 0 1 {name=l_MPD1_b_D sig_type=std_logic lab=Y1_N}
-C {lab_pin.sym} 1440 460 0 0 {name=l_MPD1_b_G sig_type=std_logic lab=A0}
-C {lab_pin.sym} 1480 430 0 1 {name=l_MPD1_b_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 460 0 1 {name=l_MPD1_b_B sig_type=std_logic lab=VDD}
-T {settles in the low phase} 1520 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MND2_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 690 0 1 {name=l_MND2_a_D sig_type=std_logic lab=Y2_N}
-C {lab_pin.sym} 180 720 0 0 {name=l_MND2_a_G sig_type=std_logic lab=A1}
-C {lab_pin.sym} 220 750 0 1 {name=l_MND2_a_S sig_type=std_logic lab=D2_n0}
-C {lab_pin.sym} 220 720 0 1 {name=l_MND2_a_B sig_type=std_logic lab=VSS}
-T {settles in the low phase} 260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 720 0 0 {name=MND2_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 690 0 1 {name=l_MND2_b_D sig_type=std_logic lab=D2_n0}
-C {lab_pin.sym} 600 720 0 0 {name=l_MND2_b_G sig_type=std_logic lab=A0B}
-C {lab_pin.sym} 640 750 0 1 {name=l_MND2_b_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 720 0 1 {name=l_MND2_b_B sig_type=std_logic lab=VSS}
-T {settles in the low phase} 680 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 720 0 0 {name=MPD2_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 750 0 1 {name=l_MPD2_a_D sig_type=std_logic lab=Y2_N}
-C {lab_pin.sym} 1020 720 0 0 {name=l_MPD2_a_G sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1060 690 0 1 {name=l_MPD2_a_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1060 720 0 1 {name=l_MPD2_a_B sig_type=std_logic lab=VDD}
-T {settles in the low phase} 1100 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 720 0 0 {name=MPD2_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 750 0 1 {name=l_MPD2_b_D sig_type=std_logic lab=Y2_N}
-C {lab_pin.sym} 1440 720 0 0 {name=l_MPD2_b_G sig_type=std_logic lab=A0B}
-C {lab_pin.sym} 1480 690 0 1 {name=l_MPD2_b_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 720 0 1 {name=l_MPD2_b_B sig_type=std_logic lab=VDD}
-T {settles in the low phase} 1520 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=MND3_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 950 0 1 {name=l_MND3_a_D sig_type=std_logic lab=Y3_N}
-C {lab_pin.sym} 180 980 0 0 {name=l_MND3_a_G sig_type=std_logic lab=A1}
-C {lab_pin.sym} 220 1010 0 1 {name=l_MND3_a_S sig_type=std_logic lab=D3_n0}
-C {lab_pin.sym} 220 980 0 1 {name=l_MND3_a_B sig_type=std_logic lab=VSS}
-T {settles in the low phase} 260 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=MND3_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 950 0 1 {name=l_MND3_b_D sig_type=std_logic lab=D3_n0}
-C {lab_pin.sym} 600 980 0 0 {name=l_MND3_b_G sig_type=std_logic lab=A0}
-C {lab_pin.sym} 640 1010 0 1 {name=l_MND3_b_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 980 0 1 {name=l_MND3_b_B sig_type=std_logic lab=VSS}
-T {settles in the low phase} 680 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 980 0 0 {name=MPD3_a L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1010 0 1 {name=l_MPD3_a_D sig_type=std_logic lab=Y3_N}
-C {lab_pin.sym} 1020 980 0 0 {name=l_MPD3_a_G sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1060 950 0 1 {name=l_MPD3_a_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1060 980 0 1 {name=l_MPD3_a_B sig_type=std_logic lab=VDD}
-T {settles in the low phase} 1100 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 980 0 0 {name=MPD3_b L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1010 0 1 {name=l_MPD3_b_D sig_type=std_logic lab=Y3_N}
-C {lab_pin.sym} 1440 980 0 0 {name=l_MPD3_b_G sig_type=std_logic lab=A0}
-C {lab_pin.sym} 1480 950 0 1 {name=l_MPD3_b_S sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 1480 980 0 1 {name=l_MPD3_b_B sig_type=std_logic lab=VDD}
-T {settles in the low phase} 1520 1020 0 0 0.2 0.2 {}
+T {predecoder_static - static 2-to-4 predecoder (made by xschem/place.py)} -400 -560 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -460 0 0 {name=p0 lab=A0}
+C {ipin.sym} -400 -440 0 0 {name=p1 lab=A0B}
+C {ipin.sym} -400 -420 0 0 {name=p2 lab=A1}
+C {ipin.sym} -400 -400 0 0 {name=p3 lab=A1B}
+C {opin.sym} 600 -300 0 0 {name=p4 lab=Y0_N}
+C {opin.sym} 600 -100 0 0 {name=p5 lab=Y1_N}
+C {opin.sym} 600 100 0 0 {name=p6 lab=Y2_N}
+C {opin.sym} 600 300 0 0 {name=p7 lab=Y3_N}
+C {iopin.sym} -400 -380 0 0 {name=p8 lab=VDDP}
+C {iopin.sym} -400 -360 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -400 -340 0 0 {name=p10 lab=VSS}
+C {nand2.sym} 400 -300 0 0 {name=XD0 wn=0.84 wp=0.84}
+N 400 -340 400 -360 {lab=VDDP}
+C {lab_pin.sym} 400 -360 3 0 {name=l1 sig_type=std_logic lab=VDDP}
+N 420 -340 420 -360 {lab=VDD}
+C {lab_pin.sym} 420 -360 0 1 {name=l2 sig_type=std_logic lab=VDD}
+N 400 -260 400 -240 {lab=VSS}
+C {lab_pin.sym} 400 -240 3 0 {name=l3 sig_type=std_logic lab=VSS}
+N 360 -310 340 -310 {lab=A1B}
+C {lab_pin.sym} 340 -310 0 0 {name=l4 sig_type=std_logic lab=A1B}
+N 360 -290 340 -290 {lab=A0B}
+C {lab_pin.sym} 340 -290 0 0 {name=l5 sig_type=std_logic lab=A0B}
+T {settles in the low phase} 360 -230 0 0 0.15 0.15 {}
+N 440 -300 600 -300 {lab=Y0_N}
+C {nand2.sym} 400 -100 0 0 {name=XD1 wn=0.84 wp=0.84}
+N 400 -140 400 -160 {lab=VDDP}
+C {lab_pin.sym} 400 -160 3 0 {name=l6 sig_type=std_logic lab=VDDP}
+N 420 -140 420 -160 {lab=VDD}
+C {lab_pin.sym} 420 -160 0 1 {name=l7 sig_type=std_logic lab=VDD}
+N 400 -60 400 -40 {lab=VSS}
+C {lab_pin.sym} 400 -40 3 0 {name=l8 sig_type=std_logic lab=VSS}
+N 360 -110 340 -110 {lab=A1B}
+C {lab_pin.sym} 340 -110 0 0 {name=l9 sig_type=std_logic lab=A1B}
+N 360 -90 340 -90 {lab=A0}
+C {lab_pin.sym} 340 -90 0 0 {name=l10 sig_type=std_logic lab=A0}
+T {settles in the low phase} 360 -30 0 0 0.15 0.15 {}
+N 440 -100 600 -100 {lab=Y1_N}
+C {nand2.sym} 400 100 0 0 {name=XD2 wn=0.84 wp=0.84}
+N 400 60 400 40 {lab=VDDP}
+C {lab_pin.sym} 400 40 3 0 {name=l11 sig_type=std_logic lab=VDDP}
+N 420 60 420 40 {lab=VDD}
+C {lab_pin.sym} 420 40 0 1 {name=l12 sig_type=std_logic lab=VDD}
+N 400 140 400 160 {lab=VSS}
+C {lab_pin.sym} 400 160 3 0 {name=l13 sig_type=std_logic lab=VSS}
+N 360 90 340 90 {lab=A1}
+C {lab_pin.sym} 340 90 0 0 {name=l14 sig_type=std_logic lab=A1}
+N 360 110 340 110 {lab=A0B}
+C {lab_pin.sym} 340 110 0 0 {name=l15 sig_type=std_logic lab=A0B}
+T {settles in the low phase} 360 170 0 0 0.15 0.15 {}
+N 440 100 600 100 {lab=Y2_N}
+C {nand2.sym} 400 300 0 0 {name=XD3 wn=0.84 wp=0.84}
+N 400 260 400 240 {lab=VDDP}
+C {lab_pin.sym} 400 240 3 0 {name=l16 sig_type=std_logic lab=VDDP}
+N 420 260 420 240 {lab=VDD}
+C {lab_pin.sym} 420 240 0 1 {name=l17 sig_type=std_logic lab=VDD}
+N 400 340 400 360 {lab=VSS}
+C {lab_pin.sym} 400 360 3 0 {name=l18 sig_type=std_logic lab=VSS}
+N 360 290 340 290 {lab=A1}
+C {lab_pin.sym} 340 290 0 0 {name=l19 sig_type=std_logic lab=A1}
+N 360 310 340 310 {lab=A0}
+C {lab_pin.sym} 340 310 0 0 {name=l20 sig_type=std_logic lab=A0}
+T {settles in the low phase} 360 370 0 0 0.15 0.15 {}
+N 440 300 600 300 {lab=Y3_N}

@@ -87,7 +87,7 @@ The folders hold the following.
 
 | Folder | Contents |
 |--------|----------|
-| xschem/ | leaf schematics, typed out by xschem/draw.py from the device tables in xschem/cells.py |
+| xschem/ | leaf and gate schematics with their symbols, typed out once by xschem/place.py |
 | layout/ | Magic script of the column slice and its plot |
 | spice/ | hand-written column, wire loads and macro |
 | bench/ | ngspice decks, their harness, and the stimulus generator bench/stimulus.py with its outputs |
