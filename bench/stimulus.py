@@ -209,6 +209,30 @@ def read_access():
     return build.finish(after=PERIOD, mode_level="{mode*vdd}")
 
 
+def model_write_read(name):
+    # One write and one FAST read of a word that raises every Q bit from the
+    # reset after power-up.
+    build = Builder(name, "hold", first_edge=CHECKERBOARD_PERIOD, period=CHECKERBOARD_PERIOD)
+    build.switch(moment=3.0, pd=0)
+    build.idle(1)
+    build.write(WORDS - 1, 0xFFFF)
+    build.read(WORDS - 1)
+    return build
+
+
+def model_read():
+    return model_write_read("model_read").finish(after=CHECKERBOARD_PERIOD, mode_level="{mode*vdd}")
+
+
+def model_periphery():
+    # The same, then a SAFE read after an idle edge.
+    build = model_write_read("model_periphery")
+    build.idle(1)
+    build.switch(mode=SAFE)
+    build.read(WORDS - 1)
+    return build.finish(after=CHECKERBOARD_PERIOD)
+
+
 def pd_current():
     # Cells written first, because a cell that was never written powers up
     # balanced in ngspice and draws crowbar current at its metastable point.
@@ -292,6 +316,8 @@ FILES = {
     "checkerboard_stimulus.spice": (checkerboard, "checkerboard bench sources"),
     "read_access_stimulus.spice": (read_access, "read access bench sources"),
     "pd_current_stimulus.spice": (pd_current, "power-down current bench sources"),
+    "model_read_stimulus.spice": (model_read, "model bench macro read sources"),
+    "model_periphery_stimulus.spice": (model_periphery, "model bench periphery sources"),
 }
 
 

@@ -1,0 +1,77 @@
+===================
+Westor Model
+===================
+
+1 Design
+========
+
+The real-number model (model/westor.sv) computes a read as the sum of its
+stages: the CLK pin to word line delay, the word-line pulse of the chosen tap,
+the delay from the word line falling to SAE, the latch resolve time at the
+split, and the output delay. The split is the bitline slope (cell current over
+bitline capacitance) times the effective word-line pulse, clipped at the
+largest split that the isolation gates pass. The effective pulse weights the
+word line at each moment by the cell current at that level, so a word line
+that never reaches VDDP counts for less than its width. A read whose split is
+under six offset sigmas returns X, as does any access that breaks a pin rule
+of the datasheet (section 4). Read and write energies are sums of block
+energies.
+
+2 Parameters
+============
+
+The model bench (`model` in signoff/westor.toml, model/run.py) makes its
+parameters at each corner from three block runs and checks the model against a
+fourth run on transistors. The runs are listed below.
+
++-------------------+---------------------------------------------+----------------------------------------+
+| Run               | Circuit                                     | Parameters                             |
++===================+=============================================+========================================+
+| model_slope       | Extracted column, held word line            | Slope, used to choose the next pulses  |
++-------------------+---------------------------------------------+----------------------------------------+
+| model_column      | Extracted column, two timed reads, a held   | I_CELL, C_BL, SPLIT_CLIP, TAU_RESOLVE, |
+|                   | read, and a second column on bitline        | cell current against word-line level,  |
+|                   | sources                                     | column and Q energies                  |
++-------------------+---------------------------------------------+----------------------------------------+
+| model_periphery   | Macro periphery on one-cell columns that    | T_CLK_WL, pulses, T_WL_SAE, T_RESOLVE, |
+|                   | carry the extracted column's line           | T_OUT, T_WAKE, periphery energies      |
+|                   | capacitance                                 |                                        |
++-------------------+---------------------------------------------+----------------------------------------+
+| model_read        | Whole macro with the extracted column, one  | Transistor access, split and energy    |
+|                   | write and one FAST read of 0xFFFF           |                                        |
++-------------------+---------------------------------------------+----------------------------------------+
+
+3 Agreement
+===========
+
+The table gives the figures of `signoff sim signoff/westor.toml model` with
+the out folders build/model_tt and build/model_cold. The model figures come
+from the model, and the transistor figures from the macro with the extracted
+column in all 16 columns and the other leaf cells on the schematic.
+
++---------+--------------+-------------+-------+------------+------------+------------+-------------+
+| Corner  | Model access | Transistors | Error | Model      | Transistor | Model read | Transistor  |
+|         | (ns)         | (ns)        | (%)   | split (mV) | split (mV) | (pJ)       | read (pJ)   |
++=========+==============+=============+=======+============+============+============+=============+
+| tt      | 1.814        | 1.876       | 3.3   | 615        | 572        | 3.96       | 4.18        |
++---------+--------------+-------------+-------+------------+------------+------------+-------------+
+| ss_cold | 2.901        | 2.966       | 2.2   | 449        | 368        | 3.13       | 3.17        |
++---------+--------------+-------------+-------+------------+------------+------------+-------------+
+| sf_cold | 2.550        | 2.580       | 1.1   | 506        | 425        | 3.06       | 3.13        |
++---------+--------------+-------------+-------+------------+------------+------------+-------------+
+
+The model's split is the sense-node split at SAE before clipping losses, and
+it runs 40 to 80 mV above the transistors' figure, which is the smaller of
+the bitline split at SAE and the sense-node split at the tail. The
+transistor read here follows a write and a reset of Q, in a 7 ns cycle, so its
+energy is not the read_energy row of the read_access bench. The ff_hot and
+fs_hot corners were not run with this bench.
+
+4 Limits of the model
+=====================
+
+The offset sigma is the specification's 15 mV limit, because the model bench
+runs no mismatch. Leakage between accesses is left out of the energies. The
+latch time constant is fitted from two reads of the column, and the resolve
+time itself comes from the periphery run, where the latch sees the macro's
+own SAE edge.
