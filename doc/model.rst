@@ -45,7 +45,7 @@ fourth run on transistors. The runs are listed below.
 ===========
 
 The table gives the figures of `signoff sim signoff/westor.toml model` with
-the out folders build/model_tt and build/model_cold. The model figures come
+the out folders build/model_tt, build/model_cold and build/model_hot. The model figures come
 from the model, and the transistor figures from the macro with the extracted
 column in all 16 columns and the other leaf cells on the schematic.
 
@@ -59,13 +59,17 @@ column in all 16 columns and the other leaf cells on the schematic.
 +---------+--------------+-------------+-------+------------+------------+------------+-------------+
 | sf_cold | 2.550        | 2.580       | 1.1   | 506        | 425        | 3.06       | 3.13        |
 +---------+--------------+-------------+-------+------------+------------+------------+-------------+
+| fs_hot  | 2.203        | 2.343       | 6.0   | 699        | 491        | 3.59       | 3.82        |
++---------+--------------+-------------+-------+------------+------------+------------+-------------+
 
 The model's split is the sense-node split at SAE before clipping losses, and
 it runs 40 to 80 mV above the transistors' figure, which is the smaller of
 the bitline split at SAE and the sense-node split at the tail. The
 transistor read here follows a write and a reset of Q, in a 7 ns cycle, so its
-energy is not the read_energy row of the read_access bench. The ff_hot and
-fs_hot corners were not run with this bench.
+energy is not the read_energy row of the read_access bench. At ff_hot the
+bench fails and gives no figure, because the sense node of the one-cell
+column in the periphery run is already below half of VDD when SAE rises, so
+its resolve time is not found.
 
 4 Limits of the model
 =====================
