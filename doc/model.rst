@@ -63,7 +63,7 @@ column in all 16 columns and the other leaf cells on the schematic.
 +---------+--------------+-------------+-------+------------+------------+------------+-------------+
 
 The model's split is the sense-node split at SAE before clipping losses, and
-it runs 40 to 80 mV above the transistors' figure, which is the smaller of
+it runs 40 to 210 mV above the transistors' figure, which is the smaller of
 the bitline split at SAE and the sense-node split at the tail. The
 transistor read here follows a write and a reset of Q, in a 7 ns cycle, so its
 energy is not the read_energy row of the read_access bench. At ff_hot the
