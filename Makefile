@@ -118,5 +118,15 @@ crossings: netlists layout $(PYTHON)
 	signoff sim bench/crossings/macro.toml snm sa_offset read_access wake --corner $(CROSSING_CORNERS) -j 3 \
 	    --out build/crossings/macro 2>&1 | tee build/crossings/macro.log
 
+# ----------------------------------------------------------------------------
+# Self-test
+# ----------------------------------------------------------------------------
+
+.PHONY: bist
+
+# Bench, reset test and flow, two jobs whatever the machine has.
+bist:
+	signoff sim signoff/westor.toml bist bist_flow -j 2 --out build/bist
+
 clean:
 	rm -rf build

@@ -50,17 +50,21 @@ No figure comes from the real-number model, which is not built.
 | wake_current (own row) | at most 10 mA | 6.24 mA | ff_hot | met, extracted column |
 | vddp_fast_read (own row) | at least 1.539 V | 1.606 V | ss_cold | met, extracted column |
 | model_agreement, bist rows | | none | | not built, on signoff/pending |
+| bist_routed, bist_setup_slack, bist_hold_slack | 0 violations, slack at least 0 | 0, 0.728 ns, 0.162 ns | ss_n40C_1v60 setup, ff_n40C_1v95 hold, 5% derate | met, stock OpenROAD flow |
+| bist_bench, bist_reset | 0 | 0, 0 | Icarus, behavioural stand-in of the model | on signoff/pending until model/westor.sv is in the project |
 
 The drawn column slice passes DRC, LVS and its own bench at tt, ss_cold and
 ff_hot (`signoff run signoff/column.toml`). Signoff gives it an area of
 250.6 um2 (5.11 um by 49.04 um, the bitcell 8.67 um2) and 69.8 fF of wiring.
-The datasheet is doc/datasheet.rst, and every row still open is on
-signoff/pending.
+The datasheet is doc/datasheet.rst and the self-test is described in
+doc/self_test.rst. `make bist` runs the self-test bench, its reset test and
+its flow. Every row still open is on signoff/pending.
 
 ## Set-up and use
 
-The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice and
-`signoff`, the project's sign-off tool (`signoff help`). The last line of a
+The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Icarus
+Verilog, the OpenROAD flow scripts under `$FLOW_HOME` and `signoff`, the
+project's sign-off tool (`signoff help`). The last line of a
 sign-off run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that everything that failed stands on the pending list.
 
