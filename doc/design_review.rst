@@ -170,8 +170,11 @@ stand are listed below.
 |     | checkerboard passed its          |             | a run, and each bench's time-out | checkerboard, took about 16      |
 |     | 40-minute time-out               |             | covers one run on one core       | minutes against its 40           |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| R11 | The leaf schematics are typed    | Costs       | Not fixed yet: every leaf is to  | none yet                         |
-|     | out by a script, with no wires   | margin      | be drawn with wires and a        |                                  |
-|     | and a stale junction table       |             | symbol, matched to its present   |                                  |
-|     |                                  |             | netlist by netgen                |                                  |
+| R11 | The leaf schematics are typed    | Costs       | Every leaf is an xschem          | a netgen match of each leaf's    |
+|     | out by a script, with no wires   | margin      | schematic with wires and a       | flattened netlist against the    |
+|     | and a stale junction table       |             | symbol, built from inverter,     | previous one (13 of 13 matched), |
+|     |                                  |             | NAND and NOR gate schematics,    | and the column's LVS in          |
+|     |                                  |             | typed out once by xschem/        | signoff/column.toml              |
+|     |                                  |             | place.py, with the kit symbols'  |                                  |
+|     |                                  |             | own junction expressions         |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+

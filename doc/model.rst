@@ -44,32 +44,38 @@ fourth run on transistors. The runs are listed below.
 3 Agreement
 ===========
 
-The table gives the figures of `signoff sim signoff/westor.toml model` with
-the out folders build/model_tt, build/model_cold and build/model_hot. The model figures come
-from the model, and the transistor figures from the macro with the extracted
-column in all 16 columns and the other leaf cells on the schematic.
+The table gives the figures of `signoff sim signoff/westor.toml model` at
+the five corners, with the out folders build/model_check (tt and ff_hot)
+and build/model_check3 (ss_cold, sf_cold and fs_hot). The model figures
+come from the model, and the transistor figures from the macro with the
+extracted column in all 16 columns and the other leaf cells on the
+schematic. The largest access error is 5.8% at fs_hot, against the 15%
+limit.
 
 +---------+--------------+-------------+-------+------------+------------+------------+-------------+
 | Corner  | Model access | Transistors | Error | Model      | Transistor | Model read | Transistor  |
 |         | (ns)         | (ns)        | (%)   | split (mV) | split (mV) | (pJ)       | read (pJ)   |
 +=========+==============+=============+=======+============+============+============+=============+
-| tt      | 1.814        | 1.876       | 3.3   | 615        | 572        | 3.96       | 4.18        |
+| tt      | 1.814        | 1.873       | 3.1   | 602        | 572        | 3.95       | 4.17        |
 +---------+--------------+-------------+-------+------------+------------+------------+-------------+
-| ss_cold | 2.901        | 2.966       | 2.2   | 449        | 368        | 3.13       | 3.17        |
+| ss_cold | 2.913        | 2.986       | 2.4   | 475        | 373        | 3.14       | 3.21        |
 +---------+--------------+-------------+-------+------------+------------+------------+-------------+
-| sf_cold | 2.550        | 2.580       | 1.1   | 506        | 425        | 3.06       | 3.13        |
+| ff_hot  | 1.362        | 1.417       | 3.9   | 785        | 677        | 5.33       | 5.87        |
 +---------+--------------+-------------+-------+------------+------------+------------+-------------+
-| fs_hot  | 2.203        | 2.343       | 6.0   | 699        | 491        | 3.59       | 3.82        |
+| sf_cold | 2.552        | 2.578       | 1.0   | 508        | 423        | 3.06       | 3.14        |
++---------+--------------+-------------+-------+------------+------------+------------+-------------+
+| fs_hot  | 2.208        | 2.343       | 5.8   | 700        | 491        | 3.59       | 3.82        |
 +---------+--------------+-------------+-------+------------+------------+------------+-------------+
 
 The model's split is the sense-node split at SAE before clipping losses, and
-it runs 40 to 210 mV above the transistors' figure, which is the smaller of
+it runs 30 to 210 mV above the transistors' figure, which is the smaller of
 the bitline split at SAE and the sense-node split at the tail. The
 transistor read here follows a write and a reset of Q, in a 7 ns cycle, so its
-energy is not the read_energy row of the read_access bench. At ff_hot the
-bench fails and gives no figure, because the sense node of the one-cell
-column in the periphery run is already below half of VDD when SAE rises, so
-its resolve time is not found.
+energy is not the read_energy row of the read_access bench. The resolve time
+is taken where the falling sense node crosses a quarter of VDDP. The first
+runs took it at half of VDDP, and at ff_hot the bench failed, because the
+common-mode dip had already taken the sense node of the one-cell column
+below half of VDD when SAE rose. Each corner takes about 2 to 3 CPU-minutes.
 
 4 Limits of the model
 =====================

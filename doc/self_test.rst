@@ -125,12 +125,15 @@ The reset test holds the self-test alone, with start and Q unknown, and
 counts the output bits that are ever unknown in reset with the clock
 stopped, in reset with the clock running, and for eight cycles after it.
 
-Both runs come from ``make bist``. The model (model/westor.sv) is not yet
-in the project, so the bist bench cannot run in a clean clone, and its rows
-stay on signoff/pending. The results below come from that target with a
-behavioural stand-in of the model's pins kept outside the project, which
-writes 0.5 ns after the edge and returns Q 2 ns after it. The whole target
-took 2.6 CPU-minutes, nearly all of it in the flow.
+The flow figures come from ``make bist``, which took 2.6 CPU-minutes,
+nearly all of it in the flow. The bench and the reset test were first run
+against a behavioural stand-in of the model's pins. The bench and reset
+figures below come from ``signoff sim signoff/westor.toml bist`` against
+the real-number model (model/westor.sv). Against that model the
+address-decoder case was at first missed, because the model decoded the row
+and reached the cells in the same time step, before the forced fault could
+act. The model now decodes at the edge and reaches the cells when the word
+line rises, as the macro does, and every case is caught.
 
 +------------------+-----------------------------+----------+
 | Row              | Figure                      | Value    |
@@ -147,5 +150,6 @@ took 2.6 CPU-minutes, nearly all of it in the flow.
 +------------------+-----------------------------+----------+
 
 The planted fault bist_descending_ascending runs elements 3 and 4
-ascending. Against the same stand-in, the bench then missed the coupling
-case and the access order, and printed 2 wrong verdicts.
+ascending. Against the real-number model, on a patched copy, the bench then
+missed the coupling case and the access order, and printed 2 wrong
+verdicts.

@@ -39,7 +39,8 @@ def _energy(time, voltage, current, start, stop):
 
 def _sense(wave, vddp, start, stop):
     # Split at 25% of SAE, SAE at its half level, and the falling sense node
-    # at its half level, for a read that must return 1.
+    # at a quarter of VDDP, for a read that must return 1. At ff_hot the
+    # common-mode dip takes both nodes under half of VDDP before SAE rises.
     time = wave.time
     sae = first_crossing(time, wave["sae"], vddp / 2, RISING, start, stop, "sae")
     tail = first_crossing(time, wave["sae"], vddp / 4, RISING, start, sae, "sae")
@@ -47,7 +48,7 @@ def _sense(wave, vddp, start, stop):
     if split <= 0:
         raise MeasureError(f"the sense nodes split the wrong way ({split * 1e3:.1f} mV) "
                            f"in the read at {start / NS:.1f} ns")
-    fall = first_crossing(time, wave["snb"], vddp / 2, FALLING, sae, stop, "snb")
+    fall = first_crossing(time, wave["snb"], vddp / 4, FALLING, sae, stop, "snb")
     return split, fall - sae, fall
 
 
@@ -154,7 +155,7 @@ def periphery(wave, vdd, sequence, curve):
         if name == "FAST":
             found["T_CLK_WL"] = (rise - edge) / NS
             tail = first_crossing(time, wave["sae"], half / 2, RISING, fall, sense, "sae")
-            node = first_crossing(time, wave["snb0"], half, FALLING, sense, stop, "snb0")
+            node = first_crossing(time, wave["snb0"], half / 2, FALLING, sense, stop, "snb0")
             output = first_crossing(time, wave["q0"], half, RISING, node, stop, "q0")
             found["SPLIT_REF"] = value_at(time, wave["sn0"], tail) - value_at(time, wave["snb0"], tail)
             found["T_RESOLVE"] = (node - sense) / NS

@@ -139,19 +139,30 @@ module westor #(
             if (EN !== 1'b0 && WE !== 1'b0 && ^A !== 1'bx)
                 mem[A] = 'x;
         end else if (EN) begin
-            row = A;
-            if (WE) begin
-                mem[row] = D;
-                write_energy_pj = E_PERIPHERY_WRITE + BITS * E_COLUMN_WRITE;
-            end else begin
-                evaluate_read(MODE, mem[row]);
-                if (split_v < SENSE_SIGMAS * OFFSET_SIGMA)
-                    deliver('x, access_ns);
-                else
-                    deliver(mem[row], access_ns);
-            end
+            access(WE, MODE, A, D);
         end
     end
+
+    // The row is decoded at the edge and the cells are reached when the word
+    // line rises, so a decoder fault forced on row between the two is seen.
+    task automatic access(input logic write, input logic fast, input logic [3:0] address,
+                          input logic [15:0] data);
+        int started;
+        started = generation;
+        row = address;
+        #(T_CLK_WL);
+        if (write) begin
+            mem[row] = data;
+            write_energy_pj = E_PERIPHERY_WRITE + BITS * E_COLUMN_WRITE;
+        end else if (generation == started) begin
+            // a pin rule broken since the edge has already set Q to X
+            evaluate_read(fast, mem[row]);
+            if (split_v < SENSE_SIGMAS * OFFSET_SIGMA)
+                deliver('x, access_ns - T_CLK_WL);
+            else
+                deliver(mem[row], access_ns - T_CLK_WL);
+        end
+    endtask
 
     // ------------------------------------------------------------------------
     // Mode and power-down rules

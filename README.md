@@ -34,7 +34,7 @@ The table gives the worst figure of each row in one run of `.ci/run` on a
 clean clone of commit fff6211, held to two cores (Westor Datasheet, section
 8). Every macro run holds the extracted column slice in all 16 columns, and
 the other leaf cells are schematic. Offset and SNM come from the schematic.
-No figure comes from the real-number model, which is not built.
+The model row compares the real-number model with a short macro read.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
@@ -49,9 +49,9 @@ No figure comes from the real-number model, which is not built.
 | pd_current | at most 1 uA | 0.137 uA | tt | met, schematic periphery, extracted column |
 | wake_current (own row) | at most 10 mA | 6.24 mA | ff_hot | met, extracted column |
 | vddp_fast_read (own row) | at least 1.539 V | 1.606 V | ss_cold | met, extracted column |
-| model_agreement, bist rows | | none | | not built, on signoff/pending |
+| model_agreement | at most 15% | 5.8% | fs_hot | met, signoff sim of the model bench at all five corners |
 | bist_routed, bist_setup_slack, bist_hold_slack | 0 violations, slack at least 0 | 0, 0.728 ns, 0.162 ns | ss_n40C_1v60 setup, ff_n40C_1v95 hold, 5% derate | met, stock OpenROAD flow |
-| bist_bench, bist_reset | 0 | 0, 0 | Icarus, behavioural stand-in of the model | on signoff/pending until model/westor.sv is in the project |
+| bist_bench, bist_reset | 0 | 0, 0 | Icarus, around the real-number model | met |
 
 The drawn column slice passes DRC, LVS and its own bench at tt, ss_cold and
 ff_hot (`signoff run signoff/column.toml`). Signoff gives it an area of
