@@ -65,9 +65,11 @@ The operation at each rising edge of CLK is given below.
 +----+----+----+------------------------------------------------------------+
 
 In a read the word line rises, the selected cells pull one bitline of each
-pair down, ISO closes the pass gates and SAE then fires the latch. The word
-line falls at SAE, and the output latch takes the falling sense node while
-SAE is high. In a write the write drivers pull one bitline of each pair to
+pair down, and the tap chosen by MODE ends the word-line pulse, so the tap
+sets the bitline swing. ISO closes the pass gates once the sense nodes have
+settled, SAE then fires the latch on its own nodes, and the output latch
+takes the falling sense node while SAE is high. The data latches close only
+in writes. In a write the write drivers pull one bitline of each pair to
 VSS for the whole high phase. The input latches close at the rising edge and
 reopen after the word line and the write clock have fallen, so inputs may
 change at any time outside the setup and hold window, including the falling
