@@ -15,7 +15,9 @@ while the array keeps its data on VDD.
 Sections 6 and 7 keep the figures of the first transistor-level cut, on the
 schematic with estimated wire loads. The present design runs the extracted
 column slice in all 16 columns, and its figures are in section 8 and in the
-table of the README. The real-number model is not built.
+table of the README. Westor Model gives the real-number model and its
+agreement with the transistors, and Westor Self-Test gives the march C-
+logic.
 
 2 Pins
 ======
@@ -203,11 +205,15 @@ and sense-node restore takes 2.0 pJ because the cell reads 133 uA at tt.
 ===================
 
 The figures of the present design come from one run of .ci/run on a clean
-clone of main (commit fff6211) with an empty HOME and nothing beside it,
+clone of main (commit 5f30c4d) with an empty HOME and nothing beside it,
 held to two cores of this machine, so that signoff chose 2 jobs. Every macro
 run holds the extracted column slice in all 16 columns, with the other leaf
-cells on the schematic. The verdicts were SIGNOFF PASS for the column and
-SIGNOFF OPEN for the macro, whose open rows are all on signoff/pending. The
+cells on the schematic. The column ended SIGNOFF PASS. The macro ended
+SIGNOFF FAIL on its fault check alone, because the bitcell fault patch still
+addressed the bitcell schematic as it was before the leaf schematics were
+redrawn. The patch was rebased (commit 650586b), and on a copy it gave a
+read SNM of 46.3 mV at ff_hot and 99.2 mV at sf_cold, under the 120 mV of
+read_snm. Every other row was met or stands on signoff/pending. The
 following table gives the worst figure of each row in that run.
 
 +-----------------------+------------+-------------+-----------------------------+
@@ -223,13 +229,22 @@ following table gives the worst figure of each row in that run.
 +-----------------------+------------+-------------+-----------------------------+
 | read_energy           | 4.0 pJ     | 4.49 pJ     | tt (missed, pending)        |
 +-----------------------+------------+-------------+-----------------------------+
-| sa_offset_sigma       | 15 mV      | 11.78 mV    | tt, 30 samples              |
+| sa_offset_sigma       | 15 mV      | 13.18 mV    | tt, 30 samples              |
 +-----------------------+------------+-------------+-----------------------------+
 | read_snm              | 120 mV     | 332.8 mV    | sf_cold                     |
 +-----------------------+------------+-------------+-----------------------------+
 | pd_current            | 1 uA       | 0.137 uA    | tt                          |
 +-----------------------+------------+-------------+-----------------------------+
 | pd_current_fast_hot   | reported   | 5.81 uA     | ff_hot                      |
++-----------------------+------------+-------------+-----------------------------+
+| model_agreement       | 15%        | 5.76%       | fs_hot                      |
++-----------------------+------------+-------------+-----------------------------+
+| bist_bench/bist_reset | 0, 0       | 0, 0        | Icarus, real-number model   |
++-----------------------+------------+-------------+-----------------------------+
+| bist_routed           | 0          | 0           | stock OpenROAD flow         |
++-----------------------+------------+-------------+-----------------------------+
+| bist slack            | 0 ns       | 0.728 ns    | setup, ss_n40C_1v60, 5%     |
+|                       |            | 0.162 ns    | hold, ff_n40C_1v95, 5%      |
 +-----------------------+------------+-------------+-----------------------------+
 | wake_current (own)    | 10 mA      | 6.24 mA     | ff_hot                      |
 +-----------------------+------------+-------------+-----------------------------+
@@ -238,9 +253,16 @@ following table gives the worst figure of each row in that run.
 | column_errors         | 0 bits     | 0 bits      | tt, ss_cold, ff_hot, slice  |
 +-----------------------+------------+-------------+-----------------------------+
 
-The read_access testbench now runs with trtol=1 and steps of up to 100 ps,
-in place of 20 ps steps at the default trtol. That setting moved the access
-at ss_cold from 3.13 to 3.15 ns, the split from 322 to 319 mV and the read
+The offset sigma of 30 samples was 11.78 mV before the leaf schematics were
+redrawn and is 13.18 mV after. The redrawn netlists hold the same devices,
+sizes and connections (a netgen match of every leaf), so the change points
+to a different draw of the samples and not to a different circuit. Both are
+under the 15 mV limit, and the second is over the 12 mV that the sense pair
+was sized for.
+
+The read_access testbench runs with trtol=1 and steps of up to 100 ps, in
+place of 20 ps steps at the default trtol. That setting moved the access at
+ss_cold from 3.13 to 3.15 ns, the split from 322 to 319 mV and the read
 energy at tt from 4.47 to 4.49 pJ. The checkerboard takes steps of up to
 200 ps and the power-down current bench steps of up to 1 ns.
 
@@ -250,21 +272,28 @@ has one thread, so the time from its start to its end is its CPU time.
 +-----------------------+------+-------------+
 | Bench                 | Runs | CPU-minutes |
 +=======================+======+=============+
-| checkerboard          | 5    | 71.5        |
+| checkerboard          | 5    | 71.4        |
 +-----------------------+------+-------------+
-| read_access           | 15   | 36.4        |
+| read_access           | 15   | 37.4        |
 +-----------------------+------+-------------+
-| pd_current            | 2    | 5.3         |
+| model                 | 5    | 14.4        |
++-----------------------+------+-------------+
+| pd_current            | 2    | 5.7         |
++-----------------------+------+-------------+
+| bist_flow             | 1    | 3.1         |
 +-----------------------+------+-------------+
 | sa_offset             | 30   | 1.7         |
 +-----------------------+------+-------------+
-| snm, with its fault   | 41   | 0.4         |
+| snm                   | 35   | 0.4         |
 +-----------------------+------+-------------+
-| column and its fault  | 4    | 0.4         |
+| column and its fault  | 4    | 0.5         |
++-----------------------+------+-------------+
+| bist and its fault    | 2    | under 0.1   |
 +-----------------------+------+-------------+
 
-The whole run took 58.5 minutes of wall time and 115.3 CPU-minutes of user
+The whole run took 68.2 minutes of wall time and 133.4 CPU-minutes of user
 time, against the 120 minutes and 180 CPU-minutes allowed. A checkerboard
-run took about 14 CPU-minutes, against its time-out of 40 minutes. The
-machine's other six cores were busy with other simulations during the run.
-
+run took about 14 to 16 CPU-minutes, against its time-out of 40 minutes.
+The bitcell fault, which did not run, adds five snm runs of a few seconds.
+An earlier run held to two cores, on commit fff6211 before the model and
+the self-test were added, took 58.5 minutes and 115.3 CPU-minutes.

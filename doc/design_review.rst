@@ -161,9 +161,9 @@ stand are listed below.
 | R9  | The CPU table of the plan sums   | Breaks CI   | The checkerboard runs at a 7 ns  | the CPU minutes of each bench    |
 |     | to about 320 CPU-minutes, 160    |             | period (838.7 ns in all) with    | and of one CI run held to two    |
 |     | minutes on a 2-core machine      |             | steps of up to 200 ps, the read  | cores (Westor Datasheet, section |
-|     |                                  |             | bench uses trtol=1 and 100 ps    | 8): 115 CPU-minutes and 58.5     |
-|     |                                  |             | steps, and faults aim at the snm | minutes of wall time             |
-|     |                                  |             | bench and the column's LVS       |                                  |
+|     |                                  |             | bench uses trtol=1 and 100 ps    | 8): 133 CPU-minutes and 68.2     |
+|     |                                  |             | steps, and faults aim at the snm | minutes of wall time, with the   |
+|     |                                  |             | bench and the column's LVS       | model and the self-test          |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R10 | CI ran six jobs on any machine,  | Breaks CI   | .ci/run sets the jobs from the   | .ci/run held to two cores chose  |
 |     | so on two cores every            |             | cores and from 2.5 GB of memory  | 2 jobs, and its longest run, a   |

@@ -31,7 +31,7 @@ self-timed chain, FAST or SAFE, chosen by the MODE pin.
 ## Results
 
 The table gives the worst figure of each row in one run of `.ci/run` on a
-clean clone of commit fff6211, held to two cores (Westor Datasheet, section
+clean clone of commit 5f30c4d, held to two cores (Westor Datasheet, section
 8). Every macro run holds the extracted column slice in all 16 columns, and
 the other leaf cells are schematic. Offset and SNM come from the schematic.
 The model row compares the real-number model with a short macro read.
@@ -44,12 +44,12 @@ The model row compares the real-number model with a short macro read.
 | access_fast_stretch | at most 3.5 ns | 3.15 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
 | split_fast | at least 100 mV | 319 mV | ss_cold, 1.62 V, -40 C | met, extracted column |
 | read_energy | at most 4.0 pJ | 4.49 pJ | tt | missed after three attempts, on signoff/pending |
-| sa_offset_sigma | at most 15 mV | 11.78 mV | tt, 30 samples | met, schematic |
+| sa_offset_sigma | at most 15 mV | 13.18 mV | tt, 30 samples | met, schematic |
 | read_snm | at least 120 mV | 333 mV | sf_cold | met, schematic |
 | pd_current | at most 1 uA | 0.137 uA | tt | met, schematic periphery, extracted column |
 | wake_current (own row) | at most 10 mA | 6.24 mA | ff_hot | met, extracted column |
 | vddp_fast_read (own row) | at least 1.539 V | 1.606 V | ss_cold | met, extracted column |
-| model_agreement | at most 15% | 5.8% | fs_hot | met, signoff sim of the model bench at all five corners |
+| model_agreement | at most 15% | 5.8% | fs_hot | met, model against a short macro read |
 | bist_routed, bist_setup_slack, bist_hold_slack | 0 violations, slack at least 0 | 0, 0.728 ns, 0.162 ns | ss_n40C_1v60 setup, ff_n40C_1v95 hold, 5% derate | met, stock OpenROAD flow |
 | bist_bench, bist_reset | 0 | 0, 0 | Icarus, around the real-number model | met |
 
@@ -96,6 +96,9 @@ The folders hold the following.
 | spice/ | hand-written column, wire loads and macro |
 | bench/ | ngspice decks, their harness, and the stimulus generator bench/stimulus.py with its outputs |
 | measure/ | Python measurements of access, split, energy, SNM and the checkerboard |
+| model/ | real-number SystemVerilog model of the macro and its parameter bench |
+| rtl/, tb/ | march C- self-test logic, its Icarus bench and its reset test |
+| flow/ | OpenROAD flow configuration, constraints and script of the self-test |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | tests/ | tests of the measurements and of the stimulus, and the planted faults |
 | doc/ | datasheet, design review, changes to the plan, design failure notes |
