@@ -297,3 +297,6 @@ run took about 14 to 16 CPU-minutes, against its time-out of 40 minutes.
 The bitcell fault, which did not run, adds five snm runs of a few seconds.
 An earlier run held to two cores, on commit fff6211 before the model and
 the self-test were added, took 58.5 minutes and 115.3 CPU-minutes.
+A further run of .ci/run on commit 650586b, on six cores of this machine
+(6 jobs), ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro,
+with both macro faults caught, in 26 minutes of wall time.
