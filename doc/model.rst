@@ -85,3 +85,17 @@ runs no mismatch. Leakage between accesses is left out of the energies. The
 latch time constant is fitted from two reads of the column, and the resolve
 time itself comes from the periphery run, where the latch sees the macro's
 own SAE edge.
+
+5 Planted circuit fault
+=======================
+
+The fault sense_pair_minimum_length leaves the sense amplifier's
+cross-coupled NMOS pair at the PDK's minimum length (1.4/0.15 in place of
+1.4/0.3). The fault check applies it to a copy and expects sa_offset_sigma
+to fail. On a patched copy of the design, `signoff sim signoff/westor.toml
+sa_offset` gave an offset sigma of 25.6 mV at tt and 24.7 to 26.8 mV at the
+other four corners, against the 15 mV limit, on the schematic. The model
+bench at tt on the same copy gave a resolve time T_RESOLVE of 0.108 ns
+against 0.123 ns on the clean design, so the slip moves a parameter of the
+model as well. The model's FAST access moved by only 7 ps (1.807 against
+1.814 ns), because the resolve time is a small part of the read.
