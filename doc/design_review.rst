@@ -36,8 +36,9 @@ The following table holds the findings on the first plan.
 |     |                                  |             | inverter inputs                  | section                          |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R4  | The cell reads about 50 uA at    | Costs       | Short FAST tap, energy budget on | split_fast every corner,         |
-|     | ss_cold, so the split and        | margin      | the real swing, model split      | read_energy at tt. The model is  |
-|     | restore energy were far off      |             | clipped                          | not built yet                    |
+|     | ss_cold, so the split and        | margin      | the real swing, model split      | read_energy at tt, and the       |
+|     | restore energy were far off      |             | clipped                          | model's clipped split at every   |
+|     |                                  |             |                                  | corner (Westor Model, section 3) |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R5  | Leakage alone barely moves VDDP  | Breaks the  | An always-on NMOS discharges     | checkerboard prints              |
 |     | in 100 ns, so the wake rows pass | test        | VDDP from the second tap of the  | vddp_min_pd1_v, vddp_min_pd2_v   |
@@ -49,8 +50,11 @@ The following table holds the findings on the first plan.
 |     | drawing 2 to 8 mA                |             | wake delay ends. The clamps turn | q_max_pd1_v, q_max_pd2_v and the |
 |     |                                  |             | on after the header is off       | supply peaks at entry and wake   |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| R7  | The model's access time left out | Breaks a    | The model's tap delay is taken   | none yet: the model is not       |
-|     | 0.3 ns from the CLK pin          | row         | from the CLK pin                 | built                            |
+| R7  | The model's access time left out | Breaks a    | The model's tap delay is taken   | model at every corner: T_CLK_WL  |
+|     | 0.3 ns from the CLK pin          | row         | from the CLK pin                 | and the taps are taken from the  |
+|     |                                  |             |                                  | CLK pin in the periphery run,    |
+|     |                                  |             |                                  | and model_agreement is at most   |
+|     |                                  |             |                                  | 5.8% (Westor Model, section 3)   |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 
 3 Findings of the second reading
@@ -73,16 +77,17 @@ of the project's own, and the table says how it stands.
 |     |                                  |             | takes EN high                    | outside the rule and not run     |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | D3  | The bitline split at SAE counts  | Breaks a    | split_mv is the smaller of the   | read_access, every corner. The   |
-|     | swing that the isolated latch    | row         | bitline split at SAE and the     | model part is not built yet      |
-|     | never receives                   |             | sense-node split at SAE 25 %     |                                  |
+|     | swing that the isolated latch    | row         | bitline split at SAE and the     | model prints its own split       |
+|     | never receives                   |             | sense-node split at SAE 25 %     | beside it                        |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | D4  | No bench applies the setup time, | Breaks      | Address setup must cover the     | none yet: listed on              |
 |     | and an ungated predecoder still  | function    | ungated predecoder settling      | signoff/pending as               |
 |     | settling opens the old row       |             | before the gated one fires       | westor_setup_bench               |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| D5  | The planned model has no energy  | Breaks a    | Energy per read and per write    | none yet: the model is not built |
-|     | figure                           | requirement | from block runs, printed beside  | and is listed on signoff/pending |
-|     |                                  |             | read_energy                      |                                  |
+| D5  | The planned model has no energy  | Breaks a    | Energy per read and per write    | model at every corner prints     |
+|     | figure                           | requirement | from block runs, printed beside  | energy per read and per write    |
+|     |                                  |             | read_energy                      | beside the transistors' read     |
+|     |                                  |             |                                  | (Westor Model, section 3)        |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 
 4 Findings on the changed plan
@@ -104,9 +109,10 @@ stand are listed below.
 |     | split that the latch sees, about | margin      | six stages. The split is taken   |                                  |
 |     | 100 to 130 mV at ss_cold         |             | as the row defines it            |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| F3  | SN and SNB of an extracted       | Breaks a    | Label SN and SNB in the column   | none yet: the column is not      |
-|     | column get generated names, so   | test        | layout                           | drawn (listed on pending)        |
-|     | the split probe cannot run       |             |                                  |                                  |
+| F3  | SN and SNB of an extracted       | Breaks a    | Label SN and SNB in the column   | read_access and the model's      |
+|     | column get generated names, so   | test        | layout                           | column run probe SN and SNB on   |
+|     | the split probe cannot run       |             |                                  | the extracted column at every    |
+|     |                                  |             |                                  | corner                           |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | F4  | Hold scales with the corner, so  | Breaks a    | read_access switches its inputs  | read_access at every corner.     |
 |     | 0.1 ns at ff_hot can be 0.25 ns  | row         | 0.1 ns after the clock source    | A hold characterisation bench is |
@@ -135,8 +141,14 @@ stand are listed below.
 |     | inverters adds 240 to 400        | margin      | give the delay in 6 stages       |                                  |
 |     | devices                          |             |                                  |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| F10 | The model split omits the pass   | Breaks a    | Model split taken to ISO closing | none yet: the model is not built |
-|     | gate lag                         | test        | less the lag from a block run    |                                  |
+| F10 | The model split omits the pass   | Breaks a    | Model split taken to ISO closing | model at every corner prints     |
+|     | gate lag                         | test        | less the lag from a block run    | both splits. The model's runs 30 |
+|     |                                  |             |                                  | to 210 mV above the              |
+|     |                                  |             |                                  | transistors', so the lag is not  |
+|     |                                  |             |                                  | fully taken off and the model's  |
+|     |                                  |             |                                  | X threshold is optimistic by     |
+|     |                                  |             |                                  | that much (Westor Model, section |
+|     |                                  |             |                                  | 4)                               |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 
 5 Findings on the second revision

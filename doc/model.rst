@@ -86,6 +86,12 @@ latch time constant is fitted from two reads of the column, and the resolve
 time itself comes from the periphery run, where the latch sees the macro's
 own SAE edge.
 
+The model's split runs 30 to 210 mV above the transistors' figure (section
+3), because the lag of the isolation gates is not taken off it. The X
+threshold of six offset sigmas is therefore optimistic by the same amount,
+and a read that the model resolves can still be closer to the offset on
+transistors.
+
 5 Planted circuit fault
 =======================
 
