@@ -14,8 +14,9 @@ largest split that the isolation gates pass. The effective pulse weights the
 word line at each moment by the cell current at that level, so a word line
 that never reaches VDDP counts for less than its width. A read whose split is
 under six offset sigmas returns X, as does any access that breaks a pin rule
-of the datasheet (section 4). Read and write energies are sums of block
-energies.
+of the datasheet (section 6), and a write cut by such a rule before its word
+line rises leaves its word unknown. Read and write energies are sums of
+block energies.
 
 2 Parameters
 ============

@@ -152,7 +152,8 @@ module westor #(
         row = address;
         #(T_CLK_WL);
         if (write) begin
-            mem[row] = data;
+            // a pin rule broken since the edge leaves the word unknown
+            mem[row] = generation == started ? data : 'x;
             write_energy_pj = E_PERIPHERY_WRITE + BITS * E_COLUMN_WRITE;
         end else if (generation == started) begin
             // a pin rule broken since the edge has already set Q to X

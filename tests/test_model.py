@@ -88,15 +88,19 @@ endmodule
 """
 
 
+def simulate(folder, text):
+    bench = folder / "bench.sv"
+    bench.write_text(text)
+    image = folder / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "westor.sv"), str(bench)],
+                   check=True)
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+
+
 def test_pin_rules(tmp_path):
     # A write inside the wake time and a MODE change after an enabled edge
     # both give X. Changes after an idle edge do not.
-    bench = tmp_path / "rule_bench.sv"
-    bench.write_text(RULE_BENCH)
-    image = tmp_path / "rule.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "westor.sv"), str(bench)],
-                   check=True)
-    output = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    output = simulate(tmp_path, RULE_BENCH)
     assert "early = 1" in output
     assert "mode = 1" in output
     assert "word = a5a5" in output
@@ -138,3 +142,41 @@ def test_line_capacitance():
 def test_bad_column_netlist(name):
     with pytest.raises(MeasureError):
         run.line_capacitance(CASES / name)
+
+
+PD_BENCH = """
+`timescale 1ns/1ps
+module pd_bench;
+    logic CLK = 0, EN = 0, WE = 0, MODE = 1, PD = 1;
+    logic [3:0] A = 3;
+    logic [15:0] D = 16'h1234;
+    logic [15:0] Q;
+    westor #(.T_WAKE(3.0)) dut (.*);
+    initial begin
+        #1 PD = 0;
+        #4 EN = 1; WE = 1;
+        #1 CLK = 1; #3 CLK = 0;
+        D = 16'hFFFF;
+        #1 CLK = 1; #0.1 PD = 1; #3 CLK = 0;
+        EN = 0;
+        #1 PD = 0;
+        #5 EN = 1; WE = 0;
+        #1 CLK = 1; #3 CLK = 0;
+        $display("lost = %b", Q === 'x);
+        A = 4; WE = 1;
+        #1 CLK = 1; #3 CLK = 0;
+        WE = 0;
+        #1 CLK = 1; #3 CLK = 0;
+        $display("word = %h", Q);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_pd_inside_write(tmp_path):
+    # PD rising before the word line of a write leaves that word unknown,
+    # while a later write and read are whole.
+    output = simulate(tmp_path, PD_BENCH)
+    assert "lost = 1" in output
+    assert "word = ffff" in output
