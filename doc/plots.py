@@ -2,9 +2,10 @@
 # ============================================================================
 # plots.py - datasheet curves from the last sign-off run
 # ============================================================================
-# Reads the tt runs that `signoff run signoff/westor.toml` leaves under
-# build/signoff/westor/spec and writes the PNG files of doc/. Each PNG says in
-# its metadata that this script made it.
+# Reads the tt runs of read_access and snm under build/signoff/westor/spec,
+# where `signoff run signoff/westor.toml` leaves them (or `signoff sim` with
+# --out build/signoff/westor), and writes the PNG files of doc/. Each PNG
+# says in its metadata that this script made it.
 
 import sys
 from pathlib import Path
@@ -46,7 +47,7 @@ def read_cycle():
         axes.plot(time, wave[name][window], label=name, linewidth=1)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
-    axes.set_title("FAST read of 0xFFFF after 0x0000, tt, schematic", fontsize=9)
+    axes.set_title("FAST read of 0xFFFF after 0x0000, tt, extracted column", fontsize=9)
     axes.legend(fontsize=7, ncol=2, loc="center right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
