@@ -17,6 +17,14 @@ RAMP = 0.1           # ns, 0 to 100 %
 HOLD = 0.1           # ns after a rising edge
 SETTLE = 0.2         # ns after an idle edge, for PD and MODE
 
+# Source times of the setup bench. Against the rise of clkbuf_4, a pin of
+# buf_2 lands 20 to 34 ps early when it rises and 17 ps early to 49 ps late
+# when it falls, by corner, so pins leave the window at a time for each
+# direction. The window at the pins is then at most 0.994 ns before and
+# 0.094 ns after the edge at every corner, inside the quoted 1.0 and 0.1.
+SETUP_LEAD = 0.96                   # ns before the CLK source edge
+HOLD_LAG = {1: 0.114, 0: 0.045}     # ns after it, for a rising (1) and falling (0) pin
+
 FAST = 1
 SAFE = 0
 
@@ -52,6 +60,7 @@ class Sequence:
     power_downs: list = field(default_factory=list)  # (PD rise, PD fall) in ns
     stop: float = 0.0
     high: dict = field(default_factory=dict)
+    extra: dict = field(default_factory=dict)        # name: (initial, [(ns, level)])
 
     @property
     def reads(self):
@@ -73,6 +82,15 @@ def pins(enable, write, address, data):
     levels.update({f"a_src{bit}": address >> bit & 1 for bit in range(ADDRESS_BITS)})
     levels.update({f"d_src{bit}": data >> bit & 1 for bit in range(BITS)})
     return levels
+
+
+def taken(cycle):
+    return pins(1, int(cycle.operation == "write"), cycle.address, cycle.data)
+
+
+def opposite(cycle):
+    # Every pin that the edge takes, inverted, with EN low
+    return pins(0, int(cycle.operation != "write"), cycle.address ^ (WORDS - 1), cycle.data ^ 0xFFFF)
 
 
 # ----------------------------------------------------------------------------
@@ -247,6 +265,50 @@ def pd_current():
     return build.finish(after=200.0)
 
 
+SETUP_ROWS = (0b0110, 0b1001)
+SETUP_WORD = 0xC3A5
+# The seed ends after VDDP is past 85% at ss_cold and 0.8 ns before QRST
+# falls at ff_hot.
+SEED_ON = 1.0        # ns before PD release
+SEED_OFF = 3.3       # ns after PD release
+
+
+def setup():
+    # Two rows whose addresses differ in every bit, holding inverse words.
+    # The reads follow a write and a read of the other row in both orders,
+    # the last order in the reads after the wake.
+    build = Builder("setup", "window", first_edge=13.0, period=CHECKERBOARD_PERIOD)
+    build.switch(moment=3.0, pd=0)
+    first, second = SETUP_ROWS
+    word = SETUP_WORD
+    build.write(first, word)
+    build.write(second, word ^ 0xFFFF)
+    build.read(first)
+    build.write(first, word)
+    build.read(second)
+    build.read(first)
+
+    # Power-down, then a wake with CLK parked high over a write of 0xFFFF
+    # into the first row, which the pins carry with EN low from the last
+    # access on. The latches keep that write through a short power-down, so
+    # a false access in the wake writes the first row. The bench seeds the
+    # EN latch to 1 while seed_src is high.
+    trap = pins(1, 1, first, 0xFFFF)
+    build.sequence.events.append((build.sequence.cycles[-1].fall, {**trap, "en_src": 0}))
+    build.idle(1)
+    build.switch(pd=1)
+    build.idle(1)
+    release = build.switch(pd=0)
+    build.park(release, high=9.0, low=CHECKERBOARD_PERIOD / 2, trap=trap)
+    build.read(first)
+    build.read(second)
+
+    sequence = build.finish(after=CHECKERBOARD_PERIOD)
+    sequence.initial.update(opposite(sequence.accesses[0]))
+    sequence.extra["seed_src"] = (0, [(release - SEED_ON, 1), (release + SEED_OFF, 0)])
+    return sequence
+
+
 # ----------------------------------------------------------------------------
 # Source waveforms
 # ----------------------------------------------------------------------------
@@ -255,11 +317,31 @@ def input_time(sequence, previous):
     return previous.fall if sequence.timing == "falling" else previous.edge + HOLD
 
 
+def window_changes(sequence):
+    # Each access holds its inputs from SETUP_LEAD before to HOLD_LAG after
+    # its edge, the inverse of them after that, and the inverse of the next
+    # access from the falling edge before it.
+    events = []
+    for previous, cycle in zip([None] + sequence.cycles, sequence.cycles):
+        if cycle.access:
+            if previous:
+                events.append((previous.fall, opposite(cycle)))
+            events.append((cycle.edge - SETUP_LEAD, taken(cycle)))
+            for level in (1, 0):
+                out = {name: level for name, value in opposite(cycle).items() if value == level}
+                events.append((cycle.edge + HOLD_LAG[level], out))
+        elif previous:
+            events.append((previous.fall, {"en_src": 0}))
+    return events
+
+
 def changes(sequence):
     events = list(sequence.events)
     for cycle in sequence.cycles:
         events.append((cycle.edge, {"clk_src": 1}))
         events.append((cycle.fall, {"clk_src": 0}))
+    if sequence.timing == "window":
+        return sorted(events + window_changes(sequence), key=lambda event: event[0])
     for previous, cycle in zip(sequence.cycles, sequence.cycles[1:]):
         if cycle.operation == "write":
             levels = pins(1, 1, cycle.address, cycle.data)
@@ -283,6 +365,12 @@ def waveforms(sequence):
                 level[name] = new
     for name in SOURCES:
         points[name].append((sequence.stop, level[name]))
+    for name, (initial, steps) in sequence.extra.items():
+        points[name], old = [(0.0, initial)], initial
+        for moment, new in steps:
+            points[name] += [(moment, old), (moment + RAMP, new)]
+            old = new
+        points[name].append((sequence.stop, old))
     return points
 
 
@@ -303,7 +391,8 @@ def render(sequence, description):
              "* Change the generator and run python3 bench/stimulus.py again.",
              f"* The sequence ends at {number(sequence.stop)}s.", ""]
     for source, points in waveforms(sequence).items():
-        pairs = [f"{number(moment)} {sequence.high[source] if level else 0}"
+        high = sequence.high.get(source, "{vdd}")
+        pairs = [f"{number(moment)} {high if level else 0}"
                  for moment, level in points]
         lines.append(f"V{source} {source} 0 PWL(")
         for start in range(0, len(pairs), 6):
@@ -318,6 +407,7 @@ FILES = {
     "pd_current_stimulus.spice": (pd_current, "power-down current bench sources"),
     "model_read_stimulus.spice": (model_read, "model bench macro read sources"),
     "model_periphery_stimulus.spice": (model_periphery, "model bench periphery sources"),
+    "setup_stimulus.spice": (setup, "setup, hold and seeded wake sources"),
 }
 
 

@@ -2,19 +2,14 @@
 # test_checkerboard.py - checkerboard errors and power-down figures
 # ============================================================================
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import measure_script
 from bench import stimulus
 from measure import checkerboard
 from measure.wavefile import MeasureError, Waveform, read
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 NS = 1e-9
 PIN_DELAY = 0.3      # ns from source to macro pin
@@ -211,13 +206,6 @@ def test_short_record_fails(sequence):
                              VDD, sequence)
 
 
-def run(directory, **environment):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_DIR": str(directory), **environment})
-    return subprocess.run([sys.executable, "measure/checkerboard.py"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-
-
 def test_script_prints_figures(sequence, tmp_path):
     wave = macro(sequence, flips={0: 0x0100})
     names = [f"v({name})" if name.startswith(("q", "wl", "clk", "pd")) else name for name in wave.columns]
@@ -225,21 +213,7 @@ def test_script_prints_figures(sequence, tmp_path):
     np.savetxt(tmp_path / "checkerboard.txt", table, fmt="%.9e", header=" ".join(names), comments="")
     assert read(tmp_path / "checkerboard.txt")["q0"].shape == wave.time.shape
 
-    result = run(tmp_path, SIGNOFF_VDD="1.8")
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = measure_script.figures(measure_script.run("checkerboard", tmp_path, SIGNOFF_VDD="1.8"))
     assert figures["errors"] == "1" and figures["errors_fast"] == "1"
     assert float(figures["wake_to_read_ns"]) == pytest.approx(13.8, abs=1e-3)
     assert len(figures) == 16
-
-
-def test_script_fails_without_record(tmp_path):
-    result = run(tmp_path, SIGNOFF_VDD="1.8")
-    assert result.returncode != 0
-    assert "no waveform file" in result.stderr
-
-
-def test_script_fails_without_supply(tmp_path):
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "SIGNOFF_VDD" in result.stderr

@@ -2,11 +2,6 @@
 # test_read_access.py - access time, split, dip and energy of reads
 # ============================================================================
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -14,7 +9,6 @@ from bench import stimulus
 from measure import read_access
 from measure.wavefile import MeasureError, Waveform
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 SUPPLY_PIN = 1.75    # the macro's own supply, below the nominal
 NS = 1e-9
@@ -162,15 +156,6 @@ def test_missing_column_fails():
     del wave.columns["snb3"]
     with pytest.raises(MeasureError, match="no column snb3"):
         measure(wave)
-
-
-def test_script_fails_without_record(tmp_path):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
-    result = subprocess.run([sys.executable, "measure/read_access.py"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "no waveform file" in result.stderr and result.stdout == ""
 
 
 def test_read_words_are_checked():

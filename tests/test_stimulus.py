@@ -205,3 +205,63 @@ def test_pd_current_writes_every_word_before_power_down():
     power_down = [moment for moment, levels in sequence.events if levels.get("pd_src") == 1]
     assert power_down and power_down[-1] > writes[-1].fall
     assert sequence.stop - power_down[-1] >= 150
+
+
+# ----------------------------------------------------------------------------
+# Setup bench
+# ----------------------------------------------------------------------------
+
+def test_setup_file_matches_generator():
+    make, description = stimulus.FILES["setup_stimulus.spice"]
+    text = (BENCH / "setup_stimulus.spice").read_text()
+    assert text == stimulus.render(make(), description)
+    sources = pwl(text)
+    assert sorted(sources) == sorted(stimulus.SOURCES + ["seed_src"])
+    for source, points in sources.items():
+        times = [time for time, _ in points]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), source
+
+
+def test_setup_pins_hold_their_value_only_in_the_window():
+    sequence = stimulus.setup()
+    points = stimulus.waveforms(sequence)
+    lead, lag = stimulus.SETUP_LEAD, max(stimulus.HOLD_LAG.values())
+    for cycle in sequence.accesses:
+        inside = pins_at(points, cycle.edge)
+        before = pins_at(points, cycle.edge - lead - stimulus.RAMP)
+        after = pins_at(points, cycle.edge + lag + stimulus.RAMP)
+        for name, level in stimulus.taken(cycle).items():
+            assert inside[name] == level, (cycle, name)
+            assert before[name] == after[name] == 1 - level, (cycle, name)
+
+
+def test_setup_rows_and_words():
+    sequence = stimulus.setup()
+    first, second = stimulus.SETUP_ROWS
+    assert first ^ second == 0xF
+    assert [(cycle.operation, cycle.address) for cycle in sequence.accesses] == [
+        ("write", first), ("write", second), ("read", first), ("write", first),
+        ("read", second), ("read", first), ("read", first), ("read", second)]
+    words = [cycle.data for cycle in sequence.reads]
+    assert all(new ^ old == 0xFFFF for old, new in zip(words, words[1:]) if new != old)
+    assert words[0] == stimulus.SETUP_WORD and words[1] == stimulus.SETUP_WORD ^ 0xFFFF
+
+
+def test_setup_wake_is_parked_over_a_trap_and_seeded():
+    sequence = stimulus.setup()
+    rise, release = sequence.power_downs[0]
+    points = stimulus.waveforms(sequence)
+    before = pins_at(points, rise - stimulus.SETTLE)
+    assert before["en_src"] == 0 and before["we_src"] == 1
+    assert sum(before[f"a_src{bit}"] << bit for bit in range(4)) == stimulus.SETUP_ROWS[0]
+    assert sum(before[f"d_src{bit}"] << bit for bit in range(16)) == 0xFFFF
+    parked = pins_at(points, release + 5)
+    assert parked["clk_src"] == 1 and parked["en_src"] == 1 and parked["we_src"] == 1
+    assert sum(parked[f"a_src{bit}"] << bit for bit in range(4)) == stimulus.SETUP_ROWS[0]
+    assert sum(parked[f"d_src{bit}"] << bit for bit in range(16)) == 0xFFFF
+    seed = points["seed_src"]
+    assert [level for _, level in seed] == [0, 0, 1, 1, 0, 0]
+    assert seed[2][0] == pytest.approx(release - stimulus.SEED_ON + stimulus.RAMP)
+    assert seed[3][0] == pytest.approx(release + stimulus.SEED_OFF)
+    first_read = sequence.first_access_after(release)
+    assert first_read.operation == "read" and first_read.edge - release <= 20
