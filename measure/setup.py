@@ -70,11 +70,13 @@ def measure(wave, vdd, sequence):
     if seeded > half:
         raise MeasureError(f"the EN latch node is {seeded:.3f} V when the seed is released at "
                            f"{seed_off / NS:.3f} ns, so the seed did not take")
-    if value_at(time, wave["vddp"], seed_off) < 0.8 * vdd:
+    vddp = value_at(time, wave["vddp"], seed_off)
+    if vddp < 0.8 * vdd:
         raise MeasureError(f"VDDP is under 80% of VDD when the seed is released at {seed_off / NS:.3f} ns")
     if value_at(time, wave["qrst"], seed_off) < half:
         raise MeasureError(f"QRST has fallen when the seed is released at {seed_off / NS:.3f} ns, "
                            "so the seed outlasts the wake delay")
+    reset_end = first_crossing(time, wave["qrst"], half, FALLING, seed_off, first_access, "qrst")
 
     return {"errors": errors["setup"],
             "setup_ns": max(setup) / NS,
@@ -83,7 +85,9 @@ def measure(wave, vdd, sequence):
             "hold_min_ns": min(hold) / NS,
             "wake_errors": errors["wake"],
             "wl_max_wake_v": word_lines,
-            "en_seed_node_v": seeded}
+            "en_seed_node_v": seeded,
+            "vddp_seed_release_v": vddp,
+            "seed_to_reset_ns": (reset_end - seed_off) / NS}
 
 
 def main():

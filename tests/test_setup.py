@@ -81,6 +81,8 @@ def test_clean_memory(clean):
     assert clean["errors"] == 0 and clean["wake_errors"] == 0
     assert clean["wl_max_wake_v"] == pytest.approx(0.0, abs=1e-9)
     assert clean["en_seed_node_v"] == pytest.approx(0.0, abs=1e-9)
+    assert clean["vddp_seed_release_v"] == pytest.approx(VDD)
+    assert clean["seed_to_reset_ns"] == pytest.approx(4.5 - stimulus.SEED_OFF, abs=0.02)
 
 
 LEAD = stimulus.SETUP_LEAD
@@ -153,6 +155,11 @@ def test_seed_past_the_wake_delay_fails(sequence):
         setup.measure(macro(sequence, qrst_fall=1.5), VDD, sequence)
 
 
+def test_reset_held_past_the_first_access_fails(sequence):
+    with pytest.raises(MeasureError, match="qrst does not fall"):
+        setup.measure(macro(sequence, qrst_fall=20.0), VDD, sequence)
+
+
 def test_pin_that_does_not_switch_fails(sequence):
     wave = macro(sequence)
     wave.columns["d7"] = np.full(len(wave.time), VDD)
@@ -186,4 +193,4 @@ def test_script_prints_figures(sequence, tmp_path):
     figures = measure_script.figures(measure_script.run("setup", tmp_path, SIGNOFF_VDD="1.8"))
     assert figures["errors"] == "1" and figures["wake_errors"] == "0"
     assert float(figures["hold_ns"]) == pytest.approx(max(LAG.values()) + PIN_DELAY - CLK_DELAY, abs=1e-3)
-    assert len(figures) == 8
+    assert len(figures) == 10
