@@ -20,8 +20,8 @@ SETTLE = 0.2         # ns after an idle edge, for PD and MODE
 # Source times of the setup bench. Against the rise of clkbuf_4, a pin of
 # buf_2 lands 20 to 34 ps early when it rises and 17 ps early to 49 ps late
 # when it falls, by corner, so pins leave the window at a time for each
-# direction. The window at the pins is then at most 0.994 ns before and
-# 0.094 ns after the edge at every corner, inside the quoted 1.0 and 0.1.
+# direction. The window at the pins was then at most 0.995 ns before and
+# 0.096 ns after the edge at the five corners, inside the quoted 1.0 and 0.1.
 SETUP_LEAD = 0.96                   # ns before the CLK source edge
 HOLD_LAG = {1: 0.114, 0: 0.045}     # ns after it, for a rising (1) and falling (0) pin
 

@@ -95,10 +95,71 @@ an edge, and reads the first word 9.8 ns after PD falls (15 ns after it in
 the wake with CLK parked high).
 
 Each input passes five inverters before its latch, and the latches close
-two gates after CLK, so the hold is meant to be negative. Neither hold nor
-setup has been characterised. The read_access bench, which changes every
-input 0.1 ns after the clock source edge, read correctly at every corner,
-and no bench switches the inputs at a quoted setup yet.
+two gates after CLK. EN, WE, A[3:0] and D[15:0] must hold their value from
+the setup before to the hold after the rising edge of CLK, both taken where
+the pin and CLK cross half VDD. The self-test's constraints carry the same
+figures.
+
++-----------+--------+
+| Parameter | ns     |
++===========+========+
+| Setup     | 1.0    |
++-----------+--------+
+| Hold      | 0.1    |
++-----------+--------+
+
+The setup testbench shows both. Every input carries its cycle's level only
+inside the window and the opposite level outside it: the other row's
+address, the inverse data, the opposite WE and EN low. Rows 6 and 9, whose
+addresses differ in every bit, are written with 0xC3A5 and 0x3C5A and read
+in FAST mode. Each row is read once after a write of the other row and once
+after a read of the other row (the read of row 9 after row 6 follows the
+wake), and every Q bit changes in each read but the first after a
+power-down. A latch that closes late, or a word line that opens on the old
+row while the ungated predecoder settles, shows as wrong Q bits. The source
+edges are placed for the skew of sky130_fd_sc_hd__buf_2 against
+sky130_fd_sc_hd__clkbuf_4, which depends on the direction of the pin and on
+the corner, and the testbench prints the longest and the shortest setup and
+hold that any input was given at the pins. The longest must lie inside the
+quoted figures.
+
+The table gives the runs of `signoff sim signoff/westor.toml setup --corner
+CORNER` at commit 572ebb8, with the extracted column and the other leaves on
+the schematic. The setup and hold columns give the longest and, in
+parentheses, the shortest figure given. The CPU time is the user and system
+time of the run on a shared machine.
+
++---------+----------------+----------------+--------+------------+----------+
+| Corner  | Setup (ns)     | Hold (ns)      | Errors | Wake       | CPU-min  |
+|         |                |                |        | errors     |          |
++=========+================+================+========+============+==========+
+| tt      | 0.987 (0.958)  | 0.092 (0.051)  | 0      | 0          | 2.46     |
++---------+----------------+----------------+--------+------------+----------+
+| ss_cold | 0.995 (0.929)  | 0.082 (0.081)  | 0      | 0          | 2.69     |
++---------+----------------+----------------+--------+------------+----------+
+| ff_hot  | 0.982 (0.962)  | 0.094 (0.043)  | 0      | 0          | 2.27     |
++---------+----------------+----------------+--------+------------+----------+
+| sf_cold | 0.985 (0.908)  | 0.096 (0.090)  | 0      | 0          | 3.56     |
++---------+----------------+----------------+--------+------------+----------+
+| fs_hot  | 0.993 (0.978)  | 0.082 (0.027)  | 0      | 0          | 2.84     |
++---------+----------------+----------------+--------+------------+----------+
+
+Every write and read was correct at every corner. The shortest hold given
+to any pin was 27 ps (fs_hot), so the macro's own hold lies under that
+figure there. The testbench took under 3 CPU-minutes at every corner but
+sf_cold, which took 3.56 with two other runs beside it and 3.09 alone, so
+it is the slowest corner of this testbench, not ss_cold.
+
+After the reads the same run powers down with EN low, and wakes with CLK
+parked high over a write of 0xFFFF into row 6 on the pins. A testbench NMOS
+pulls the EN latch's storage node low, which is the latch holding 1, from
+1 ns before PD falls until 3.3 ns after it while VDDP comes up, so that
+only the EN reset keeps en_l low until the clamps release. VDDP was at
+least 1.40 V when the seed was released, QRST fell 0.87 ns (ff_hot) to
+3.37 ns (ss_cold) later, no word line rose above 7.1 mV from PD release to
+the first access, and both kept words read back correctly, at every corner.
+Westor EN Reset Under a Seeded Wake gives the testbench and a run without
+the reset.
 
 5 Operating conditions and corners
 ==================================

@@ -80,9 +80,11 @@ of the project's own, and the table says how it stands.
 |     | swing that the isolated latch    | row         | bitline split at SAE and the     | model prints its own split       |
 |     | never receives                   |             | sense-node split at SAE 25 %     | beside it                        |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| D4  | No bench applies the setup time, | Breaks      | Address setup must cover the     | none yet: listed on              |
-|     | and an ungated predecoder still  | function    | ungated predecoder settling      | signoff/pending as               |
-|     | settling opens the old row       |             | before the gated one fires       | westor_setup_bench               |
+| D4  | No bench applies the setup time, | Breaks      | Address setup must cover the     | setup testbench, every corner:   |
+|     | and an ungated predecoder still  | function    | ungated predecoder settling      | each input valid only inside the |
+|     | settling opens the old row       |             | before the gated one fires       | quoted 1.0 ns setup and 0.1 ns   |
+|     |                                  |             |                                  | hold at the pins, 0 wrong bits   |
+|     |                                  |             |                                  | (Westor Datasheet, section 4)    |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | D5  | The planned model has no energy  | Breaks a    | Energy per read and per write    | model at every corner prints     |
 |     | figure                           | requirement | from block runs, printed beside  | energy per read and per write    |
@@ -125,9 +127,14 @@ stand are listed below.
 |     |                                  |             | PD falls (Westor Datasheet,      |                                  |
 |     |                                  |             | section 4)                       |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| F6  | No run seeds the EN latch to 1   | Breaks a    | A directed wake with the EN      | none yet: listed on pending as   |
-|     | at wake, so removing the EN      | test        | latch seeded to 1 through the    | westor_en_reset_bench            |
-|     | reset passes                     |             | clamp release                    |                                  |
+| F6  | No run seeds the EN latch to 1   | Breaks a    | A directed wake with the EN      | setup testbench's wake, every    |
+|     | at wake, so removing the EN      | test        | latch seeded to 1 through the    | corner: EN latch seeded to 1, 0  |
+|     | reset passes                     |             | clamp release                    | wrong bits, word lines under 8   |
+|     |                                  |             |                                  | mV. Without the EN reset (a      |
+|     |                                  |             |                                  | copy, tt) it read 8 wrong bits   |
+|     |                                  |             |                                  | and a word line at 1.81 V        |
+|     |                                  |             |                                  | (Westor EN Reset Under a Seeded  |
+|     |                                  |             |                                  | Wake)                            |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | F7  | A first read at 19.8 ns gives    | Breaks a    | The first read after each wake   | checkerboard (9.8 ns and 15 ns   |
 |     | data after 20 ns                 | test        | is at 9.8 ns (first wake) and    | after release)                   |

@@ -16,7 +16,6 @@ from measure.wavefile import MeasureError, read
 
 WORDS = 16
 BITS = 16
-INPUTS = [name for name in stimulus.SOURCES if name not in ("clk_src", "mode_src", "pd_src")]
 
 SAMPLE = (stimulus.CHECKERBOARD_PERIOD - 0.5) * NS   # after the read edge
 SPAN = 3.0 * NS              # either side of the edge, short of the falling edges

@@ -16,6 +16,7 @@ CLK_DELAY = 0.12     # ns from source to CLK pin
 PIN_DELAY = 0.15     # ns from source to an input pin
 Q_DELAY = 2.0        # ns from the CLK source edge to Q
 STEP = 0.01          # ns
+INPUTS = [name for name in stimulus.SOURCES if name not in ("clk_src", "mode_src", "pd_src")]
 
 
 def pin_name(source):
@@ -38,7 +39,7 @@ def macro(sequence, delays=None, flips=None, spike=None, seed=0.0, qrst_fall=4.5
     columns = {"time": time * NS,
                "clk": shifted(time, points["clk_src"], CLK_DELAY),
                "pd": shifted(time, points["pd_src"], PIN_DELAY)}
-    for source in setup.INPUTS:
+    for source in INPUTS:
         columns[pin_name(source)] = shifted(time, points[source], delays.get(pin_name(source), PIN_DELAY))
 
     q = np.zeros((16, len(time)))

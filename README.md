@@ -95,7 +95,7 @@ The folders hold the following.
 | layout/ | Magic script of the column slice and its plot |
 | spice/ | hand-written column, wire loads and macro |
 | bench/ | ngspice decks, their harness, and the stimulus generator bench/stimulus.py with its outputs |
-| measure/ | Python measurements of access, split, energy, SNM and the checkerboard |
+| measure/ | Python measurements of access, split, energy, SNM, the checkerboard and the setup and seeded wake |
 | model/ | real-number SystemVerilog model of the macro and its parameter bench |
 | rtl/, tb/ | march C- self-test logic, its Icarus bench and its reset test |
 | flow/ | OpenROAD flow configuration, constraints and script of the self-test |
