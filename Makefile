@@ -94,6 +94,17 @@ column-mismatch: netlists layout
 	signoff sim bench/column_mismatch.toml column -j 2 --out build/column_mismatch
 
 # ----------------------------------------------------------------------------
+# Word-line pulse under mismatch
+# ----------------------------------------------------------------------------
+
+.PHONY: wl-pulse-mismatch
+
+# 30 samples at ss_cold and at sf_cold, on the macro reduced to one whole
+# column and 15 one-cell columns, three runs at once.
+wl-pulse-mismatch: netlists layout $(PYTHON)
+	signoff sim bench/wl_pulse_mismatch.toml wl_pulse -j 3 --out build/wl_pulse_mismatch
+
+# ----------------------------------------------------------------------------
 # Range crossings
 # ----------------------------------------------------------------------------
 

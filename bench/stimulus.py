@@ -251,6 +251,19 @@ def model_periphery():
     return build.finish(after=CHECKERBOARD_PERIOD)
 
 
+def wl_pulse():
+    # A word that raises every Q bit and then its inverse, so the full
+    # column reads both ways on the one row whose cells the reduced macro keeps.
+    build = Builder("wl_pulse", "hold", first_edge=CHECKERBOARD_PERIOD, period=CHECKERBOARD_PERIOD)
+    build.switch(moment=3.0, pd=0)
+    build.idle(1)
+    build.write(WORDS - 1, 0xFFFF)
+    build.read(WORDS - 1)
+    build.write(WORDS - 1, 0x0000)
+    build.read(WORDS - 1)
+    return build.finish(after=CHECKERBOARD_PERIOD)
+
+
 def pd_current():
     # Cells written first, because a cell that was never written powers up
     # balanced in ngspice and draws crowbar current at its metastable point.
@@ -408,6 +421,7 @@ FILES = {
     "model_read_stimulus.spice": (model_read, "model bench macro read sources"),
     "model_periphery_stimulus.spice": (model_periphery, "model bench periphery sources"),
     "setup_stimulus.spice": (setup, "setup, hold and seeded wake sources"),
+    "wl_pulse_stimulus.spice": (wl_pulse, "word-line pulse bench sources"),
 }
 
 
