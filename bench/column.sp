@@ -11,19 +11,20 @@ Westor column write and read on the nearest and farthest cell
 * Timing
 * ----------------------------------------------------------------------------
 * Every figure is a source time, and each control passes one buf_2, so the
-* offsets between source edges carry over to the column ports. A cycle starts
-* as PCH_N begins to rise. The read figures follow the FAST timing at ss_cold.
+* offsets between source edges carry over to the column ports. The word lines
+* pass a buf_2 on PA_N and then the macro's NOR driver with the rest of the
+* row as its load. A cycle starts as PCH_N begins to rise. The read figures
+* follow the FAST timing at ss_cold.
 *
-* wl_delay     PCH_N release to word line, 0.18 ns in a read and 0.23 ns in
-*              a write in a read_access run of the macro schematic at ss_cold
-* wl_pulse     FAST word-line pulse of about 0.12 ns at ss_cold (Westor
-*              Architecture, section 5), widened to 0.15 ns at the source.
-*              Under mismatch at ss_cold one buf_2 in 30 swallowed a 0.12 ns
-*              pulse whole. At the WL port the pulse is about 0.21 ns at
-*              ss_cold and 0.22 ns at sf_cold, so the splits here run above
-*              those of the macro
-* iso_delay    word-line fall to ISO, inside the 0.40 ns budget row of the same
-*              section
+* wl_delay     PCH_N release to the fall of PA_N, 0.18 ns in a read and
+*              0.23 ns in a write in a read_access run of the macro schematic
+*              at ss_cold
+* wl_pulse     PA_N low time at the source. The macro's FAST pulse under
+*              mismatch at ss_cold was narrowest in its sample 11, 268 ps at
+*              the half level with a 1.11 V peak (Westor Word-Line Pulse Under
+*              Mismatch), and 0.47 ns here gives about that at WL0
+* iso_delay    PA_N rise to ISO, inside the 0.40 ns budget row (Westor
+*              Architecture, section 5)
 * sae_delay    ISO to SAE, 0.35 ns through sae_chain at ss_cold in the macro
 * read_high    cycle start to SAE fall. SAE stays high 2.1 ns, against 4.7 ns
 *              in the macro, which is ample for the output latch
@@ -41,7 +42,7 @@ Westor column write and read on the nearest and farthest cell
 .param ramp       = 2n
 .param qrst_end   = 3n
 .param wl_delay   = 0.2n
-.param wl_pulse   = 0.15n
+.param wl_pulse   = 0.47n
 .param iso_delay  = 0.3n
 .param sae_delay  = 0.3n
 .param read_high  = 3n
@@ -132,25 +133,36 @@ vdb_src   db_src   0  pwl(0 {vdd}
 + {t_w3+data_at} {vdd}  {t_w3+data_at+edge} 0
 + {t_w4+data_at} 0      {t_w4+data_at+edge} {vdd})
 
-* farthest cell
-vwl0_src  wl0_src  0  pwl(0 0
-+ {t_bg+wl_delay} 0  {t_bg+wl_delay+edge} {vdd}  {t_bg+wl_off_w} {vdd}  {t_bg+wl_off_w+edge} 0
-+ {t_w1+wl_delay} 0  {t_w1+wl_delay+edge} {vdd}  {t_w1+wl_off_w} {vdd}  {t_w1+wl_off_w+edge} 0
-+ {t_r1+wl_delay} 0  {t_r1+wl_delay+edge} {vdd}  {t_r1+wl_off_r} {vdd}  {t_r1+wl_off_r+edge} 0
-+ {t_w2+wl_delay} 0  {t_w2+wl_delay+edge} {vdd}  {t_w2+wl_off_w} {vdd}  {t_w2+wl_off_w+edge} 0
-+ {t_r2+wl_delay} 0  {t_r2+wl_delay+edge} {vdd}  {t_r2+wl_off_r} {vdd}  {t_r2+wl_off_r+edge} 0)
+* Row decode as in the macro: PA_N pulses for a group of four rows and
+* PB_N picks the row in it. The farthest cell (WL0) is in group 0 and the
+* nearest (WL15) in group 3, and every group takes the background write.
+vpa0_src  pa0_src  0  pwl(0 {vdd}
++ {t_bg+wl_delay} {vdd}  {t_bg+wl_delay+edge} 0  {t_bg+wl_off_w} 0  {t_bg+wl_off_w+edge} {vdd}
++ {t_w1+wl_delay} {vdd}  {t_w1+wl_delay+edge} 0  {t_w1+wl_off_w} 0  {t_w1+wl_off_w+edge} {vdd}
++ {t_r1+wl_delay} {vdd}  {t_r1+wl_delay+edge} 0  {t_r1+wl_off_r} 0  {t_r1+wl_off_r+edge} {vdd}
++ {t_w2+wl_delay} {vdd}  {t_w2+wl_delay+edge} 0  {t_w2+wl_off_w} 0  {t_w2+wl_off_w+edge} {vdd}
++ {t_r2+wl_delay} {vdd}  {t_r2+wl_delay+edge} 0  {t_r2+wl_off_r} 0  {t_r2+wl_off_r+edge} {vdd})
 
-* nearest cell
-vwl15_src wl15_src 0  pwl(0 0
-+ {t_bg+wl_delay} 0  {t_bg+wl_delay+edge} {vdd}  {t_bg+wl_off_w} {vdd}  {t_bg+wl_off_w+edge} 0
-+ {t_w3+wl_delay} 0  {t_w3+wl_delay+edge} {vdd}  {t_w3+wl_off_w} {vdd}  {t_w3+wl_off_w+edge} 0
-+ {t_r3+wl_delay} 0  {t_r3+wl_delay+edge} {vdd}  {t_r3+wl_off_r} {vdd}  {t_r3+wl_off_r+edge} 0
-+ {t_w4+wl_delay} 0  {t_w4+wl_delay+edge} {vdd}  {t_w4+wl_off_w} {vdd}  {t_w4+wl_off_w+edge} 0
-+ {t_r4+wl_delay} 0  {t_r4+wl_delay+edge} {vdd}  {t_r4+wl_off_r} {vdd}  {t_r4+wl_off_r+edge} 0)
+vpa3_src  pa3_src  0  pwl(0 {vdd}
++ {t_bg+wl_delay} {vdd}  {t_bg+wl_delay+edge} 0  {t_bg+wl_off_w} 0  {t_bg+wl_off_w+edge} {vdd}
++ {t_w3+wl_delay} {vdd}  {t_w3+wl_delay+edge} 0  {t_w3+wl_off_w} 0  {t_w3+wl_off_w+edge} {vdd}
++ {t_r3+wl_delay} {vdd}  {t_r3+wl_delay+edge} 0  {t_r3+wl_off_r} 0  {t_r3+wl_off_r+edge} {vdd}
++ {t_w4+wl_delay} {vdd}  {t_w4+wl_delay+edge} 0  {t_w4+wl_off_w} 0  {t_w4+wl_off_w+edge} {vdd}
++ {t_r4+wl_delay} {vdd}  {t_r4+wl_delay+edge} 0  {t_r4+wl_off_r} 0  {t_r4+wl_off_r+edge} {vdd})
 
-* other rows, background write only
-vwlx_src  wlx_src  0  pwl(0 0
-+ {t_bg+wl_delay} 0  {t_bg+wl_delay+edge} {vdd}  {t_bg+wl_off_w} {vdd}  {t_bg+wl_off_w+edge} 0)
+vpax_src  pax_src  0  pwl(0 {vdd}
++ {t_bg+wl_delay} {vdd}  {t_bg+wl_delay+edge} 0  {t_bg+wl_off_w} 0  {t_bg+wl_off_w+edge} {vdd})
+
+* PB_N settles in the low phase, as the static predecoder does
+vpb0_src  pb0_src  0  pwl(0 {vdd}
++ {t_bg+data_at} {vdd}  {t_bg+data_at+edge} 0  {t_w3+data_at} 0  {t_w3+data_at+edge} {vdd})
+
+vpb3_src  pb3_src  0  pwl(0 {vdd}
++ {t_bg+data_at} {vdd}  {t_bg+data_at+edge} 0  {t_w1+data_at} 0  {t_w1+data_at+edge} {vdd}
++ {t_w3+data_at} {vdd}  {t_w3+data_at+edge} 0)
+
+vpbx_src  pbx_src  0  pwl(0 {vdd}
++ {t_bg+data_at} {vdd}  {t_bg+data_at+edge} 0  {t_w1+data_at} 0  {t_w1+data_at+edge} {vdd})
 
 viso_src  iso_src  0  pwl(0 0
 + {t_r1+iso_on} 0  {t_r1+iso_on+edge} {vdd}  {t_r1+iso_off} {vdd}  {t_r1+iso_off+edge} 0
@@ -179,22 +191,33 @@ xbiso   iso_src   0 0 vsup vsup iso    sky130_fd_sc_hd__buf_2
 xbsae   sae_src   0 0 vsup vsup sae    sky130_fd_sc_hd__buf_2
 xbqrst  qrst_src  0 0 vsup vsup qrst   sky130_fd_sc_hd__buf_2
 
-xbwl0   wl0_src   0 0 vsup vsup wl0    sky130_fd_sc_hd__buf_2
-xbwl1   wlx_src   0 0 vsup vsup wl1    sky130_fd_sc_hd__buf_2
-xbwl2   wlx_src   0 0 vsup vsup wl2    sky130_fd_sc_hd__buf_2
-xbwl3   wlx_src   0 0 vsup vsup wl3    sky130_fd_sc_hd__buf_2
-xbwl4   wlx_src   0 0 vsup vsup wl4    sky130_fd_sc_hd__buf_2
-xbwl5   wlx_src   0 0 vsup vsup wl5    sky130_fd_sc_hd__buf_2
-xbwl6   wlx_src   0 0 vsup vsup wl6    sky130_fd_sc_hd__buf_2
-xbwl7   wlx_src   0 0 vsup vsup wl7    sky130_fd_sc_hd__buf_2
-xbwl8   wlx_src   0 0 vsup vsup wl8    sky130_fd_sc_hd__buf_2
-xbwl9   wlx_src   0 0 vsup vsup wl9    sky130_fd_sc_hd__buf_2
-xbwl10  wlx_src   0 0 vsup vsup wl10   sky130_fd_sc_hd__buf_2
-xbwl11  wlx_src   0 0 vsup vsup wl11   sky130_fd_sc_hd__buf_2
-xbwl12  wlx_src   0 0 vsup vsup wl12   sky130_fd_sc_hd__buf_2
-xbwl13  wlx_src   0 0 vsup vsup wl13   sky130_fd_sc_hd__buf_2
-xbwl14  wlx_src   0 0 vsup vsup wl14   sky130_fd_sc_hd__buf_2
-xbwl15  wl15_src  0 0 vsup vsup wl15   sky130_fd_sc_hd__buf_2
+xbpa0   pa0_src   0 0 vsup vsup pa0_n  sky130_fd_sc_hd__buf_2
+xbpa1   pax_src   0 0 vsup vsup pa1_n  sky130_fd_sc_hd__buf_2
+xbpa2   pax_src   0 0 vsup vsup pa2_n  sky130_fd_sc_hd__buf_2
+xbpa3   pa3_src   0 0 vsup vsup pa3_n  sky130_fd_sc_hd__buf_2
+xbpb0   pb0_src   0 0 vsup vsup pb0_n  sky130_fd_sc_hd__buf_2
+xbpb1   pbx_src   0 0 vsup vsup pb1_n  sky130_fd_sc_hd__buf_2
+xbpb2   pbx_src   0 0 vsup vsup pb2_n  sky130_fd_sc_hd__buf_2
+xbpb3   pb3_src   0 0 vsup vsup pb3_n  sky130_fd_sc_hd__buf_2
+
+* Word lines from the macro's own NOR drivers, so each PA_N carries four
+* driver inputs as in the macro
+xwd0    pa0_n pb0_n wl0  vddp vdd 0 wordline_driver
+xwd1    pa0_n pb1_n wl1  vddp vdd 0 wordline_driver
+xwd2    pa0_n pb2_n wl2  vddp vdd 0 wordline_driver
+xwd3    pa0_n pb3_n wl3  vddp vdd 0 wordline_driver
+xwd4    pa1_n pb0_n wl4  vddp vdd 0 wordline_driver
+xwd5    pa1_n pb1_n wl5  vddp vdd 0 wordline_driver
+xwd6    pa1_n pb2_n wl6  vddp vdd 0 wordline_driver
+xwd7    pa1_n pb3_n wl7  vddp vdd 0 wordline_driver
+xwd8    pa2_n pb0_n wl8  vddp vdd 0 wordline_driver
+xwd9    pa2_n pb1_n wl9  vddp vdd 0 wordline_driver
+xwd10   pa2_n pb2_n wl10 vddp vdd 0 wordline_driver
+xwd11   pa2_n pb3_n wl11 vddp vdd 0 wordline_driver
+xwd12   pa3_n pb0_n wl12 vddp vdd 0 wordline_driver
+xwd13   pa3_n pb1_n wl13 vddp vdd 0 wordline_driver
+xwd14   pa3_n pb2_n wl14 vddp vdd 0 wordline_driver
+xwd15   pa3_n pb3_n wl15 vddp vdd 0 wordline_driver
 
 * ----------------------------------------------------------------------------
 * Column and Q load
@@ -205,6 +228,33 @@ xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 
 xlq    q  0 0 vsup vsup qload  sky130_fd_sc_hd__inv_2
 cq     q  0  20f
+
+* The rest of the row on the two word lines that are read. In the macro each
+* word line carries 16 cells, 16 shares of the drawn wire (0.82 fF each in
+* the extraction) and 3 fF from the driver to the array edge. The other 15
+* cells have their bitlines tied so that the first pulse writes them, and
+* none sits at its metastable point.
+.subckt row_rest wl bl blb vdd vss
+xc1  bl blb wl vdd vss bitcell
+xc2  bl blb wl vdd vss bitcell
+xc3  bl blb wl vdd vss bitcell
+xc4  bl blb wl vdd vss bitcell
+xc5  bl blb wl vdd vss bitcell
+xc6  bl blb wl vdd vss bitcell
+xc7  bl blb wl vdd vss bitcell
+xc8  bl blb wl vdd vss bitcell
+xc9  bl blb wl vdd vss bitcell
+xc10 bl blb wl vdd vss bitcell
+xc11 bl blb wl vdd vss bitcell
+xc12 bl blb wl vdd vss bitcell
+xc13 bl blb wl vdd vss bitcell
+xc14 bl blb wl vdd vss bitcell
+xc15 bl blb wl vdd vss bitcell
+cwire wl vss 15.3f
+.ends row_rest
+
+xrow0  wl0  vddp 0 vdd 0 row_rest
+xrow15 wl15 vddp 0 vdd 0 row_rest
 
 * ----------------------------------------------------------------------------
 * Measures
@@ -257,6 +307,7 @@ meas tran held_4 find v(q) at=$&last
 * word-line pulse at the port, first read
 meas tran wl_on when v(wl0)=$&half rise=1 from=$&t_r1 to=$&t_w2
 meas tran wl_off when v(wl0)=$&half fall=1 from=$&t_r1 to=$&t_w2
+meas tran wl_top max v(wl0) from=$&t_r1 to=$&t_w2
 
 * signed splits, expected direction positive
 let split_1 = sense_1
@@ -283,6 +334,7 @@ let split_far_mv = 1000 * split_far
 let split_near_mv = 1000 * split_near
 let bitline_split_mv = 1000 * swing_least
 let wl_pulse_ps = 1e12 * (wl_off - wl_on)
+let wl_peak_v = wl_top
 let read_errors_far = ((q_1 lt half) or (held_1 lt half)) + ((q_2 gt half) or (held_2 gt half))
 let read_errors_near = ((q_3 lt half) or (held_3 lt half)) + ((q_4 gt half) or (held_4 gt half))
 let read_errors = read_errors_far + read_errors_near
@@ -297,6 +349,7 @@ echo "split_far_mv = $&split_far_mv"
 echo "split_near_mv = $&split_near_mv"
 echo "bitline_split_mv = $&bitline_split_mv"
 echo "wl_pulse_ps = $&wl_pulse_ps"
+echo "wl_peak_v = $&wl_peak_v"
 .endc
 
 .end

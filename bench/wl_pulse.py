@@ -12,7 +12,7 @@ if __package__ in (None, ""):
 
 from bench import stimulus
 from measure import wl_pulse
-from measure.crossing import report, signoff_dir, signoff_vdd
+from measure.crossing import run, signoff_dir, signoff_vdd
 from measure.wavefile import MeasureError
 from model.run import environment, logical_lines, ngspice, row_column
 
@@ -79,8 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        report(main())
-    except MeasureError as error:
-        print(f"wl_pulse.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

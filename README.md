@@ -82,8 +82,9 @@ make test
 `make signoff` runs the whole sign-off, as CI does with `.ci/run`, with one
 job a core and 2.5 GB of memory a job. Longer design runs are make targets:
 `make energy-split` (read energy by block), `make column-mismatch` (the column
-bench under 30 mismatch samples) and `make crossings` (each block's bench at
-the crossings of the supply and temperature ranges).
+bench under 30 mismatch samples), `make wl-pulse-mismatch` (the FAST word-line
+pulse of a reduced macro under 30 mismatch samples) and `make crossings` (each
+block's bench at the crossings of the supply and temperature ranges).
 
 ## Files
 
