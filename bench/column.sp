@@ -180,6 +180,40 @@ vsae_src  sae_src  0  pwl(0 0
 vqrst_src qrst_src 0  pwl(0 {vdd}  {qrst_end} {vdd}  {qrst_end+edge} 0)
 
 * ----------------------------------------------------------------------------
+* Row drivers and row load
+* ----------------------------------------------------------------------------
+* The sign-off of the slice holds every project cell that its bench
+* instantiates to a layout, and wordline_driver and bitcell have none of
+* their own. Their devices are therefore repeated here, and a test checks
+* them against the leaf netlists.
+
+.subckt row_driver pa_n pb_n wl vddp vdd vss
+xmpb p0 pb_n vddp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
+xmpa wl pa_n p0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
+xmna wl pa_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xmnb wl pb_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+.ends row_driver
+
+.subckt row_cell bl blb wl vdd vss
+xmu1 q qb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xmd1 q qb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xmu2 qb q vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xmd2 qb q vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xma1 bl wl q vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xma2 blb wl qb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+.ends row_cell
+
+* ----------------------------------------------------------------------------
 * Control buffers
 * ----------------------------------------------------------------------------
 
@@ -202,22 +236,22 @@ xbpb3   pb3_src   0 0 vsup vsup pb3_n  sky130_fd_sc_hd__buf_2
 
 * Word lines from the macro's own NOR drivers, so each PA_N carries four
 * driver inputs as in the macro
-xwd0    pa0_n pb0_n wl0  vddp vdd 0 wordline_driver
-xwd1    pa0_n pb1_n wl1  vddp vdd 0 wordline_driver
-xwd2    pa0_n pb2_n wl2  vddp vdd 0 wordline_driver
-xwd3    pa0_n pb3_n wl3  vddp vdd 0 wordline_driver
-xwd4    pa1_n pb0_n wl4  vddp vdd 0 wordline_driver
-xwd5    pa1_n pb1_n wl5  vddp vdd 0 wordline_driver
-xwd6    pa1_n pb2_n wl6  vddp vdd 0 wordline_driver
-xwd7    pa1_n pb3_n wl7  vddp vdd 0 wordline_driver
-xwd8    pa2_n pb0_n wl8  vddp vdd 0 wordline_driver
-xwd9    pa2_n pb1_n wl9  vddp vdd 0 wordline_driver
-xwd10   pa2_n pb2_n wl10 vddp vdd 0 wordline_driver
-xwd11   pa2_n pb3_n wl11 vddp vdd 0 wordline_driver
-xwd12   pa3_n pb0_n wl12 vddp vdd 0 wordline_driver
-xwd13   pa3_n pb1_n wl13 vddp vdd 0 wordline_driver
-xwd14   pa3_n pb2_n wl14 vddp vdd 0 wordline_driver
-xwd15   pa3_n pb3_n wl15 vddp vdd 0 wordline_driver
+xwd0    pa0_n pb0_n wl0  vddp vdd 0 row_driver
+xwd1    pa0_n pb1_n wl1  vddp vdd 0 row_driver
+xwd2    pa0_n pb2_n wl2  vddp vdd 0 row_driver
+xwd3    pa0_n pb3_n wl3  vddp vdd 0 row_driver
+xwd4    pa1_n pb0_n wl4  vddp vdd 0 row_driver
+xwd5    pa1_n pb1_n wl5  vddp vdd 0 row_driver
+xwd6    pa1_n pb2_n wl6  vddp vdd 0 row_driver
+xwd7    pa1_n pb3_n wl7  vddp vdd 0 row_driver
+xwd8    pa2_n pb0_n wl8  vddp vdd 0 row_driver
+xwd9    pa2_n pb1_n wl9  vddp vdd 0 row_driver
+xwd10   pa2_n pb2_n wl10 vddp vdd 0 row_driver
+xwd11   pa2_n pb3_n wl11 vddp vdd 0 row_driver
+xwd12   pa3_n pb0_n wl12 vddp vdd 0 row_driver
+xwd13   pa3_n pb1_n wl13 vddp vdd 0 row_driver
+xwd14   pa3_n pb2_n wl14 vddp vdd 0 row_driver
+xwd15   pa3_n pb3_n wl15 vddp vdd 0 row_driver
 
 * ----------------------------------------------------------------------------
 * Column and Q load
@@ -235,21 +269,21 @@ cq     q  0  20f
 * cells have their bitlines tied so that the first pulse writes them, and
 * none sits at its metastable point.
 .subckt row_rest wl bl blb vdd vss
-xc1  bl blb wl vdd vss bitcell
-xc2  bl blb wl vdd vss bitcell
-xc3  bl blb wl vdd vss bitcell
-xc4  bl blb wl vdd vss bitcell
-xc5  bl blb wl vdd vss bitcell
-xc6  bl blb wl vdd vss bitcell
-xc7  bl blb wl vdd vss bitcell
-xc8  bl blb wl vdd vss bitcell
-xc9  bl blb wl vdd vss bitcell
-xc10 bl blb wl vdd vss bitcell
-xc11 bl blb wl vdd vss bitcell
-xc12 bl blb wl vdd vss bitcell
-xc13 bl blb wl vdd vss bitcell
-xc14 bl blb wl vdd vss bitcell
-xc15 bl blb wl vdd vss bitcell
+xc1  bl blb wl vdd vss row_cell
+xc2  bl blb wl vdd vss row_cell
+xc3  bl blb wl vdd vss row_cell
+xc4  bl blb wl vdd vss row_cell
+xc5  bl blb wl vdd vss row_cell
+xc6  bl blb wl vdd vss row_cell
+xc7  bl blb wl vdd vss row_cell
+xc8  bl blb wl vdd vss row_cell
+xc9  bl blb wl vdd vss row_cell
+xc10 bl blb wl vdd vss row_cell
+xc11 bl blb wl vdd vss row_cell
+xc12 bl blb wl vdd vss row_cell
+xc13 bl blb wl vdd vss row_cell
+xc14 bl blb wl vdd vss row_cell
+xc15 bl blb wl vdd vss row_cell
 cwire wl vss 15.3f
 .ends row_rest
 
