@@ -10,10 +10,13 @@ extracted from its drawn layout, with its wiring capacitance. PCH_N, WCLK, D,
 DB, ISO, SAE and QRST are driven from PWL sources with 100 ps edges through
 sky130_fd_sc_hd__buf_2. The word lines are decoded as in the macro. Four
 PA_N and four PB_N lines are driven through sky130_fd_sc_hd__buf_2, and each
-word line comes from the macro's own NOR word-line driver, so every PA_N
-carries four driver inputs. WL0 and WL15, the two word lines that are read,
-also carry the rest of their row: 15 more cells and 15.3 fF for 15 shares of
-the drawn word-line wire and the run from the driver. VDD and VDDP are fed
+word line comes from the devices of the macro's NOR word-line driver, so
+every PA_N carries four driver inputs. WL0 and WL15, the two word lines that
+are read, also carry the rest of their row: 15 more cells and 15.3 fF for
+15 shares of the drawn word-line wire and the run from the driver. The
+driver and the cells are repeated device for device in the testbench,
+because the sign-off of the slice holds every project cell that its bench
+instantiates to a layout of its own. VDD and VDDP are fed
 through 0.5 ohm each, and Q is loaded with the input of
 sky130_fd_sc_hd__inv_2 and 20 fF. VDD ramps from 0 while QRST clears the
 output latch.
@@ -55,10 +58,11 @@ The testbench prints the following figures.
 The mismatch run is ``make column-mismatch``, which runs the column testbench
 with 30 fixed-seed mismatch samples at ss_cold (1.62 V, -40 C) and at sf_cold
 (1.62 V, -40 C) and writes its figures under build/column_mismatch. Every
-figure here comes from one run on commit COMMIT with a clean working tree, on
+figure here comes from one run on commit a555cc0 with a clean working tree, on
 the column slice extracted from build/layout/column.gds (capacitance only).
 The kit buffers and the NOR drivers carry mismatch as well, so the word-line
-pulse at the column varies from sample to sample. The run took CPUWALL.
+pulse at the column varies from sample to sample. The run took 9.1 minutes
+with two simulations at once, and 18.0 CPU-minutes.
 
 The split is judged against six sigmas of the sense amplifier's offset. The
 last sign-off run gave a sigma of 13.18 mV (sa_offset at tt, 30 samples,
@@ -69,7 +73,7 @@ The sigma was not measured at the slow corners.
 =========
 
 Every sample wrote every cell. Every sample of sf_cold read every bit
-correctly, while 8 of the 30 samples of ss_cold failed a row, as section 4
+correctly, while 6 of the 30 samples of ss_cold failed a row, as section 4
 explains. The figures over all 30 samples of each corner are given below.
 
 +---------+-------------+--------------+-----------------+------------+-------------+-----------------+
@@ -77,63 +81,59 @@ explains. The figures over all 30 samples of each corner are given below.
 |         | with a read | a split      |                 |            |             | narrowest and   |
 |         | error       | under 79.1 mV|                 |            |             | lowest peak     |
 +=========+=============+==============+=================+============+=============+=================+
-| ss_cold | 5           | 4            | 39.6 mV         | 122.3 mV   | 43.7 mV     | 231 ps, 1.065 V |
-|         |             |              | (sample 16)     |            |             |                 |
+| ss_cold | 4           | 6            | 50.3 mV         | 131.3 mV   | 55.5 mV     | 231 ps, 1.073 V |
+|         |             |              | (sample 6)      |            |             |                 |
 +---------+-------------+--------------+-----------------+------------+-------------+-----------------+
-| sf_cold | 0           | 0            | 184.3 mV        | 316.9 mV   | 59.1 mV     | 212 ps, 1.042 V |
-|         |             |              | (sample 13)     |            |             |                 |
+| sf_cold | 0           | 0            | 231.5 mV        | 327.9 mV   | 53.5 mV     | 208 ps, 1.045 V |
+|         |             |              | (sample 17)     |            |             |                 |
 +---------+-------------+--------------+-----------------+------------+-------------+-----------------+
 
-The smallest bitline split as ISO closed was 37.8 mV at ss_cold and
-198.0 mV at sf_cold. The split here is smaller than in the macro's own read,
+The smallest bitline split as ISO closed was 48.9 mV at ss_cold and
+238.7 mV at sf_cold. The split here is smaller than in the macro's own read,
 because the pulse is that of the macro's narrowest sample and the testbench
 adds the spread of its own drivers and cells to it.
 
 4 Failures
 ==========
 
-The ss_cold samples that failed a row are listed below. Each split is that of
-the read named, signed so that the stored value is positive.
+The ss_cold samples that failed a row are listed below. Each split is the
+smallest of the sample's four reads, signed so that the stored value is
+positive.
 
 +--------+-----------------------+------------+------------+-------------------+
 | Sample | Read                  | Split      | Q          | WL0 pulse and     |
 |        |                       |            |            | peak              |
 +========+=======================+============+============+===================+
-| 6      | 4, a 0 on WL15        | 80.9 mV    | wrong      | 243 ps, 1.070 V   |
+| 1      | 4, a 0 on WL15        | 72.8 mV    | wrong      | 264 ps, 1.123 V   |
 +--------+-----------------------+------------+------------+-------------------+
-| 8      | 2, a 0 on WL0         | 89.1 mV    | wrong      | 245 ps, 1.090 V   |
+| 6      | 1, a 1 on WL0         | 50.3 mV    | right      | 245 ps, 1.078 V   |
 +--------+-----------------------+------------+------------+-------------------+
-| 10     | 4, a 0 on WL15        | 40.1 mV    | wrong      | 270 ps, 1.132 V   |
+| 8      | 2, a 0 on WL0         | 74.2 mV    | wrong      | 254 ps, 1.097 V   |
 +--------+-----------------------+------------+------------+-------------------+
-| 12     | 2, a 0 on WL0         | 64.6 mV    | right      | 253 ps, 1.105 V   |
+| 14     | 3, a 1 on WL15        | 55.3 mV    | right      | 284 ps, 1.153 V   |
 +--------+-----------------------+------------+------------+-------------------+
-| 13     | 4, a 0 on WL15        | 86.4 mV    | wrong      | 236 ps, 1.088 V   |
+| 17     | 3, a 1 on WL15        | 58.6 mV    | right      | 290 ps, 1.164 V   |
+|        | 4, a 0 on WL15        | 68.1 mV    | wrong      |                   |
 +--------+-----------------------+------------+------------+-------------------+
-| 16     | 3, a 1 on WL15        | 39.6 mV    | right      | 296 ps, 1.164 V   |
-+--------+-----------------------+------------+------------+-------------------+
-| 19     | 2, a 0 on WL0         | 85.8 mV    | wrong      | 253 ps, 1.107 V   |
-+--------+-----------------------+------------+------------+-------------------+
-| 28     | 1, a 1 on WL0         | 73.2 mV    | right      | 251 ps, 1.110 V   |
+| 20     | 4, a 0 on WL15        | 78.3 mV    | wrong      | 261 ps, 1.132 V   |
 +--------+-----------------------+------------+------------+-------------------+
 
-Two faults show. The split spreads from sample to sample far more than the
-offset does (43.7 mV sigma at ss_cold), because the word line peaks near
-1.1 V and the cell's current at that gate drive follows its own mismatch
-closely. The same spread shows in the macro's own read (Westor Word-Line
-Pulse Under Mismatch, section 4). In this run four samples fell under the
-limit of 79.1 mV.
+Every wrong read had a split under the limit of 79.1 mV, so the sense
+amplifier failed only where the split had already failed. The split spreads
+from sample to sample far more than the offset does (55.5 mV sigma at
+ss_cold), because the word line peaks near 1.1 V and the cell's current at
+that gate drive follows its own mismatch closely. The same spread shows in
+the macro's own read (Westor Word-Line Pulse Under Mismatch, section 4), and
+the design note Narrow FAST Split at the Slow Corner holds the failure.
 
-Every wrong read is the read of a 0 that follows the read of a 1, and four
-of them had splits of 80.9 to 89.1 mV, over six sigmas of the offset at tt.
-Reads of a 1 came out right with splits of 39.6 and 73.2 mV. The latch
-therefore leans towards a 1 at ss_cold. The extraction gives SN 3.69 fF of
-wire against 3.30 fF on SNB, and both dummies of the sense pair hang on SN
-(the design note Sense-Pair Dummies Left in LVS). A rerun of sample 6's deck
-under the sign-off start-up file with 1 fF added on SNB read its 0 correctly
-with a split of 71.8 mV, while 0.4 fF was not enough. This points at the
-imbalance of the sense nodes, but it was not run further and the offset was
-not measured at ss_cold. The design note Sense Nodes Unbalanced at the Slow
-Corner holds the failure, and signoff/pending lists the run with its figures.
+Every wrong read was also the read of a 0 after the read of a 1, while reads
+of a 1 came out right with splits down to 50.3 mV. The extraction gives SN
+3.69 fF of wire against 3.30 fF on SNB, and both dummies of the sense pair
+hang on SN (the design note Sense-Pair Dummies Left in LVS). Reruns of the
+decks of samples 1 and 17 under the sign-off start-up file with 1 fF added
+on SNB still read the 0 wrong, so that imbalance alone does not explain the
+lean, and four reads are too few to show one. signoff/pending lists the run
+with its figures.
 
 5 Earlier runs
 ==============

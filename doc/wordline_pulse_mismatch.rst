@@ -9,9 +9,11 @@ In a FAST read the FAST tap of sae_chain ends the read window on RD_N, the
 control block forms ACLK from it, the gated predecoder pulls PA_N low for the
 selected group of four rows, and the NOR word-line driver of the selected row
 raises its word line for as long as PA_N stays low. At ss_cold the word line
-never reaches VDDP in that time. It rises for about 0.3 ns and falls again
-from about 1.22 V, so a slow stage anywhere on that path lowers the peak and
-narrows the pulse, and the split falls with it.
+never reaches VDDP in that time. In one run of the testbench below without
+mismatch (``signoff sim bench/wl_pulse_mismatch.toml wl_pulse --corner
+ss_cold --samples 0``) it rose for about 0.3 ns, fell again from 1.215 V and
+was 324 ps wide at the half level, so a slow stage anywhere on that path
+lowers the peak and narrows the pulse, and the split falls with it.
 
 The testbench runs this path under mismatch on a reduced macro. It is
 spice/westor.spice with every leaf in place (input latches, control,
@@ -74,9 +76,11 @@ The run is ``make wl-pulse-mismatch``, which runs bench/wl_pulse.py through
 signoff with 30 fixed-seed mismatch samples at ss_cold (1.62 V, -40 C) and at
 sf_cold (1.62 V, -40 C), three at once, and writes under
 build/wl_pulse_mismatch. Every figure here comes from one run on commit
-458512b with a clean working tree. The run took 27.0 minutes of wall time
-and 79.2 CPU-minutes, over the 60 CPU-minutes aimed at. One sample alone
-took 0.97 CPU-minutes at ss_cold, and three runs at once took about 1.3 each.
+458512b with a clean working tree, with the periphery on its schematics and
+column 0 and the lumped loads from the extracted slice. The run took 27.0
+minutes of wall time and 79.2 CPU-minutes, over the 60 CPU-minutes aimed at.
+One sample alone took about 1.0 CPU-minute at ss_cold, and with three runs
+at once each took about 1.3.
 
 3 Results
 =========
@@ -180,3 +184,8 @@ top by the isolation gates and 30 samples do not fix its tail, so this is
 an estimate and not a run, but it is below the 79.1 mV limit. The FAST
 pulse at ss_cold, which the architecture sizes for 150 mV on the sense nodes
 at the nominal, leaves little room for the cell's own spread.
+
+The column testbench, run at the narrowest of these pulses with the
+macro's NOR driver and row load, lost 6 of its 30 samples at ss_cold (Westor
+Column Under Mismatch). The design note Narrow FAST Split at the Slow Corner
+holds that failure, and the run stays on signoff/pending.

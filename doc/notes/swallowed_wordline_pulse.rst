@@ -44,3 +44,17 @@ NOR driver, not from a kit buffer, and its FAST pulse at ss_cold and -40 C is
 with the word lines saved, extracted column). A wider source pulse would
 hide the fault of the buffer, not mend the column, and the macro's pulse path
 has not been run under mismatch at all. Both stay open on signoff/pending.
+
+4 Testbench drive
+=================
+
+The reduced macro was then run under mismatch (Westor Word-Line Pulse Under
+Mismatch). Its narrowest FAST pulse at ss_cold was 268 ps at the half level
+with a 1.11 V peak, and no sample swallowed the pulse. The column testbench
+now decodes its word lines as the macro does, through a buf_2 on each PA_N
+and PB_N and the devices of the macro's NOR driver, with the rest of the row
+(15 cells and the wire) on the two word lines that are read. PA_N is held low
+0.47 ns at the source, which gives about the macro's narrowest pulse at WL0.
+No pulse was swallowed in the run that followed (commit a555cc0), but 6 of
+30 samples at ss_cold split under the limit (Narrow FAST split at the slow
+corner).
