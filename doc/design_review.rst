@@ -31,9 +31,9 @@ The following table holds the findings on the first plan.
 |     | at ff_hot                        |             |                                  | precharge, every corner          |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R3  | A 1 us checkerboard costs 30 to  | Breaks CI   | One checkerboard a corner, 96    | checkerboard timed with signoff  |
-|     | 60 CPU-minutes, ten of them      |             | accesses and two power-downs at  | sim (Westor Datasheet, section   |
-|     | overrun CI                       |             | a 50 ps step, Q loads are        | 8), CI wall time in the same     |
-|     |                                  |             | inverter inputs                  | section                          |
+|     | 60 CPU-minutes, ten of them      |             | accesses and two power-downs at  | sim, and CI wall time (Westor    |
+|     | overrun CI                       |             | a 50 ps step, Q loads are        | Datasheet, section 11)           |
+|     |                                  |             | inverter inputs                  |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R4  | The cell reads about 50 uA at    | Costs       | Short FAST tap, energy budget on | split_fast every corner,         |
 |     | ss_cold, so the split and        | margin      | the real swing, model split      | read_energy at tt, and the       |
@@ -84,7 +84,7 @@ of the project's own, and the table says how it stands.
 |     | and an ungated predecoder still  | function    | ungated predecoder settling      | each input valid only inside the |
 |     | settling opens the old row       |             | before the gated one fires       | quoted 1.0 ns setup and 0.1 ns   |
 |     |                                  |             |                                  | hold at the pins, 0 wrong bits   |
-|     |                                  |             |                                  | (Westor Datasheet, section 4)    |
+|     |                                  |             |                                  | (Westor Datasheet, section 6)    |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | D5  | The planned model has no energy  | Breaks a    | Energy per read and per write    | model at every corner prints     |
 |     | figure                           | requirement | from block runs, printed beside  | energy per read and per write    |
@@ -116,10 +116,12 @@ stand are listed below.
 |     | the split probe cannot run       |             |                                  | the extracted column at every    |
 |     |                                  |             |                                  | corner                           |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| F4  | Hold scales with the corner, so  | Breaks a    | read_access switches its inputs  | read_access at every corner.     |
-|     | 0.1 ns at ff_hot can be 0.25 ns  | row         | 0.1 ns after the clock source    | A hold characterisation bench is |
-|     | at ss_cold                       |             | edge at every corner, so a hold  | not built                        |
-|     |                                  |             | over that fails the run          |                                  |
+| F4  | Hold scales with the corner, so  | Breaks a    | read_access switches its inputs  | read_access at every corner, and |
+|     | 0.1 ns at ff_hot can be 0.25 ns  | row         | 0.1 ns after the clock source    | the setup testbench at every     |
+|     | at ss_cold                       |             | edge at every corner, so a hold  | corner, which gives every input  |
+|     |                                  |             | over that fails the run          | at most the quoted 0.1 ns of     |
+|     |                                  |             |                                  | hold at the pins (Westor         |
+|     |                                  |             |                                  | Datasheet, section 6)            |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | F5  | PD raised 0.1 ns before an edge  | Breaks      | EN must be low at every rising   | checkerboard keeps EN low from   |
 |     | that takes a write cuts that     | function    | edge from one cycle before PD    | the edge before PD rises to the  |
@@ -196,4 +198,92 @@ stand are listed below.
 |     |                                  |             | typed out once by xschem/        | signoff/column.toml              |
 |     |                                  |             | place.py, with the kit symbols'  |                                  |
 |     |                                  |             | own junction expressions         |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+
+6 Findings on a replica-row window
+==================================
+
+After two attempts on the FAST word-line window failed (Narrow FAST split at
+the slow corner, sections 4 and 5), a change C8 was proposed: a replica row
+(a replica predecoder gate on ACLK, a replica NOR driver, a replica word
+line loaded like a real row and three replica cells holding 0 on a replica
+bitline) whose bitline edge ends the FAST window in place of the two delay
+inverters of sae_chain. A reviewer who had only the specification, the
+plan and the change worked cases through it by hand, with no simulation.
+The findings are listed below. S1 and S2 show that the change as proposed
+grows the tt swing and the read energy, and S7 that it would cut writes at
+sf_cold, so C8 was not built, and the narrow FAST split stays on
+signoff/pending.
+
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| No. | Failing case                     | Severity    | Fix                              | Covering run                     |
++=====+==================================+=============+==================================+==================================+
+| S1  | The path from the replica trip   | Costs       | None within C8. Feeding the trip | none: C8 is not built            |
+|     | to the word line's fall (trip    | energy      | into the gated predecoder as a   |                                  |
+|     | inverter, a second stage, NAND2, |             | fourth input removes two gates,  |                                  |
+|     | the ACLK gate, the gated NAND3   |             | and K must then be chosen from   |                                  |
+|     | and the NOR fall) is not         |             | the measured swing               |                                  |
+|     | tracked. At tt it takes at least |             |                                  |                                  |
+|     | 0.19 ns, in which a real bitline |             |                                  |                                  |
+|     | falls about 0.47 V more, so the  |             |                                  |                                  |
+|     | tt swing grows from 555 mV to    |             |                                  |                                  |
+|     | 0.77 V or more                   |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S2  | With the replica's own word line | Breaks a    | None within C8. The 0.49 pJ      | none: C8 is not built            |
+|     | and a full-swing replica bitline | row         | still missing must come from     |                                  |
+|     | (0.25 pJ), the read energy at tt |             | other nets (Q loads, ISO and     |                                  |
+|     | comes to 4.26 to 4.52 pJ even at |             | SAE)                             |                                  |
+|     | the ideal swing                  |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S3  | The replica NAND3 drives one NOR | Costs       | Load the replica NAND3 with      | none: C8 is not built            |
+|     | and the real one four, so the    | margin      | three dummy NOR inputs and the   |                                  |
+|     | replica word line leads by about |             | same wire                        |                                  |
+|     | 75 ps at tt and 125 ps at        |             |                                  |                                  |
+|     | ss_cold                          |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S4  | A replica bitline of wire and 16 | Costs       | Load it with a copy of the       | none: C8 is not built            |
+|     | junctions lacks the sense node,  | margin      | column's bitline periphery,      |                                  |
+|     | pass gate, write driver and      |             | drawn in the slice               |                                  |
+|     | precharge drains of a real       |             |                                  |                                  |
+|     | bitline, so it runs 1.3 to 1.5   |             |                                  |                                  |
+|     | times fast                       |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S5  | Replica cells with the storage   | Costs       | Tie the opposite node to VDD so  | none: C8 is not built            |
+|     | node tied to VSS have no read    | margin      | that the cell's own pull-down    |                                  |
+|     | bump and no body effect, and are |             | holds 0                          |                                  |
+|     | 1.35 to 1.75 times stronger than |             |                                  |                                  |
+|     | real cells                       |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S6  | The replica does not see the     | Costs       | Six replica cells on a double    | none: C8 is not built            |
+|     | read cell's own mismatch, which  | margin      | replica bitline, S3 to S5 fixed, |                                  |
+|     | sets the present spread, and its |             | the target set from the read     |                                  |
+|     | three-cell average adds a window |             | cell's spread                    |                                  |
+|     | sigma shared by all 16 columns.  |             |                                  |                                  |
+|     | At the tracked point the ss_cold |             |                                  |                                  |
+|     | split is about 244 mV with a     |             |                                  |                                  |
+|     | sigma near 77 mV, worse than now |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S7  | ACLK runs in writes, so an       | Breaks      | Qualify the replica predecoder   | none: C8 is not built            |
+|     | unqualified replica ends the     | function    | gate with the latched read       |                                  |
+|     | write word line after 0.5 to 0.9 |             |                                  |                                  |
+|     | ns at sf_cold, under the 1 ns a  |             |                                  |                                  |
+|     | cell needs to flip there         |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S8  | The SAFE extension was sized for | Costs       | State SAFE by its split or       | none: C8 is not built            |
+|     | the present window, so SAFE over | margin      | lengthen the extension           |                                  |
+|     | FAST falls to 1.4 to 1.6         |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S9  | A model that keeps the tap's     | Breaks a    | A replica block run per corner   | none: C8 is not built            |
+|     | gate delay as the pulse is off   | test        | in the model bench               |                                  |
+|     | by 11 to 18% at ss_cold          |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S10 | The column testbench drives a    | Breaks a    | Put the replica row in the       | none: C8 is not built            |
+|     | fixed pulse, so its mismatch     | test        | column testbench and its         |                                  |
+|     | runs would no longer test the    |             | mismatch draw                    |                                  |
+|     | macro's window                   |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| S11 | The replica adds about 3% of the | Costs       | Lump the dummy gate pairs and    | none: C8 is not built            |
+|     | macro's devices, 3 to 4 CPU-     | margin      | rebase the budget on a measured  |                                  |
+|     | minutes of CI, near the 180 CPU- |             | run                              |                                  |
+|     | minute cap                       |             |                                  |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+

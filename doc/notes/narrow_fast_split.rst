@@ -264,3 +264,14 @@ built. A stronger gated predecoder and ACLK with the present window (V1,
 V3) is no way out on its own: it speeds the path at every corner, and with
 the window shortened to a tt bitline split of 466 mV (V3) it gave 231 mV
 at ss_cold and 312 mV at sf_cold, less than the design.
+
+6 A replica row, reviewed and not built
+=======================================
+
+A replica row whose bitline edge ends the FAST window was proposed next and
+reviewed by hand before any build (Westor Design Review, section 6). The
+path from the replica's trip to the word line's fall is not tracked and
+alone lets a tt bitline fall by about 0.47 V, the replica's own lines cost
+about 0.25 pJ a read, and an unqualified replica would cut writes at
+sf_cold, so it was not built. The window remains as in the design, and the
+column mismatch run stays on signoff/pending.
