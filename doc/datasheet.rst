@@ -6,20 +6,57 @@ Westor Datasheet
 =============
 
 Westor is a single-port SRAM macro of 16 words by 16 bits in 6T cells, on
-the SKY130 1.8 V devices. It has one word per row and no column multiplexer,
-so each of the 16 columns carries one data bit with its own sense amplifier.
-The sense amplifier is a latch that PMOS pass gates isolate from the bitlines
-before its NMOS tail turns on. A PMOS header powers the periphery (VDDP) down
-while the array keeps its data on VDD.
+the SKY130 1.8 V devices, for the scratchpad of a sensor-node
+microcontroller that sleeps most of the time. It has one word per row and
+no column multiplexer, so each of the 16 columns carries one data bit with
+its own sense amplifier. The sense amplifier is a latch that PMOS pass
+gates isolate from the bitlines before its NMOS tail turns on, so the latch
+never discharges a bitline. A PMOS header removes the periphery supply
+(VDDP) in power-down while the array keeps its data on VDD.
 
-Sections 6 and 7 keep the figures of the first transistor-level cut, on the
-schematic with estimated wire loads. The present design runs the extracted
-column slice in all 16 columns, and its figures are in section 8 and in the
-table of the README. Westor Model gives the real-number model and its
-agreement with the transistors, and Westor Self-Test gives the march C-
-logic.
+The macro has two read modes, chosen by the MODE pin. In FAST mode the
+first tap of the self-timed chain ends the word-line pulse and fires the
+sense amplifier. In SAFE mode a second, gated stretch of the chain more
+than doubles the word-line pulse, which widens the split for about 0.2 ns
+more access time. Writes are the same in both modes.
 
-2 Pins
+Every figure below names the run that made it and whether it comes from
+the real-number model, from the schematic, or from the macro with the
+extracted column slice in all 16 columns (the other leaf cells on the
+schematic).
+
+2 Size and area
+===============
+
+The array is 16 rows by 16 columns. The drawn column slice holds 16
+bitcells, the precharge and equalizer, the write driver, the isolated sense
+amplifier, the output latch and the Q buffer. The periphery (input latches,
+control, predecoders, word-line drivers, sense-enable chain, header and
+power control) is not drawn yet, so its area is an estimate.
+
++----------------------+--------------------+----------------------------------------------+
+| Part                 | Area               | Source                                       |
++======================+====================+==============================================+
+| Bitcell              | 8.67 um2           | drawn, logic rules                           |
++----------------------+--------------------+----------------------------------------------+
+| Column slice         | 250.6 um2          | drawn, 5.11 um by 49.04 um                   |
++----------------------+--------------------+----------------------------------------------+
+| 16 columns           | 4010 um2           | drawn slice times 16, 81.8 um by 49.04 um    |
++----------------------+--------------------+----------------------------------------------+
+| Periphery            | about 3400 um2     | estimate, see below                          |
++----------------------+--------------------+----------------------------------------------+
+| Macro                | about 7400 um2     | estimate                                     |
++----------------------+--------------------+----------------------------------------------+
+
+The periphery estimate counts the devices of the schematics. Its 843 logic
+devices have 679 um of total width, taken at 2 um2 a micrometre of width,
+which is about the density of the sky130_fd_sc_hd inverters and NAND gates
+(1360 um2). The header's two PMOS devices (448 um wide) and the six
+10 um by 10 um VDDP decoupling devices take 970 um2 of gate and diffusion,
+with half as much again for wells and spacing (1460 um2). A fifth of the
+sum is added for wiring.
+
+3 Pins
 ======
 
 The macro has the following pins. Inputs are CMOS levels on VDD.
@@ -48,7 +85,7 @@ The macro has the following pins. Inputs are CMOS levels on VDD.
 | VDD, VSS | supply    | 1.62 to 1.98 V                                       |
 +----------+-----------+------------------------------------------------------+
 
-3 Operation
+4 Operation
 ===========
 
 The operation at each rising edge of CLK is given below.
@@ -62,37 +99,81 @@ The operation at each rising edge of CLK is given below.
 +----+----+----+------------------------------------------------------------+
 | 0  | 1  | 1  | Write of D into word A. Q holds                            |
 +----+----+----+------------------------------------------------------------+
-| 1  | x  | x  | Power-down. EN must be low (section 4). Data is kept and   |
+| 1  | x  | x  | Power-down. EN must be low (section 6). Data is kept and   |
 |    |    |    | Q is driven low                                            |
 +----+----+----+------------------------------------------------------------+
+
+4.1 Read and write
+------------------
 
 In a read the word line rises, the selected cells pull one bitline of each
 pair down, and the tap chosen by MODE ends the word-line pulse, so the tap
 sets the bitline swing. ISO closes the pass gates once the sense nodes have
 settled, SAE then fires the latch on its own nodes, and the output latch
-takes the falling sense node while SAE is high. The data latches close only
-in writes. In a write the write drivers pull one bitline of each pair to
-VSS for the whole high phase. The input latches close at the rising edge and
-reopen after the word line and the write clock have fallen, so inputs may
-change at any time outside the setup and hold window, including the falling
-edge.
+takes the falling sense node while SAE is high. In a write the write
+drivers pull one bitline of each pair to VSS for the whole high phase, and
+Q holds. The data latches close only in writes. The input latches close at
+the rising edge and reopen after the word line and the write clock have
+fallen, so the inputs may change at any time outside the setup and hold
+window, including the falling edge.
 
-When PD rises, QRST resets the output latches and the EN latch, the header
-turns off, an always-on NMOS discharges VDDP, and clamps hold every word
-line and every Q low. When PD falls, the discharge turns off and the header
-turns on, and the clamps, QRST and the EN reset are released after the wake
-delay. The EN latch is held at 0 through the wake, so a wake with CLK parked
-high starts no access.
+4.2 FAST and SAFE
+-----------------
 
-4 Timing rules
+MODE selects the tap. FAST is the mode of the specification's access,
+split and energy rows. SAFE lengthens the word-line pulse, so the split is
+about twice as large and the read tolerates a weaker cell or a larger
+offset, at a longer access. MODE may change only between accesses
+(section 6).
+
+4.3 Power-down and wake
+-----------------------
+
+Power-down and wake follow the sequence below.
+
+1. The last access ends, and an edge with EN low follows it.
+2. PD rises. QRST resets the output latches and the EN latch, so Q is
+   driven low by its own buffers.
+3. The main and the small header turn off, and an always-on NMOS
+   discharges VDDP to VSS. NMOS clamps hold every word line and every Q
+   low. The cells keep their data on VDD.
+4. PD falls. The discharge turns off, the small header charges VDDP at a
+   bounded current, and the main header follows once VDDP is near VDD.
+5. An always-on delay releases the clamps, QRST and the EN reset once VDDP
+   is within 5% of VDD and the bitlines are precharged. This is the wake
+   time of section 8.
+6. The first access may start at the first rising edge after the wake
+   time. The EN latch is held at 0 through the wake, so a wake with CLK
+   parked high starts no access.
+
+5 Timing diagram
+================
+
+The diagram shows a write of word a, a read of it, an idle edge, a
+power-down and a read after the wake. Each input is drawn valid (``=``)
+from its setup before to its hold after the rising edge, and x marks a
+level that the macro ignores. tacc is the access time, twake the wake time
+and WL the word line of word a. Q is driven low from PD rising until the
+first read after the wake.
+
+::
+
+                   write         read          idle                                read
+                     |             |             |                                   |
+     CLK   __________/‾‾‾‾‾‾\______/‾‾‾‾‾‾\______/‾‾‾‾‾‾\____________________________/‾‾‾‾‾‾\__
+     EN    xxxxxx==1===xxxxxxxx==1===xxxxxxxx==0===______________________________==1===xxxxxxxx
+     WE    xxxxxx==1===xxxxxxxx==0===xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx==0===xxxxxxxx
+     A     xxxxxx==a===xxxxxxxx==a===xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx==a===xxxxxxxx
+     D     xxxxxx==d===xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx
+     MODE  ====================================================================================
+     PD    _______________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+     VDDP  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+     WL    ___________/‾‾‾‾‾\_______/‾\_______________________________________________/‾\______
+     Q     ==============================X===== d ========\________________________________X d
+                                   |<tacc>|                            |<-twake->|
+
+6 Timing rules
 ==============
-
-PD and MODE may change only after a rising edge that took EN low. EN must
-then be low at every rising edge from the edge before PD rises until the
-wake time after PD falls, and MODE must be settled before the next edge that
-takes EN high. The checkerboard bench changes PD and MODE 0.2 ns after such
-an edge, and reads the first word 9.8 ns after PD falls (15 ns after it in
-the wake with CLK parked high).
 
 Each input passes five inverters before its latch, and the latches close
 two gates after CLK. EN, WE, A[3:0] and D[15:0] must hold their value from
@@ -144,11 +225,22 @@ time of the run on a shared machine.
 | fs_hot  | 0.993 (0.978)  | 0.082 (0.027)  | 0      | 0          | 2.84     |
 +---------+----------------+----------------+--------+------------+----------+
 
-Every write and read was correct at every corner. The shortest hold given
-to any pin was 27 ps (fs_hot), so the macro's own hold lies under that
-figure there. The testbench took under 3 CPU-minutes at every corner but
+Every write and read was correct at every corner. The CI run of section 11
+gave the same (longest setup 0.995 ns at ss_cold, longest hold 0.096 ns at
+sf_cold, no wrong bit). The shortest hold given to any pin was 27 ps
+(fs_hot), so the macro's own hold lies under that figure there. An earlier
+form of the testbench, not kept, gave the rising data pins 28 ps of hold
+at tt and wrote wrong data, so the hold needed at tt lies between 28 and
+51 ps, and the plan's expectation of a negative hold is not met. The testbench took under 3 CPU-minutes at every corner but
 sf_cold, which took 3.56 with two other runs beside it and 3.09 alone, so
 it is the slowest corner of this testbench, not ss_cold.
+
+PD and MODE may change only after a rising edge that took EN low. EN must
+then be low at every rising edge from the edge before PD rises until the
+wake time after PD falls, and MODE must be settled before the next edge that
+takes EN high. The checkerboard testbench changes PD and MODE 0.2 ns after such
+an edge, and reads the first word 9.8 ns after PD falls (15 ns after it in
+the wake with CLK parked high).
 
 After the reads the same run powers down with EN low, and wakes with CLK
 parked high over a write of 0xFFFF into row 6 on the pins. A testbench NMOS
@@ -161,14 +253,14 @@ the first access, and both kept words read back correctly, at every corner.
 Westor EN Reset Under a Seeded Wake gives the testbench and a run without
 the reset.
 
-5 Operating conditions and corners
+7 Operating conditions and corners
 ==================================
 
-The corners of the sign-off are listed below. Every transient starts with
-VDD ramping from 0 while PD is high, feeds VDD through 0.5 ohm, drives the
-inputs through sky130_fd_sc_hd__buf_2 and CLK through
-sky130_fd_sc_hd__clkbuf_4 from 100 ps edges, and loads each Q with
-sky130_fd_sc_hd__inv_2 and 20 fF.
+The macro runs from 1.62 to 1.98 V over -40 to 125 C. It is signed off at
+the corners below. Every transient starts with VDD ramping from 0 while PD
+is high, feeds VDD through 0.5 ohm, drives the inputs through
+sky130_fd_sc_hd__buf_2 and CLK through sky130_fd_sc_hd__clkbuf_4 from
+100 ps edges, and loads each Q with sky130_fd_sc_hd__inv_2 and 20 fF.
 
 +---------+---------+--------+--------+--------------------+
 | Corner  | Process | VDD    | Temp   | Passives           |
@@ -184,180 +276,230 @@ sky130_fd_sc_hd__inv_2 and 20 fF.
 | fs_hot  | fs      | 1.62 V | 125 C  | high R, high C     |
 +---------+---------+--------+--------+--------------------+
 
-6 Results at the typical corner
-===============================
+The access row adds 1.62 V at both temperature ends to each process corner.
 
-The table gives the figures at tt from `signoff sim signoff/westor.toml
-BENCH --corner tt`, on the schematic. The access row is taken at 1.62 V and
-both temperature ends of the tt process, as its row asks.
+8 Timing
+========
 
-+-----------------------+-------------------+-----------+-----------------------------+
-| Figure                | Limit             | Value     | Bench                       |
-+=======================+===================+===========+=============================+
-| Checkerboard errors   | 0 bits            | 0         | checkerboard, both modes    |
-+-----------------------+-------------------+-----------+-----------------------------+
-| PD release to read    | at most 20 ns     | 14.99 ns  | checkerboard, larger wake   |
-+-----------------------+-------------------+-----------+-----------------------------+
-| FAST access           | at most 5.0 ns    | 1.78 ns   | read_access, 1.62 V, -40 C  |
-+-----------------------+-------------------+-----------+-----------------------------+
-| FAST access           | at most 5.0 ns    | 1.70 ns   | read_access, 1.62 V, 125 C  |
-+-----------------------+-------------------+-----------+-----------------------------+
-| FAST split at SAE     | at least 100 mV   | 464 mV    | read_access                 |
-+-----------------------+-------------------+-----------+-----------------------------+
-| FAST read energy      | at most 4.0 pJ    | 7.31 pJ   | read_access (missed)        |
-+-----------------------+-------------------+-----------+-----------------------------+
-| SA offset sigma       | at most 15 mV     | 7.83 mV   | sa_offset, 30 samples       |
-+-----------------------+-------------------+-----------+-----------------------------+
-| Read SNM              | at least 120 mV   | 412.7 mV  | snm                         |
-+-----------------------+-------------------+-----------+-----------------------------+
-| Power-down current    | at most 1 uA      | 0.171 uA  | pd_current                  |
-+-----------------------+-------------------+-----------+-----------------------------+
+The timing below comes from one run of .ci/run on a clean clone of commit
+ebd364b, held to two cores. FAST access, split and setup come from the
+macro with the extracted column slice in all 16 columns. SAFE access comes
+from the real-number model at the same corner. The wake time is the time
+from PD falling to QRST falling, read from the waveform of the setup
+testbench's second wake (after a power-down of 7 ns), with the periphery on
+the schematic. Access is taken from CLK to Q at half of VDD.
 
-In the same checkerboard run VDDP fell to 0.23 mV in each power-down, no
-word line rose above 8 mV during either wake, Q stayed under 3 mV in
-power-down, and the supply peak was 1.6 mA at entry and 39.7 mA at wake (the
-header charging the VDDP decoupling).
++---------------------------+---------+---------+---------+---------+---------+
+| Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
++===========================+=========+=========+=========+=========+=========+
+| FAST access (ns)          | 1.96    | 3.15    | 1.48    | 2.67    | 2.53    |
++---------------------------+---------+---------+---------+---------+---------+
+| FAST access, 1.62 V,      | 2.50    | 3.15    | 2.03    | 2.67    | 2.50    |
+| -40 C (ns)                |         |         |         |         |         |
++---------------------------+---------+---------+---------+---------+---------+
+| FAST access, 1.62 V,      | 2.34    | 2.97    | 1.94    | 2.28    | 2.53    |
+| 125 C (ns)                |         |         |         |         |         |
++---------------------------+---------+---------+---------+---------+---------+
+| SAFE access, model (ns)   | 2.02    | 3.26    | 1.50    | 2.85    | 2.46    |
++---------------------------+---------+---------+---------+---------+---------+
+| FAST split at SAE (mV)    | 512     | 319     | 621     | 380     | 439     |
++---------------------------+---------+---------+---------+---------+---------+
+| Setup (ns)                | 1.0     | 1.0     | 1.0     | 1.0     | 1.0     |
++---------------------------+---------+---------+---------+---------+---------+
+| Hold (ns)                 | 0.1     | 0.1     | 0.1     | 0.1     | 0.1     |
++---------------------------+---------+---------+---------+---------+---------+
+| Cycle time (ns)           | 7.0     | 7.0     | 7.0     | 7.0     | 7.0     |
++---------------------------+---------+---------+---------+---------+---------+
+| Wake time (ns)            | 4.55    | 6.46    | 3.94    | 6.25    | 6.04    |
++---------------------------+---------+---------+---------+---------+---------+
+| PD release to a correct   | 13.79   | 13.76   | 13.80   | 13.77   | 13.82   |
+| read (ns)                 |         |         |         |         |         |
++---------------------------+---------+---------+---------+---------+---------+
 
-The same checkerboard ran without an error at every corner, and the other
-rows were run at every corner that they name, in one run of `signoff run
-signoff/westor.toml`, on the schematic. The worst figures are given below.
+The FAST split spreads under mismatch at the slow corners, because the
+word line peaks at about 1.2 V there. In make wl-pulse-mismatch on commit
+458512b (30 samples each at ss_cold and sf_cold, a reduced macro with the
+extracted column in bit 0) every read was correct, and the sense-node split
+at ss_cold had a mean of 288 mV, a sigma of 79 mV and a least value of
+128.5 mV. The column testbench at the macro's narrowest pulse failed 6 of
+30 samples at ss_cold under six offset sigmas (79.1 mV). Two attempts on
+the window were not kept, and the item stands on signoff/pending (Narrow
+FAST split at the slow corner).
 
-+-----------------------+-------------------+-----------+-----------------------------+
-| Figure                | Limit             | Worst     | Where                       |
-+=======================+===================+===========+=============================+
-| Checkerboard errors   | 0 bits            | 0         | every corner, both modes    |
-+-----------------------+-------------------+-----------+-----------------------------+
-| PD release to read    | at most 20 ns     | 15.02 ns  | fs_hot                      |
-+-----------------------+-------------------+-----------+-----------------------------+
-| FAST access           | at most 5.0 ns    | 2.15 ns   | ss_cold, 1.62 V, -40 C      |
-+-----------------------+-------------------+-----------+-----------------------------+
-| FAST split at SAE     | at least 100 mV   | 299 mV    | sf_cold                     |
-+-----------------------+-------------------+-----------+-----------------------------+
-| Read SNM              | at least 120 mV   | 332.8 mV  | sf_cold                     |
-+-----------------------+-------------------+-----------+-----------------------------+
-| Power-down current    | reported          | 6.28 uA   | ff_hot                      |
-+-----------------------+-------------------+-----------+-----------------------------+
+Setup and hold are the quoted figures, which the setup testbench gave at
+every corner with no wrong bit (section 6). The cycle time is the 7 ns
+period of the checkerboard testbench, which wrote and read both patterns
+in both modes at every corner. A shorter cycle has not been run. The last
+row is the time from PD falling to the clock edge of the first read after a
+wake, which the checkerboard sets and which returned the kept data.
 
-The largest dip of the bitline that should stay high, between ISO closing
-and precharge, was 30.5 mV (read_access at ff_hot, bl_dip_mv). Every
-power-down took VDDP under 0.71 mV, no word line rose above 20 mV during a
-wake, and Q stayed under 4.1 mV in power-down, at every corner.
+PD must stay high for at least 10 ns after VDD has reached its level at
+power-on. In the first wake of the same run at sf_cold, with PD released
+1.2 ns after VDD had reached its level, QRST fell for about 0.4 ns,
+0.75 ns after PD, before its release at 6.1 ns, because the always-on delay
+chain had not yet settled (Reset glitch at the first wake). A power-down of 7 ns
+in the same testbench gave a single release at every corner, but no
+testbench has yet run a power-on that keeps the 10 ns rule.
 
-The curves below are drawn by doc/plots.py from the tt runs of that
-sign-off run, on the schematic. The first is a FAST read of 0xFFFF after
-0x0000 on column 0: the sense nodes follow the bitlines until ISO closes,
-the latch fires on SAE, and Q rises about 1.4 ns after CLK. The second is the
-read butterfly of the bitcell.
-
-.. image:: read_tt.png
-
-.. image:: butterfly_tt.png
-
-7 Power
+9 Power
 =======
 
-The read energy is 7.31 pJ at tt for a read that raises every Q bit and
-6.43 pJ averaged over reads that raise and lower them. Westor Read Energy
-Attempts gives where it goes. The 16 Q loads alone take about 1.7 pJ (their
-capacitance times VDD squared) on a read that raises them, and the bitline
-and sense-node restore takes 2.0 pJ because the cell reads 133 uA at tt.
+The table gives the energy and current figures of the same run. Read
+energy is measured on the read that raises every Q bit, with all four
+address bits toggling. The write energy is the real-number model's.
 
-8 Verification runs
-===================
++---------------------------+---------+---------+---------+---------+---------+
+| Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
++===========================+=========+=========+=========+=========+=========+
+| FAST read energy (pJ)     | 4.49    | 3.44    | 6.46    | 3.37    | 4.13    |
++---------------------------+---------+---------+---------+---------+---------+
+| FAST read energy, mean of | 3.80    | 2.91    | 5.61    | 2.83    | 3.59    |
+| both directions (pJ)      |         |         |         |         |         |
++---------------------------+---------+---------+---------+---------+---------+
+| Read energy, model (pJ)   | 3.95    | 3.14    | 5.33    | 3.06    | 3.59    |
++---------------------------+---------+---------+---------+---------+---------+
+| Write energy, model (pJ)  | 3.62    | 2.13    | 5.55    | 1.99    | 3.08    |
++---------------------------+---------+---------+---------+---------+---------+
+| Peak supply current at    | 5.24    | 2.72    | 6.24    | 2.75    | 4.62    |
+| wake (mA)                 |         |         |         |         |         |
++---------------------------+---------+---------+---------+---------+---------+
 
-The figures of the present design come from one run of .ci/run on a clean
-clone of main (commit 5f30c4d) with an empty HOME and nothing beside it,
-held to two cores of this machine, so that signoff chose 2 jobs. Every macro
-run holds the extracted column slice in all 16 columns, with the other leaf
-cells on the schematic. The column ended SIGNOFF PASS. The macro ended
-SIGNOFF FAIL on its fault check alone, because the bitcell fault patch still
-addressed the bitcell schematic as it was before the leaf schematics were
-redrawn. The patch was rebased (commit 650586b), and on a copy it gave a
-read SNM of 46.3 mV at ff_hot and 99.2 mV at sf_cold, under the 120 mV of
-read_snm. Every other row was met or stands on signoff/pending. The
-following table gives the worst figure of each row in that run.
+The power-down current is 0.137 uA at tt (1.8 V, 27 C) and
+5.81 uA at ff_hot (1.98 V, 125 C), with the extracted column
+and the periphery on the schematic. Most of it is cell and header leakage.
+The read energy at tt misses the specification's 4 pJ. Westor Read Energy
+Attempts gives the three attempts on this structure, where the energy goes
+and why the row stays open. The 16 Q loads alone take about 1.7 pJ on a read
+that raises them.
 
-+-----------------------+------------+-------------+-----------------------------+
-| Row                   | Limit      | Worst       | Where                       |
-+=======================+============+=============+=============================+
-| checkerboard          | 0 bits     | 0 bits      | all five corners            |
-+-----------------------+------------+-------------+-----------------------------+
-| wake_read             | 20 ns      | 13.82 ns    | fs_hot                      |
-+-----------------------+------------+-------------+-----------------------------+
-| access_fast           | 5.0 ns     | 3.15 ns     | ss_cold, 1.62 V, -40 C      |
-+-----------------------+------------+-------------+-----------------------------+
-| split_fast            | 100 mV     | 319 mV      | ss_cold                     |
-+-----------------------+------------+-------------+-----------------------------+
-| read_energy           | 4.0 pJ     | 4.49 pJ     | tt (missed, pending)        |
-+-----------------------+------------+-------------+-----------------------------+
-| sa_offset_sigma       | 15 mV      | 13.18 mV    | tt, 30 samples              |
-+-----------------------+------------+-------------+-----------------------------+
-| read_snm              | 120 mV     | 332.8 mV    | sf_cold                     |
-+-----------------------+------------+-------------+-----------------------------+
-| pd_current            | 1 uA       | 0.137 uA    | tt                          |
-+-----------------------+------------+-------------+-----------------------------+
-| pd_current_fast_hot   | reported   | 5.81 uA     | ff_hot                      |
-+-----------------------+------------+-------------+-----------------------------+
-| model_agreement       | 15%        | 5.76%       | fs_hot                      |
-+-----------------------+------------+-------------+-----------------------------+
-| bist_bench/bist_reset | 0, 0       | 0, 0        | Icarus, real-number model   |
-+-----------------------+------------+-------------+-----------------------------+
-| bist_routed           | 0          | 0           | stock OpenROAD flow         |
-+-----------------------+------------+-------------+-----------------------------+
-| bist slack            | 0 ns       | 0.728 ns    | setup, ss_n40C_1v60, 5%     |
-|                       |            | 0.162 ns    | hold, ff_n40C_1v95, 5%      |
-+-----------------------+------------+-------------+-----------------------------+
-| wake_current (own)    | 10 mA      | 6.24 mA     | ff_hot                      |
-+-----------------------+------------+-------------+-----------------------------+
-| vddp_fast_read (own)  | 1.539 V    | 1.606 V     | ss_cold                     |
-+-----------------------+------------+-------------+-----------------------------+
-| column_errors         | 0 bits     | 0 bits      | tt, ss_cold, ff_hot, slice  |
-+-----------------------+------------+-------------+-----------------------------+
 
-The offset sigma of 30 samples was 11.78 mV before the leaf schematics were
-redrawn and is 13.18 mV after. The redrawn netlists hold the same devices,
-sizes and connections (a netgen match of every leaf), so the change points
-to a different draw of the samples and not to a different circuit. Both are
-under the 15 mV limit, and the second is over the 12 mV that the sense pair
-was sized for.
+10 Layout
+=========
 
-The read_access testbench runs with trtol=1 and steps of up to 100 ps, in
-place of 20 ps steps at the default trtol. That setting moved the access at
-ss_cold from 3.13 to 3.15 ns, the split from 322 to 319 mV and the read
-energy at tt from 4.47 to 4.49 pJ. The checkerboard takes steps of up to
-200 ps and the power-down current bench steps of up to 1 ns.
+The column slice is drawn in Magic by layout/column.tcl under the PDK's
+ordinary logic rules: 16 bitcells in mirrored rows, then the precharge and
+equalizer, the write driver, the sense amplifier, the output latch and the
+Q buffer, pitch-matched to the bitcell. The bitlines run straight from the
+cells to the isolation gates in one metal, with the same neighbours on
+both sides. The cross-coupled NMOS pair of the latch is placed
+common-centroid with dummies at both ends, and the PMOS pair and the
+isolation gates mirror about the centre line. The slice passes DRC and LVS
+(124 devices and 31 ports) in `signoff run signoff/column.toml`, and its
+capacitance-only extraction (69.8 fF of wiring) replaces all 16 columns in
+every macro run. The plot below, made by `make layout-plot`, shows the
+slice on its side, with the array at the left. The periphery is not drawn.
+
+.. image:: column_layout.png
+
+11 Verification runs
+====================
+
+The figures of sections 8 and 9 and of the table below come from one run of
+.ci/run on a clean clone of commit ebd364b with an empty HOME and nothing
+beside it, held to two cores of this machine (taskset), so that signoff
+chose 2 jobs. Every macro run holds the extracted column slice in all 16
+columns, with the other leaf cells on the schematic. Offset and SNM come
+from the schematic. The column ended SIGNOFF PASS and the macro
+SIGNOFF OPEN, with read_energy as the only failed row, which stands on
+signoff/pending. The following table gives the worst figure of each row.
+
++--------------------------+------------+------------+------------------------------+
+| Row                      | Limit      | Worst      | Where                        |
++==========================+============+============+==============================+
+| function_typical         | 0 bits     | 0 bits     | tt, both modes               |
++--------------------------+------------+------------+------------------------------+
+| checkerboard             | 0 bits     | 0 bits     | all five corners             |
++--------------------------+------------+------------+------------------------------+
+| wake_read                | 20 ns      | 13.82 ns   | fs_hot                       |
++--------------------------+------------+------------+------------------------------+
+| access_fast              | 5.0 ns     | 3.15 ns    | ss_cold, 1.62 V, -40 C       |
++--------------------------+------------+------------+------------------------------+
+| access_fast_stretch      | 3.5 ns     | 3.15 ns    | ss_cold (stretch, met)       |
++--------------------------+------------+------------+------------------------------+
+| split_fast               | 100 mV     | 319 mV     | ss_cold                      |
++--------------------------+------------+------------+------------------------------+
+| read_energy              | 4.0 pJ     | 4.49 pJ    | tt (missed, pending)         |
++--------------------------+------------+------------+------------------------------+
+| sa_offset_sigma          | 15 mV      | 13.18 mV   | tt, 30 samples               |
++--------------------------+------------+------------+------------------------------+
+| read_snm                 | 120 mV     | 332.8 mV   | sf_cold                      |
++--------------------------+------------+------------+------------------------------+
+| read_snm_mismatch        | 40 mV      | 342.4 mV   | tt, 30 samples (stretch)     |
++--------------------------+------------+------------+------------------------------+
+| pd_current               | 1 uA       | 0.137 uA   | tt                           |
++--------------------------+------------+------------+------------------------------+
+| pd_current_fast_hot      | reported   | 5.81 uA    | ff_hot                       |
++--------------------------+------------+------------+------------------------------+
+| model_agreement          | 15%        | 5.76%      | fs_hot                       |
++--------------------------+------------+------------+------------------------------+
+| bist_bench, bist_reset   | 0, 0       | 0, 0       | Icarus, real-number model    |
++--------------------------+------------+------------+------------------------------+
+| bist_routed              | 0          | 0          | stock OpenROAD flow          |
++--------------------------+------------+------------+------------------------------+
+| bist_setup_slack         | 0 ns       | 0.728 ns   | ss_n40C_1v60, 5% derate      |
++--------------------------+------------+------------+------------------------------+
+| bist_hold_slack          | 0 ns       | 0.162 ns   | ff_n40C_1v95, 5% derate      |
++--------------------------+------------+------------+------------------------------+
+| wake_current (own)       | 10 mA      | 6.24 mA    | ff_hot                       |
++--------------------------+------------+------------+------------------------------+
+| vddp_fast_read (own)     | 1.539 V    | 1.606 V    | ss_cold                      |
++--------------------------+------------+------------+------------------------------+
+| setup_errors (own)       | 0 bits     | 0 bits     | all five corners             |
++--------------------------+------------+------------+------------------------------+
+| setup_applied (own)      | 1.0 ns     | 0.995 ns   | ss_cold                      |
++--------------------------+------------+------------+------------------------------+
+| hold_applied (own)       | 0.1 ns     | 0.096 ns   | sf_cold                      |
++--------------------------+------------+------------+------------------------------+
+| en_reset_wake (own)      | 0 bits     | 0 bits     | all five corners             |
++--------------------------+------------+------------+------------------------------+
+| en_reset_word_line (own) | 0.1 V      | 7.1 mV     | ff_hot                       |
++--------------------------+------------+------------+------------------------------+
+| column_errors            | 0 bits     | 0 bits     | tt, ss_cold, ff_hot, slice   |
++--------------------------+------------+------------+------------------------------+
+
+All four planted faults were caught. The swapped bitcell ratio gave a read
+SNM of 46.3 mV at ff_hot, the sense pair at minimum length an offset sigma
+of 25.6 mV at tt, the descending march elements run ascending 2 wrong
+verdicts in the self-test bench, and the cut via of the write driver's BLB
+device an LVS mismatch of the column.
 
 The CPU time of each bench in the same run is given below. Each ngspice run
 has one thread, so the time from its start to its end is its CPU time.
 
-+-----------------------+------+-------------+
-| Bench                 | Runs | CPU-minutes |
-+=======================+======+=============+
-| checkerboard          | 5    | 71.4        |
-+-----------------------+------+-------------+
-| read_access           | 15   | 37.4        |
-+-----------------------+------+-------------+
-| model                 | 5    | 14.4        |
-+-----------------------+------+-------------+
-| pd_current            | 2    | 5.7         |
-+-----------------------+------+-------------+
-| bist_flow             | 1    | 3.1         |
-+-----------------------+------+-------------+
-| sa_offset             | 30   | 1.7         |
-+-----------------------+------+-------------+
-| snm                   | 35   | 0.4         |
-+-----------------------+------+-------------+
-| column and its fault  | 4    | 0.5         |
-+-----------------------+------+-------------+
-| bist and its fault    | 2    | under 0.1   |
-+-----------------------+------+-------------+
++---------------------------+------+-------------+
+| Bench                     | Runs | CPU-minutes |
++===========================+======+=============+
+| checkerboard              | 5    | 68.3        |
++---------------------------+------+-------------+
+| read_access               | 15   | 36.3        |
++---------------------------+------+-------------+
+| setup                     | 5    | 11.8        |
++---------------------------+------+-------------+
+| model                     | 5    | 11.7        |
++---------------------------+------+-------------+
+| pd_current                | 2    | 5.2         |
++---------------------------+------+-------------+
+| faults of the macro       | 3    | 4.8         |
++---------------------------+------+-------------+
+| bist_flow                 | 1    | 3.7         |
++---------------------------+------+-------------+
+| sa_offset                 | 30   | 1.5         |
++---------------------------+------+-------------+
+| column, its DRC and fault | 5    | 1.0         |
++---------------------------+------+-------------+
+| snm                       | 35   | 0.3         |
++---------------------------+------+-------------+
+| bist                      | 1    | under 0.1   |
++---------------------------+------+-------------+
 
-The whole run took 68.2 minutes of wall time and 133.4 CPU-minutes of user
-time, against the 120 minutes and 180 CPU-minutes allowed. A checkerboard
-run took about 14 to 16 CPU-minutes, against its time-out of 40 minutes.
-The bitcell fault, which did not run, adds five snm runs of a few seconds.
-An earlier run held to two cores, on commit fff6211 before the model and
-the self-test were added, took 58.5 minutes and 115.3 CPU-minutes.
-A further run of .ci/run on commit 650586b, on six cores of this machine
-(6 jobs), ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro,
-with both macro faults caught, in 26 minutes of wall time.
+The whole run took 72.4 minutes of wall time and 140.1 CPU-minutes of user
+time (with 1.9 minutes of system time), against the 120 minutes and 180
+CPU-minutes allowed. 150 tests passed. The longest run was a checkerboard
+of about 15 minutes, against its time-out of 40 minutes. An earlier run
+held to two cores, on commit 5f30c4d before the setup testbench and the
+third planted fault were added, took 68.2 minutes and 133.4 CPU-minutes.
+
+Longer runs are make targets outside CI. make column-mismatch and make
+wl-pulse-mismatch are recorded in Westor Column Under Mismatch and Westor
+Word-Line Pulse Under Mismatch, make crossings in Westor Range Crossings,
+and make energy-split in Westor Read Energy Attempts.

@@ -127,7 +127,7 @@ stand are listed below.
 |     | that takes a write cuts that     | function    | edge from one cycle before PD    | the edge before PD rises to the  |
 |     | write                            |             | rises until the wake time after  | first access after the wake      |
 |     |                                  |             | PD falls (Westor Datasheet,      |                                  |
-|     |                                  |             | section 4)                       |                                  |
+|     |                                  |             | section 6)                       |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | F6  | No run seeds the EN latch to 1   | Breaks a    | A directed wake with the EN      | setup testbench's wake, every    |
 |     | at wake, so removing the EN      | test        | latch seeded to 1 through the    | corner: EN latch seeded to 1, 0  |
@@ -182,14 +182,16 @@ stand are listed below.
 | R9  | The CPU table of the plan sums   | Breaks CI   | The checkerboard runs at a 7 ns  | the CPU minutes of each bench    |
 |     | to about 320 CPU-minutes, 160    |             | period (838.7 ns in all) with    | and of one CI run held to two    |
 |     | minutes on a 2-core machine      |             | steps of up to 200 ps, the read  | cores (Westor Datasheet, section |
-|     |                                  |             | bench uses trtol=1 and 100 ps    | 8): 133 CPU-minutes and 68.2     |
-|     |                                  |             | steps, and faults aim at the snm | minutes of wall time, with the   |
-|     |                                  |             | bench and the column's LVS       | model and the self-test          |
+|     |                                  |             | bench uses trtol=1 and 100 ps    | 11): 140.1 CPU-minutes and 72.4  |
+|     |                                  |             | steps, and faults aim at the snm | minutes of wall time on commit   |
+|     |                                  |             | bench and the column's LVS       | ebd364b, with the model, the     |
+|     |                                  |             |                                  | self-test, the setup testbench   |
+|     |                                  |             |                                  | and four faults                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R10 | CI ran six jobs on any machine,  | Breaks CI   | .ci/run sets the jobs from the   | .ci/run held to two cores chose  |
 |     | so on two cores every            |             | cores and from 2.5 GB of memory  | 2 jobs, and its longest run, a   |
-|     | checkerboard passed its          |             | a run, and each bench's time-out | checkerboard, took about 16      |
-|     | 40-minute time-out               |             | covers one run on one core       | minutes against its 40           |
+|     | checkerboard passed its          |             | a run, and each bench's time-out | checkerboard, took 14.9 minutes  |
+|     | 40-minute time-out               |             | covers one run on one core       | against its 40 (commit ebd364b)  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R11 | The leaf schematics are typed    | Costs       | Every leaf is an xschem          | a netgen match of each leaf's    |
 |     | out by a script, with no wires   | margin      | schematic with wires and a       | flattened netlist against the    |

@@ -55,4 +55,4 @@ clamps release and stays high until CLK falls, which writes 0xFFFF into
 row 6. The run fails both
 en_reset_wake and en_reset_word_line, so the testbench catches the missing
 reset. The seed is released 0.87 ns before QRST falls at ff_hot, the
-shortest of the five corners (Westor Datasheet, section 4).
+shortest of the five corners (Westor Datasheet, section 6).

@@ -129,7 +129,7 @@ The attempts differ as follows.
 The row stays missed, with 4.47 pJ on the extracted column as its best figure
 that also holds the cold corners, and is listed on signoff/pending. The same
 design gives 4.49 pJ since the read testbench takes trtol=1 and 100 ps steps
-(CI run of Westor Datasheet, section 8). Three
+(CI run of Westor Datasheet, section 11). Three
 attempts on this structure have been made. The floor of the raising read is
 set by the 16 Q loads (about 1.6 pJ), the 16 sense nodes that fall to 0 V and
 are restored (about 9 fF each with the slice's wire, 0.47 pJ), and the

@@ -69,7 +69,7 @@ An access is launched at one rising edge, taken by the macro at the next,
 and its Q is compared at the edge after that, a full period after the
 access starts. The clock period is 10 ns. The constraints take the macro's
 pins with the values below. The macro's setup and hold are those that its
-setup testbench holds at every corner (Westor Datasheet, section 4). Its
+setup testbench holds at every corner (Westor Datasheet, section 6). Its
 earliest Q change has not been characterised, so Q is taken as changing
 right at the edge for the hold check.
 
