@@ -22,7 +22,7 @@ XMSEED xdut.xlen.x seed 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 
 .control
 save v(clk) v(pd) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vddp) v(xdut.en_l) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.qrst) v(xdut.xlen.x)
-tran 50p 88.7n 0 200p
+tran 50p 97.7n 0 200p
 
 * named columns for measure/setup.py
 let vddp = v(xdut.vddp)

@@ -16,6 +16,7 @@ CHECKERBOARD_PERIOD = 7.0   # ns, fits the SAFE read and the restore at ss_cold
 RAMP = 0.1           # ns, 0 to 100 %
 HOLD = 0.1           # ns after a rising edge
 SETTLE = 0.2         # ns after an idle edge, for PD and MODE
+POWER_ON = 12.0      # ns, first PD release, 10 ns after the VDD ramp ends
 
 # Source times of the setup bench. Against the rise of clkbuf_4, a pin of
 # buf_2 lands 20 to 34 ps early when it rises and 17 ps early to 49 ps late
@@ -218,7 +219,7 @@ def checkerboard():
 
 def read_access():
     build = Builder("read_access", "hold", first_edge=PERIOD)
-    build.switch(moment=3.0, pd=0)
+    build.switch(moment=POWER_ON, pd=0)
     build.idle(1)
     build.write(0, 0x0000)
     build.write(WORDS - 1, 0xFFFF)
@@ -231,8 +232,8 @@ def model_write_read(name):
     # One write and one FAST read of a word that raises every Q bit from the
     # reset after power-up.
     build = Builder(name, "hold", first_edge=CHECKERBOARD_PERIOD, period=CHECKERBOARD_PERIOD)
-    build.switch(moment=3.0, pd=0)
-    build.idle(1)
+    build.switch(moment=POWER_ON, pd=0)
+    build.idle(2)
     build.write(WORDS - 1, 0xFFFF)
     build.read(WORDS - 1)
     return build
@@ -255,8 +256,8 @@ def wl_pulse():
     # A word that raises every Q bit and then its inverse, so the full
     # column reads both ways on the one row whose cells the reduced macro keeps.
     build = Builder("wl_pulse", "hold", first_edge=CHECKERBOARD_PERIOD, period=CHECKERBOARD_PERIOD)
-    build.switch(moment=3.0, pd=0)
-    build.idle(1)
+    build.switch(moment=POWER_ON, pd=0)
+    build.idle(2)
     build.write(WORDS - 1, 0xFFFF)
     build.read(WORDS - 1)
     build.write(WORDS - 1, 0x0000)
@@ -290,8 +291,8 @@ def setup():
     # Two rows whose addresses differ in every bit, holding inverse words.
     # The reads follow a write and a read of the other row in both orders,
     # the last order in the reads after the wake.
-    build = Builder("setup", "window", first_edge=13.0, period=CHECKERBOARD_PERIOD)
-    build.switch(moment=3.0, pd=0)
+    build = Builder("setup", "window", first_edge=POWER_ON + 10.0, period=CHECKERBOARD_PERIOD)
+    build.switch(moment=POWER_ON, pd=0)
     first, second = SETUP_ROWS
     word = SETUP_WORD
     build.write(first, word)

@@ -235,7 +235,9 @@ at tt and wrote wrong data, so the hold needed at tt lies between 28 and
 sf_cold, which took 3.56 with two other runs beside it and 3.09 alone, so
 it is the slowest corner of this testbench, not ss_cold.
 
-PD and MODE may change only after a rising edge that took EN low. EN must
+At power-on, PD must be high while VDD ramps and for at least 10 ns after
+VDD has reached its level (section 8). PD and MODE may change only after a
+rising edge that took EN low. EN must
 then be low at every rising edge from the edge before PD rises until the
 wake time after PD falls, and MODE must be settled before the next edge that
 takes EN high. The checkerboard testbench changes PD and MODE 0.2 ns after such
@@ -334,12 +336,12 @@ row is the time from PD falling to the clock edge of the first read after a
 wake, which the checkerboard sets and which returned the kept data.
 
 PD must stay high for at least 10 ns after VDD has reached its level at
-power-on. In the first wake of the same run at sf_cold, with PD released
-1.2 ns after VDD had reached its level, QRST fell for about 0.4 ns,
-0.75 ns after PD, before its release at 6.1 ns, because the always-on delay
-chain had not yet settled (Reset glitch at the first wake). A power-down of 7 ns
-in the same testbench gave a single release at every corner, but no
-testbench has yet run a power-on that keeps the 10 ns rule.
+power-on, because the always-on delay chain of the wake must settle first.
+Released 1.2 ns after VDD, in the CI run on commit ebd364b, QRST fell for
+about 0.4 ns, 0.75 ns after PD, at sf_cold before its release at 6.1 ns
+(Reset glitch at the first wake). Every testbench now releases PD 10 ns
+after the VDD ramp, and the setup testbench holds QRST to a single fall in
+each wake at every corner (row reset_single_release).
 
 9 Power
 =======

@@ -93,10 +93,11 @@ threshold of six offset sigmas is therefore optimistic by the same amount,
 and a read that the model resolves can still be closer to the offset on
 transistors.
 
-The wake time T_WAKE is taken at the first wake after power-on. At sf_cold
-QRST glitched low there (Reset glitch at the first wake), so the model took
-0.78 ns in place of the 6.25 ns release and accepts accesses too early at
-that corner.
+The wake time T_WAKE is taken at the first wake after power-on, which
+follows the datasheet's rule of 10 ns with PD high after VDD has reached its
+level. Before the rule, PD was released 1.2 ns after VDD, QRST glitched low
+at sf_cold (Reset glitch at the first wake), and the model took 0.78 ns in
+place of the 6.25 ns release at that corner.
 
 5 Planted circuit fault
 =======================

@@ -77,6 +77,14 @@ def measure(wave, vdd, sequence):
                            "so the seed outlasts the wake delay")
     reset_end = first_crossing(time, wave["qrst"], half, FALLING, seed_off, first_access, "qrst")
 
+    # QRST must fall once in each wake, the first after power-on included,
+    # so the figure is the count furthest from one
+    releases = []
+    for moment in (sequence.power_up_release, release):
+        fall = crossing_near(time, wave["pd"], half, FALLING, moment * NS, "pd")
+        access = clock_edge(sequence.first_access_after(moment))
+        releases.append(sum(1 for t in crossings(time, wave["qrst"], half, FALLING) if fall < t < access))
+
     return {"errors": errors["setup"],
             "setup_ns": max(setup) / NS,
             "hold_ns": max(hold) / NS,
@@ -86,7 +94,8 @@ def measure(wave, vdd, sequence):
             "wl_max_wake_v": word_lines,
             "en_seed_node_v": seeded,
             "vddp_seed_release_v": vddp,
-            "seed_to_reset_ns": (reset_end - seed_off) / NS}
+            "seed_to_reset_ns": (reset_end - seed_off) / NS,
+            "reset_releases": max(releases, key=lambda count: abs(count - 1))}
 
 
 def main():

@@ -28,7 +28,8 @@ def shifted(time, points, delay):
     return np.interp(time, np.add(times, delay), np.multiply(levels, VDD))
 
 
-def macro(sequence, delays=None, flips=None, spike=None, seed=0.0, qrst_fall=4.5, vddp_up=1.0):
+def macro(sequence, delays=None, flips=None, spike=None, seed=0.0, qrst_fall=4.5, vddp_up=1.0, glitch=None,
+          power_on_fall=4.5):
     # A memory that returns each read word Q_DELAY after its edge. delays
     # maps a pin to its own source-to-pin delay, flips a read index to a
     # mask of wrong bits, and spike is (word line, ns after PD release, V).
@@ -64,7 +65,11 @@ def macro(sequence, delays=None, flips=None, spike=None, seed=0.0, qrst_fall=4.5
     seeded = (time > release) & (time < steps[-1][0] + 0.3)
     columns["en_seed"] = np.where(seeded, seed, columns["vddp"])
     columns["en_l"] = np.zeros(len(time))
-    columns["qrst"] = np.where((time > sequence.power_downs[0][0]) & (time < release + qrst_fall), VDD, 0.0)
+    power_on = sequence.power_up_release
+    columns["qrst"] = np.where(((time > sequence.power_downs[0][0]) & (time < release + qrst_fall))
+                               | (time < power_on + power_on_fall), VDD, 0.0)
+    if glitch:
+        columns["qrst"][(time > power_on + glitch) & (time < power_on + glitch + 0.4)] = 0.0
     return Waveform(columns)
 
 
@@ -84,6 +89,17 @@ def test_clean_memory(clean):
     assert clean["en_seed_node_v"] == pytest.approx(0.0, abs=1e-9)
     assert clean["vddp_seed_release_v"] == pytest.approx(VDD)
     assert clean["seed_to_reset_ns"] == pytest.approx(4.5 - stimulus.SEED_OFF, abs=0.02)
+    assert clean["reset_releases"] == 1
+
+
+def test_reset_glitch_at_power_on_counts(sequence):
+    figures = setup.measure(macro(sequence, glitch=0.75), VDD, sequence)
+    assert figures["reset_releases"] == 2
+
+
+def test_reset_held_through_the_first_access_counts_none(sequence):
+    figures = setup.measure(macro(sequence, power_on_fall=30.0), VDD, sequence)
+    assert figures["reset_releases"] == 0
 
 
 LEAD = stimulus.SETUP_LEAD
@@ -194,4 +210,4 @@ def test_script_prints_figures(sequence, tmp_path):
     figures = measure_script.figures(measure_script.run("setup", tmp_path, SIGNOFF_VDD="1.8"))
     assert figures["errors"] == "1" and figures["wake_errors"] == "0"
     assert float(figures["hold_ns"]) == pytest.approx(max(LAG.values()) + PIN_DELAY - CLK_DELAY, abs=1e-3)
-    assert len(figures) == 10
+    assert len(figures) == 11 and figures["reset_releases"] == "1"

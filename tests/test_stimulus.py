@@ -153,7 +153,7 @@ def test_read_access_sequence():
         (10, "idle", 0, 0), (20, "write", 0, 0x0000), (30, "write", 15, 0xFFFF),
         (40, "read", 15, 0xFFFF), (50, "read", 0, 0x0000),
         (60, "read", 15, 0xFFFF), (70, "read", 0, 0x0000)]
-    assert sequence.power_up_release == 3.0
+    assert sequence.power_up_release == stimulus.POWER_ON
     assert sequence.stop == 80.0
 
 

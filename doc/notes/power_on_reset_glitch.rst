@@ -35,10 +35,17 @@ its level, which is shorter than the chain's settling time at that corner.
 3 Fix
 =====
 
-None is built. Two fixes are open: a rule that PD stays high for at least
-10 ns after VDD reaches 1.62 V at power-on, with the testbenches and the
-model bench moved to obey it, or a delay chain whose stages are set by pdi
-directly, so that PD's rise reaches pd_w in one gate delay and only the
-release is slow. The second changes the wake delay, which must then be
-sized again against VDDP being within 5% of VDD at the release. The failure
-stays on signoff/pending.
+The datasheet requires PD to stay high for at least 10 ns after VDD has
+reached its level at power-on, and every testbench that releases PD soon
+after power-on now does so at 12 ns, 10 ns after the end of the VDD ramp
+(bench/stimulus.py, POWER_ON). The setup testbench counts the falls of QRST
+in each of its two wakes, the first after power-on included, and the row
+reset_single_release asks for exactly one at every corner. With the rule,
+`signoff sim signoff/westor.toml setup --corner sf_cold` counted one fall
+in each wake, and the model bench at sf_cold took a wake time of 6.29 ns.
+
+A delay chain whose stages are set by pdi directly, so that PD's rise
+reaches pd_w in one gate delay and only the release is slow, would remove
+the rule. It changes the wake delay, which would then have to be sized
+again against VDDP being within 5% of VDD at the release, and it is not
+built.
