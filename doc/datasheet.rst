@@ -284,7 +284,7 @@ The access row adds 1.62 V at both temperature ends to each process corner.
 ========
 
 The timing below comes from one run of .ci/run on a clean clone of commit
-ebd364b, held to two cores. FAST access, split and setup come from the
+b8488cb, held to two cores. FAST access, split and setup come from the
 macro with the extracted column slice in all 16 columns. SAFE access comes
 from the real-number model at the same corner. The wake time is the time
 from PD falling to QRST falling, read from the waveform of the setup
@@ -294,17 +294,17 @@ the schematic. Access is taken from CLK to Q at half of VDD.
 +---------------------------+---------+---------+---------+---------+---------+
 | Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
 +===========================+=========+=========+=========+=========+=========+
-| FAST access (ns)          | 1.96    | 3.15    | 1.48    | 2.67    | 2.53    |
+| FAST access (ns)          | 1.96    | 3.15    | 1.48    | 2.64    | 2.53    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST access, 1.62 V,      | 2.50    | 3.15    | 2.03    | 2.67    | 2.50    |
+| FAST access, 1.62 V,      | 2.49    | 3.15    | 2.02    | 2.64    | 2.50    |
 | -40 C (ns)                |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
 | FAST access, 1.62 V,      | 2.34    | 2.97    | 1.94    | 2.28    | 2.53    |
 | 125 C (ns)                |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| SAFE access, model (ns)   | 2.02    | 3.26    | 1.50    | 2.85    | 2.46    |
+| SAFE access, model (ns)   | 2.02    | 3.25    | 1.50    | 2.86    | 2.46    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST split at SAE (mV)    | 512     | 319     | 621     | 380     | 439     |
+| FAST split at SAE (mV)    | 511     | 321     | 620     | 376     | 439     |
 +---------------------------+---------+---------+---------+---------+---------+
 | Setup (ns)                | 1.0     | 1.0     | 1.0     | 1.0     | 1.0     |
 +---------------------------+---------+---------+---------+---------+---------+
@@ -340,8 +340,9 @@ power-on, because the always-on delay chain of the wake must settle first.
 Released 1.2 ns after VDD, in the CI run on commit ebd364b, QRST fell for
 about 0.4 ns, 0.75 ns after PD, at sf_cold before its release at 6.1 ns
 (Reset glitch at the first wake). Every testbench now releases PD 10 ns
-after the VDD ramp, and the setup testbench holds QRST to a single fall in
-each wake at every corner (row reset_single_release).
+after the VDD ramp, and in the run of this section the setup testbench
+counted a single fall of QRST in each of its two wakes at every corner (row
+reset_single_release).
 
 9 Power
 =======
@@ -355,12 +356,12 @@ address bits toggling. The write energy is the real-number model's.
 +===========================+=========+=========+=========+=========+=========+
 | FAST read energy (pJ)     | 4.49    | 3.44    | 6.46    | 3.37    | 4.13    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST read energy, mean of | 3.80    | 2.91    | 5.61    | 2.83    | 3.59    |
+| FAST read energy, mean of | 3.81    | 2.90    | 5.60    | 2.84    | 3.59    |
 | both directions (pJ)      |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| Read energy, model (pJ)   | 3.95    | 3.14    | 5.33    | 3.06    | 3.59    |
+| Read energy, model (pJ)   | 3.96    | 3.14    | 5.33    | 3.06    | 3.59    |
 +---------------------------+---------+---------+---------+---------+---------+
-| Write energy, model (pJ)  | 3.62    | 2.13    | 5.55    | 1.99    | 3.08    |
+| Write energy, model (pJ)  | 3.62    | 2.13    | 5.55    | 1.99    | 3.10    |
 +---------------------------+---------+---------+---------+---------+---------+
 | Peak supply current at    | 5.24    | 2.72    | 6.24    | 2.75    | 4.62    |
 | wake (mA)                 |         |         |         |         |         |
@@ -397,7 +398,7 @@ slice on its side, with the array at the left. The periphery is not drawn.
 ====================
 
 The figures of sections 8 and 9 and of the table below come from one run of
-.ci/run on a clean clone of commit ebd364b with an empty HOME and nothing
+.ci/run on a clean clone of commit b8488cb with an empty HOME and nothing
 beside it, held to two cores of this machine (taskset), so that signoff
 chose 2 jobs. Every macro run holds the extracted column slice in all 16
 columns, with the other leaf cells on the schematic. Offset and SNM come
@@ -405,59 +406,61 @@ from the schematic. The column ended SIGNOFF PASS and the macro
 SIGNOFF OPEN, with read_energy as the only failed row, which stands on
 signoff/pending. The following table gives the worst figure of each row.
 
-+--------------------------+------------+------------+------------------------------+
-| Row                      | Limit      | Worst      | Where                        |
-+==========================+============+============+==============================+
-| function_typical         | 0 bits     | 0 bits     | tt, both modes               |
-+--------------------------+------------+------------+------------------------------+
-| checkerboard             | 0 bits     | 0 bits     | all five corners             |
-+--------------------------+------------+------------+------------------------------+
-| wake_read                | 20 ns      | 13.82 ns   | fs_hot                       |
-+--------------------------+------------+------------+------------------------------+
-| access_fast              | 5.0 ns     | 3.15 ns    | ss_cold, 1.62 V, -40 C       |
-+--------------------------+------------+------------+------------------------------+
-| access_fast_stretch      | 3.5 ns     | 3.15 ns    | ss_cold (stretch, met)       |
-+--------------------------+------------+------------+------------------------------+
-| split_fast               | 100 mV     | 319 mV     | ss_cold                      |
-+--------------------------+------------+------------+------------------------------+
-| read_energy              | 4.0 pJ     | 4.49 pJ    | tt (missed, pending)         |
-+--------------------------+------------+------------+------------------------------+
-| sa_offset_sigma          | 15 mV      | 13.18 mV   | tt, 30 samples               |
-+--------------------------+------------+------------+------------------------------+
-| read_snm                 | 120 mV     | 332.8 mV   | sf_cold                      |
-+--------------------------+------------+------------+------------------------------+
-| read_snm_mismatch        | 40 mV      | 342.4 mV   | tt, 30 samples (stretch)     |
-+--------------------------+------------+------------+------------------------------+
-| pd_current               | 1 uA       | 0.137 uA   | tt                           |
-+--------------------------+------------+------------+------------------------------+
-| pd_current_fast_hot      | reported   | 5.81 uA    | ff_hot                       |
-+--------------------------+------------+------------+------------------------------+
-| model_agreement          | 15%        | 5.76%      | fs_hot                       |
-+--------------------------+------------+------------+------------------------------+
-| bist_bench, bist_reset   | 0, 0       | 0, 0       | Icarus, real-number model    |
-+--------------------------+------------+------------+------------------------------+
-| bist_routed              | 0          | 0          | stock OpenROAD flow          |
-+--------------------------+------------+------------+------------------------------+
-| bist_setup_slack         | 0 ns       | 0.728 ns   | ss_n40C_1v60, 5% derate      |
-+--------------------------+------------+------------+------------------------------+
-| bist_hold_slack          | 0 ns       | 0.162 ns   | ff_n40C_1v95, 5% derate      |
-+--------------------------+------------+------------+------------------------------+
-| wake_current (own)       | 10 mA      | 6.24 mA    | ff_hot                       |
-+--------------------------+------------+------------+------------------------------+
-| vddp_fast_read (own)     | 1.539 V    | 1.606 V    | ss_cold                      |
-+--------------------------+------------+------------+------------------------------+
-| setup_errors (own)       | 0 bits     | 0 bits     | all five corners             |
-+--------------------------+------------+------------+------------------------------+
-| setup_applied (own)      | 1.0 ns     | 0.995 ns   | ss_cold                      |
-+--------------------------+------------+------------+------------------------------+
-| hold_applied (own)       | 0.1 ns     | 0.096 ns   | sf_cold                      |
-+--------------------------+------------+------------+------------------------------+
-| en_reset_wake (own)      | 0 bits     | 0 bits     | all five corners             |
-+--------------------------+------------+------------+------------------------------+
-| en_reset_word_line (own) | 0.1 V      | 7.1 mV     | ff_hot                       |
-+--------------------------+------------+------------+------------------------------+
-| column_errors            | 0 bits     | 0 bits     | tt, ss_cold, ff_hot, slice   |
-+--------------------------+------------+------------+------------------------------+
++------------------------------+------------+------------+------------------------------+
+| Row                          | Limit      | Worst      | Where                        |
++==============================+============+============+==============================+
+| function_typical             | 0 bits     | 0 bits     | tt, both modes               |
++------------------------------+------------+------------+------------------------------+
+| checkerboard                 | 0 bits     | 0 bits     | all five corners             |
++------------------------------+------------+------------+------------------------------+
+| wake_read                    | 20 ns      | 13.82 ns   | fs_hot                       |
++------------------------------+------------+------------+------------------------------+
+| access_fast                  | 5.0 ns     | 3.15 ns    | ss_cold, 1.62 V, -40 C       |
++------------------------------+------------+------------+------------------------------+
+| access_fast_stretch          | 3.5 ns     | 3.15 ns    | ss_cold (stretch, met)       |
++------------------------------+------------+------------+------------------------------+
+| split_fast                   | 100 mV     | 321 mV     | ss_cold                      |
++------------------------------+------------+------------+------------------------------+
+| read_energy                  | 4.0 pJ     | 4.49 pJ    | tt (missed, pending)         |
++------------------------------+------------+------------+------------------------------+
+| sa_offset_sigma              | 15 mV      | 13.18 mV   | tt, 30 samples               |
++------------------------------+------------+------------+------------------------------+
+| read_snm                     | 120 mV     | 332.8 mV   | sf_cold                      |
++------------------------------+------------+------------+------------------------------+
+| read_snm_mismatch            | 40 mV      | 342.4 mV   | tt, 30 samples (stretch)     |
++------------------------------+------------+------------+------------------------------+
+| pd_current                   | 1 uA       | 0.137 uA   | tt                           |
++------------------------------+------------+------------+------------------------------+
+| pd_current_fast_hot          | reported   | 5.81 uA    | ff_hot                       |
++------------------------------+------------+------------+------------------------------+
+| model_agreement              | 15%        | 6.01%      | fs_hot                       |
++------------------------------+------------+------------+------------------------------+
+| bist_bench, bist_reset       | 0, 0       | 0, 0       | Icarus, real-number model    |
++------------------------------+------------+------------+------------------------------+
+| bist_routed                  | 0          | 0          | stock OpenROAD flow          |
++------------------------------+------------+------------+------------------------------+
+| bist_setup_slack             | 0 ns       | 0.728 ns   | ss_n40C_1v60, 5% derate      |
++------------------------------+------------+------------+------------------------------+
+| bist_hold_slack              | 0 ns       | 0.162 ns   | ff_n40C_1v95, 5% derate      |
++------------------------------+------------+------------+------------------------------+
+| wake_current (own)           | 10 mA      | 6.24 mA    | ff_hot                       |
++------------------------------+------------+------------+------------------------------+
+| vddp_fast_read (own)         | 1.539 V    | 1.606 V    | ss_cold                      |
++------------------------------+------------+------------+------------------------------+
+| setup_errors (own)           | 0 bits     | 0 bits     | all five corners             |
++------------------------------+------------+------------+------------------------------+
+| setup_applied (own)          | 1.0 ns     | 0.995 ns   | ss_cold                      |
++------------------------------+------------+------------+------------------------------+
+| hold_applied (own)           | 0.1 ns     | 0.096 ns   | sf_cold                      |
++------------------------------+------------+------------+------------------------------+
+| en_reset_wake (own)          | 0 bits     | 0 bits     | all five corners             |
++------------------------------+------------+------------+------------------------------+
+| en_reset_word_line (own)     | 0.1 V      | 7.1 mV     | ff_hot                       |
++------------------------------+------------+------------+------------------------------+
+| reset_single_release (own)   | 1          | 1          | every corner, both wakes     |
++------------------------------+------------+------------+------------------------------+
+| column_errors                | 0 bits     | 0 bits     | tt, ss_cold, ff_hot, slice   |
++------------------------------+------------+------------+------------------------------+
 
 All four planted faults were caught. The swapped bitcell ratio gave a read
 SNM of 46.3 mV at ff_hot, the sense pair at minimum length an offset sigma
@@ -471,35 +474,37 @@ has one thread, so the time from its start to its end is its CPU time.
 +---------------------------+------+-------------+
 | Bench                     | Runs | CPU-minutes |
 +===========================+======+=============+
-| checkerboard              | 5    | 68.3        |
+| checkerboard              | 5    | 64.6        |
 +---------------------------+------+-------------+
-| read_access               | 15   | 36.3        |
+| read_access               | 15   | 39.9        |
 +---------------------------+------+-------------+
-| setup                     | 5    | 11.8        |
+| model                     | 5    | 15.4        |
 +---------------------------+------+-------------+
-| model                     | 5    | 11.7        |
+| setup                     | 5    | 13.7        |
 +---------------------------+------+-------------+
-| pd_current                | 2    | 5.2         |
+| pd_current                | 2    | 6.6         |
 +---------------------------+------+-------------+
-| faults of the macro       | 3    | 4.8         |
+| faults of the macro       | 3    | 5.1         |
 +---------------------------+------+-------------+
-| bist_flow                 | 1    | 3.7         |
+| bist_flow                 | 1    | 3.4         |
 +---------------------------+------+-------------+
-| sa_offset                 | 30   | 1.5         |
+| sa_offset                 | 30   | 1.7         |
 +---------------------------+------+-------------+
-| column, its DRC and fault | 5    | 1.0         |
+| column, its DRC and fault | 5    | 1.1         |
 +---------------------------+------+-------------+
-| snm                       | 35   | 0.3         |
+| snm                       | 35   | 0.4         |
 +---------------------------+------+-------------+
 | bist                      | 1    | under 0.1   |
 +---------------------------+------+-------------+
 
-The whole run took 72.4 minutes of wall time and 140.1 CPU-minutes of user
-time (with 1.9 minutes of system time), against the 120 minutes and 180
-CPU-minutes allowed. 150 tests passed. The longest run was a checkerboard
-of about 15 minutes, against its time-out of 40 minutes. An earlier run
-held to two cores, on commit 5f30c4d before the setup testbench and the
-third planted fault were added, took 68.2 minutes and 133.4 CPU-minutes.
+The whole run took 76.2 minutes of wall time and 146.9 CPU-minutes of user
+time (with 2.1 minutes of system time), against the 120 minutes and 180
+CPU-minutes allowed. 152 tests passed. The longest run was a checkerboard
+of 14.7 minutes, against its time-out of 40 minutes. The run before it, on
+commit ebd364b with PD released 1.2 ns after VDD at power-on and no
+reset_single_release row, took 72.4 minutes and 140.1 CPU-minutes with the
+same verdicts, and the run on commit 5f30c4d, before the setup testbench
+and the third planted fault, took 68.2 minutes and 133.4 CPU-minutes.
 
 Longer runs are make targets outside CI. make column-mismatch and make
 wl-pulse-mismatch are recorded in Westor Column Under Mismatch and Westor

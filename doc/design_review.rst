@@ -182,16 +182,16 @@ stand are listed below.
 | R9  | The CPU table of the plan sums   | Breaks CI   | The checkerboard runs at a 7 ns  | the CPU minutes of each bench    |
 |     | to about 320 CPU-minutes, 160    |             | period (838.7 ns in all) with    | and of one CI run held to two    |
 |     | minutes on a 2-core machine      |             | steps of up to 200 ps, the read  | cores (Westor Datasheet, section |
-|     |                                  |             | bench uses trtol=1 and 100 ps    | 11): 140.1 CPU-minutes and 72.4  |
+|     |                                  |             | bench uses trtol=1 and 100 ps    | 11): 146.9 CPU-minutes and 76.2  |
 |     |                                  |             | steps, and faults aim at the snm | minutes of wall time on commit   |
-|     |                                  |             | bench and the column's LVS       | ebd364b, with the model, the     |
+|     |                                  |             | bench and the column's LVS       | b8488cb, with the model, the     |
 |     |                                  |             |                                  | self-test, the setup testbench   |
 |     |                                  |             |                                  | and four faults                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R10 | CI ran six jobs on any machine,  | Breaks CI   | .ci/run sets the jobs from the   | .ci/run held to two cores chose  |
 |     | so on two cores every            |             | cores and from 2.5 GB of memory  | 2 jobs, and its longest run, a   |
-|     | checkerboard passed its          |             | a run, and each bench's time-out | checkerboard, took 14.9 minutes  |
-|     | 40-minute time-out               |             | covers one run on one core       | against its 40 (commit ebd364b)  |
+|     | checkerboard passed its          |             | a run, and each bench's time-out | checkerboard, took 14.7 minutes  |
+|     | 40-minute time-out               |             | covers one run on one core       | against its 40 (commit b8488cb)  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R11 | The leaf schematics are typed    | Costs       | Every leaf is an xschem          | a netgen match of each leaf's    |
 |     | out by a script, with no wires   | margin      | schematic with wires and a       | flattened netlist against the    |

@@ -31,7 +31,7 @@ self-timed chain, FAST or SAFE, chosen by the MODE pin.
 ## Results
 
 The table gives the worst figure of each row in one run of `.ci/run` on a
-clean clone of commit ebd364b, held to two cores (Westor Datasheet, section
+clean clone of commit b8488cb, held to two cores (Westor Datasheet, section
 11). Every macro run holds the extracted column slice in all 16 columns, and
 the other leaf cells are schematic. Offset and SNM come from the schematic.
 The model row compares the real-number model with a short macro read.
@@ -42,32 +42,34 @@ The model row compares the real-number model with a short macro read.
 | wake_read | at most 20 ns | 13.82 ns | fs_hot | met, extracted column |
 | access_fast | at most 5.0 ns | 3.15 ns | ss_cold, 1.62 V, -40 C | met, extracted column |
 | access_fast_stretch | at most 3.5 ns | 3.15 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
-| split_fast | at least 100 mV | 319 mV | ss_cold, 1.62 V, -40 C | met, extracted column |
+| split_fast | at least 100 mV | 321 mV | ss_cold, 1.62 V, -40 C | met, extracted column |
 | read_energy | at most 4.0 pJ | 4.49 pJ | tt | missed after three attempts, on signoff/pending |
 | sa_offset_sigma | at most 15 mV | 13.18 mV | tt, 30 samples | met, schematic |
 | read_snm | at least 120 mV | 333 mV | sf_cold | met, schematic |
 | read_snm_mismatch | at least 40 mV | 342 mV | tt, 30 samples | met (stretch), schematic |
 | pd_current | at most 1 uA | 0.137 uA | tt | met, schematic periphery, extracted column |
 | pd_current_fast_hot | reported | 5.81 uA | ff_hot | reported |
-| model_agreement | at most 15% | 5.8% | fs_hot | met, model against a short macro read |
+| model_agreement | at most 15% | 6.0% | fs_hot | met, model against a short macro read |
 | bist_routed, bist_setup_slack, bist_hold_slack | 0 violations, slack at least 0 | 0, 0.728 ns, 0.162 ns | ss_n40C_1v60 setup, ff_n40C_1v95 hold, 5% derate | met, stock OpenROAD flow |
 | bist_bench, bist_reset | 0 | 0, 0 | Icarus, around the real-number model | met |
 | wake_current (own row) | at most 10 mA | 6.24 mA | ff_hot | met, extracted column |
 | vddp_fast_read (own row) | at least 1.539 V | 1.606 V | ss_cold | met, extracted column |
 | setup_errors, setup_applied, hold_applied (own rows) | 0 bits, 1.0 ns, 0.1 ns | 0 bits, 0.995 ns, 0.096 ns | every corner | met, extracted column |
 | en_reset_wake, en_reset_word_line (own rows) | 0 bits, within 0.1 V | 0 bits, 7.1 mV | every corner, EN latch seeded to 1 | met, extracted column |
+| reset_single_release (own row) | exactly 1 | 1 | every corner, both wakes of the setup bench | met, schematic periphery |
 
 The four planted faults (a swapped bitcell ratio, a sense pair at minimum
 length, a cut via in the column layout and the descending march elements
-run ascending) were caught. The run took 72.4 minutes of wall time and
-140.1 CPU-minutes on two cores. The drawn column slice passes DRC, LVS and
-its own bench at tt, ss_cold and ff_hot (`signoff run signoff/column.toml`).
+run ascending) were caught. The run took 76.2 minutes of wall time and
+146.9 CPU-minutes on two cores, and 152 tests passed. The drawn column
+slice passes DRC, LVS and its own bench at tt, ss_cold and ff_hot
+(`signoff run signoff/column.toml`).
 Signoff gives it an area of 250.6 um2 (5.11 um by 49.04 um, the bitcell
 8.67 um2) and 69.8 fF of wiring, and the macro is estimated at about
-7400 um2. Two items also stand on signoff/pending: the FAST split under
-mismatch at ss_cold, from make column-mismatch, and a reset glitch in the
-first wake at sf_cold, read from the waveforms of the CI run (Westor
-Datasheet, section 8). The datasheet is
+7400 um2. One more item stands on signoff/pending: the FAST split under
+mismatch at ss_cold, from make column-mismatch (Westor Datasheet, section
+8). PD must be held high for 10 ns after VDD has reached its level at
+power-on (Westor Datasheet, section 6). The datasheet is
 doc/datasheet.rst and the self-test is described in doc/self_test.rst.
 `make bist` runs the self-test bench, its reset test and its flow.
 
