@@ -255,11 +255,7 @@ def model_periphery():
 def wl_pulse():
     # A word that raises every Q bit and then its inverse, so the full
     # column reads both ways on the one row whose cells the reduced macro keeps.
-    build = Builder("wl_pulse", "hold", first_edge=CHECKERBOARD_PERIOD, period=CHECKERBOARD_PERIOD)
-    build.switch(moment=POWER_ON, pd=0)
-    build.idle(2)
-    build.write(WORDS - 1, 0xFFFF)
-    build.read(WORDS - 1)
+    build = model_write_read("wl_pulse")
     build.write(WORDS - 1, 0x0000)
     build.read(WORDS - 1)
     return build.finish(after=CHECKERBOARD_PERIOD)
@@ -368,23 +364,24 @@ def changes(sequence):
     return sorted(events, key=lambda event: event[0])
 
 
-def waveforms(sequence):
+def ramps(initial, events, stop):
     # Levels are 0 or 1, and each change ramps over RAMP from its listed time.
-    level = dict(sequence.initial)
-    points = {name: [(0.0, level[name])] for name in SOURCES}
-    for moment, levels in changes(sequence):
+    level = dict(initial)
+    points = {name: [(0.0, value)] for name, value in level.items()}
+    for moment, levels in events:
         for name, new in levels.items():
             if new != level[name]:
                 points[name] += [(moment, level[name]), (moment + RAMP, new)]
                 level[name] = new
-    for name in SOURCES:
-        points[name].append((sequence.stop, level[name]))
+    for name in points:
+        points[name].append((stop, level[name]))
+    return points
+
+
+def waveforms(sequence):
+    points = ramps({name: sequence.initial[name] for name in SOURCES}, changes(sequence), sequence.stop)
     for name, (initial, steps) in sequence.extra.items():
-        points[name], old = [(0.0, initial)], initial
-        for moment, new in steps:
-            points[name] += [(moment, old), (moment + RAMP, new)]
-            old = new
-        points[name].append((sequence.stop, old))
+        points |= ramps({name: initial}, [(moment, {name: new}) for moment, new in steps], sequence.stop)
     return points
 
 
