@@ -10,7 +10,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench import stimulus
-from measure.crossing import (FALLING, NS, RISING, crossing_near, crossings, first_crossing, run,
+from measure.crossing import (FALLING, NS, RISING, crossing_near, crossings_between, first_crossing, run,
                               signoff_dir, signoff_vdd, value_at, window_max, word_at)
 from measure.wavefile import MeasureError, read
 
@@ -24,9 +24,8 @@ SPAN = 3.0 * NS              # either side of the edge, short of the falling edg
 def pin_window(time, values, half, edge, level, name):
     # The pin must cross once into its level before the edge and once out of
     # it after, inside SPAN, and hold the level at the edge.
-    found = [moment for moment in sorted(list(crossings(time, values, half, RISING))
-                                         + list(crossings(time, values, half, FALLING)))
-             if edge - SPAN <= moment <= edge + SPAN]
+    found = sorted(list(crossings_between(time, values, half, RISING, edge - SPAN, edge + SPAN))
+                   + list(crossings_between(time, values, half, FALLING, edge - SPAN, edge + SPAN)))
     if len(found) != 2:
         raise MeasureError(f"{name} crosses {len(found)} times within {SPAN / NS:.1f} ns "
                            f"of the edge at {edge / NS:.3f} ns, not twice")
@@ -83,7 +82,7 @@ def measure(wave, vdd, sequence):
     for moment in (sequence.power_up_release, release):
         fall = crossing_near(time, wave["pd"], half, FALLING, moment * NS, "pd")
         access = clock_edge(sequence.first_access_after(moment))
-        releases.append(sum(1 for t in crossings(time, wave["qrst"], half, FALLING) if fall < t < access))
+        releases.append(len(crossings_between(time, wave["qrst"], half, FALLING, fall, access)))
 
     return {"errors": errors["setup"],
             "setup_ns": max(setup) / NS,
