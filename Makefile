@@ -84,14 +84,17 @@ plots: $(PYTHON)
 	$(PYTHON) doc/plots.py
 
 # ----------------------------------------------------------------------------
-# Column under mismatch
+# Yield rule of the FAST split
 # ----------------------------------------------------------------------------
 
-.PHONY: column-mismatch
+.PHONY: yield-rule
 
-# 30 samples at ss_cold and at sf_cold, on the extracted slice.
-column-mismatch: netlists layout
-	signoff sim bench/column_mismatch.toml column -j 2 --out build/column_mismatch
+# 30 column samples and 30 offset samples at each of ss_cold, sf_cold and
+# fs_cold, and the floor of the nominal slice found by shortening its window.
+YIELD_JOBS ?= $(JOBS)
+
+yield-rule: netlists layout $(PYTHON)
+	$(PYTHON) measure/yield_rule.py --jobs $(YIELD_JOBS) --out build/yield_rule
 
 # ----------------------------------------------------------------------------
 # Word-line pulse under mismatch

@@ -51,7 +51,8 @@ Westor column write and read on the nearest and farthest cell
 .param step       = 0.2n
 
 * offsets inside a cycle
-.param wl_off_r   = {wl_delay + wl_pulse}
+.param wl_low     = {wl_pulse}
+.param wl_off_r   = {wl_delay + wl_low}
 .param iso_on     = {wl_off_r + iso_delay}
 .param sae_on     = {iso_on + sae_delay}
 .param iso_off    = {read_high + step}
@@ -372,6 +373,12 @@ let wl_peak_v = wl_top
 let read_errors_far = ((q_1 lt half) or (held_1 lt half)) + ((q_2 gt half) or (held_2 gt half))
 let read_errors_near = ((q_3 lt half) or (held_3 lt half)) + ((q_4 gt half) or (held_4 gt half))
 let read_errors = read_errors_far + read_errors_near
+let read_errors_one = ((q_1 lt half) or (held_1 lt half)) + ((q_3 lt half) or (held_3 lt half))
+let read_errors_zero = ((q_2 gt half) or (held_2 gt half)) + ((q_4 gt half) or (held_4 gt half))
+let split_one = (split_1 + split_3 - abs(split_1 - split_3)) / 2
+let split_zero = (split_2 + split_4 - abs(split_2 - split_4)) / 2
+let split_one_mv = 1000 * split_one
+let split_zero_mv = 1000 * split_zero
 let write_errors = (swing_1 lt 20m) + (swing_2 lt 20m) + (swing_3 lt 20m) + (swing_4 lt 20m)
 let errors = read_errors + write_errors
 
@@ -381,6 +388,10 @@ echo "errors = $&errors"
 echo "split_mv = $&split_mv"
 echo "split_far_mv = $&split_far_mv"
 echo "split_near_mv = $&split_near_mv"
+echo "read_errors_one = $&read_errors_one"
+echo "read_errors_zero = $&read_errors_zero"
+echo "split_one_mv = $&split_one_mv"
+echo "split_zero_mv = $&split_zero_mv"
 echo "bitline_split_mv = $&bitline_split_mv"
 echo "wl_pulse_ps = $&wl_pulse_ps"
 echo "wl_peak_v = $&wl_peak_v"

@@ -462,7 +462,7 @@ R m2 [expr {$cell_w - 0.14}] -0.7 $cell_w 0.0
 
 # Fingers from left to right: dummy, A, B, B, A, dummy, where A is MN1
 # (drain SN, gate SNB) and B is MN2 (drain SNB, gate SN). Nodes n0 to n6
-# are SN SN tail SNB tail SN SN. The dummies' gates sit on SN as well.
+# are VSS SN tail SNB tail SN VSS.
 set at  [expr {$sb - 1.45}]
 set ab  [expr {$at - $sa_n_w / 2.0}]
 set am  [expr {($at + $ab) / 2.0}]
@@ -497,19 +497,26 @@ mcon $x_snbv [expr {$ab - 0.505}]
 via1 $x_snbv [expr {$ab - 0.505}]
 wire m2 $x_snbv [expr {$ab - 0.505}] $c_snb [expr {$ab - 0.505}] 0.32
 
-# dummies with every terminal on SN, which LVS drops
-foreach {i n0 n1} {0 0 1 5 5 6} {
+# Dummies held off, gate and outer diffusion on VSS. Their inner diffusion
+# is the SN drain of MN1, so they are in the schematic as well. Each drops
+# to the substrate tap of the VSS line below in li, clear of the SN and SNB
+# contacts of the pair.
+set y_dummy_vss [expr {$ab - 1.05 - $sa_tail_w / 2.0 - 0.78}]
+foreach {i n0 side} {0 0 1 5 6 -1} {
     set g [lindex $gates $i]
-    set gc [expr {([lindex $g 0] + [lindex $g 1]) / 2.0}]
-    R poly [lindex $g 0] [expr {$ab - 0.13}] [lindex $g 1] [expr {$at + 0.505}]
-    pcon $gc [expr {$at + 0.505}]
-    R li [expr {[lindex $nodes $n0] - 0.085}] [expr {$am - 0.085}] [expr {[lindex $nodes $n1] + 0.085}] [expr {$am + 0.085}]
+    set xn [lindex $nodes $n0]
+    set xp [expr {$xn + $side * 0.04}]
+    set xd [expr {$xn - $side * 0.31}]
+    R poly [lindex $g 0] [expr {$ab - 0.615}] [lindex $g 1] [expr {$at + 0.13}]
+    R poly [expr {min($xp - 0.135, [lindex $g 0])}] [expr {$ab - 0.615}] [expr {max($xp + 0.135, [lindex $g 1])}] [expr {$ab - 0.285}]
+    pcon $xp [expr {$ab - 0.45}]
+    R li [expr {$xn - 0.085}] [expr {$ab - 0.535}] [expr {$xn + 0.085}] $ab
+    R li [expr {min($xd, $xp) - 0.085}] [expr {$ab - 0.535}] [expr {max($xd, $xp) + 0.085}] [expr {$ab - 0.365}]
+    R li [expr {$xd - 0.085}] [expr {$y_dummy_vss - 0.085}] [expr {$xd + 0.085}] [expr {$ab - 0.365}]
 }
 
-# SN strap over the strip joins n1, n5, the B gates and both dummy gates
-set dummy_l [expr {[lindex $gates 0 0] + $sa_n_l / 2.0}]
-set dummy_r [expr {[lindex $gates 5 0] + $sa_n_l / 2.0}]
-R li [expr {min($c_sn - 0.085, $dummy_l - 0.165)}] [expr {$at + 0.42}] [expr {$dummy_r + 0.165}] [expr {$at + 0.59}]
+# SN strap over the strip joins n1, n5, the B gates and c_sn
+R li [expr {min($c_sn, [lindex $nodes 1]) - 0.085}] [expr {$at + 0.42}] [expr {[lindex $nodes 5] + 0.085}] [expr {$at + 0.59}]
 
 # tail bar and drop to the shared tail
 foreach i {2 4} { mcon [lindex $nodes $i] $am }
