@@ -29,7 +29,7 @@ of this sample had counted as written.
 3 Recurrence on the extracted slice
 ===================================
 
-The run of ``make column-mismatch`` on the extracted slice (commit 2355ae7)
+The column run under mismatch on the extracted slice (commit 2355ae7)
 failed in the same sample, ss_cold sample 24, with the 0.15 ns source pulse:
 one read error and two write errors, and a bitline split of 0.57 mV in the
 first read. A rerun of that sample's deck under the sign-off start-up file
@@ -55,6 +55,7 @@ now decodes its word lines as the macro does, through a buf_2 on each PA_N
 and PB_N and the devices of the macro's NOR driver, with the rest of the row
 (15 cells and the wire) on the two word lines that are read. PA_N is held low
 0.47 ns at the source, which gives about the macro's narrowest pulse at WL0.
-No pulse was swallowed in the run that followed (commit a555cc0), but 6 of
+No pulse was swallowed in the run that followed (run again on commit
+44fc73b with the same figures), but 6 of
 30 samples at ss_cold split under the limit (Narrow FAST split at the slow
 corner).
