@@ -19,8 +19,8 @@ four of them read a 0 as a 1. sf_cold passed with 231.5 mV at the least.
 At ss_cold the FAST word line never reaches VDDP. It peaks between about
 1.07 and 1.31 V, and at that gate drive the read cell's current follows its
 own mismatch closely. The split of the macro's own read spread with a sigma
-of 79.2 mV about 287.7 mV over 30 samples (make wl-pulse-mismatch, commit
-458512b), and with the narrowest pulse the column's spread of 55.5 mV about
+of 79.2 mV about 288.4 mV over 30 samples (make wl-pulse-mismatch at
+ss_cold, run again on commit 44fc73b), and with the narrowest pulse the column's spread of 55.5 mV about
 131.3 mV puts one sample in five under the limit. The macro's own run passed
 every sample, but it reads one cell a sample, and the weakest of 256 cells
 lies near 2.8 sigmas down.
