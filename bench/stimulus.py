@@ -18,6 +18,11 @@ HOLD = 0.1           # ns after a rising edge
 SETTLE = 0.2         # ns after an idle edge, for PD and MODE
 POWER_ON = 12.0      # ns, first PD release, 10 ns after the VDD ramp ends
 
+# The first read of each checkerboard wake is taken at the first edge after
+# the longest wake time of the five corners (6.46 ns at ss_cold), so that one
+# stimulus reads at the wake time at every corner.
+WAKE_READ = CHECKERBOARD_PERIOD - SETTLE    # ns from PD release to the read edge
+
 # Source times of the setup bench. Against the rise of clkbuf_4, a pin of
 # buf_2 lands 20 to 34 ps early when it rises and 17 ps early to 49 ps late
 # when it falls, by corner, so pins leave the window at a time for each
@@ -192,15 +197,14 @@ def checkerboard():
     for address in down:
         build.read(address)
 
-    # inverse, read after the first power-down in FAST, one idle edge after
-    # the release
+    # inverse, read after the first power-down in FAST at the first edge
+    # after the release
     for address in down:
         build.write(address, checkerboard_word(address, inverse=True))
     build.idle(1)
     build.switch(pd=1, mode=FAST)
     build.idle(6)
     build.switch(pd=0)
-    build.idle(1)
     for address in up:
         build.read(address)
 
@@ -209,7 +213,8 @@ def checkerboard():
     build.switch(pd=1, mode=SAFE)
     build.idle(6)
     release = build.switch(pd=0)
-    build.park(release, high=9.0, low=CHECKERBOARD_PERIOD / 2, trap=pins(1, 1, 0, 0xFFFF))
+    build.park(release, high=WAKE_READ - CHECKERBOARD_PERIOD / 2, low=CHECKERBOARD_PERIOD / 2,
+               trap=pins(1, 1, 0, 0xFFFF))
     for address in up:
         build.read(address)
     build.idle(1)

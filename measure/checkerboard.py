@@ -56,6 +56,7 @@ def measure(wave, vdd, sequence):
         first_read = clock_edge(sequence.first_access_after(release, "read"))
         first_access = clock_edge(sequence.first_access_after(release))
         wake.append(first_read - pd_fall)
+        figures[f"wake_to_read{number}_ns"] = wake[-1] / NS
 
         figures[f"vddp_min_pd{number}_v"] = window_min(time, vddp, pd_rise + VDDP_SETTLE, pd_fall)
         figures[f"wl_max_wake{number}_v"] = max(window_max(time, line, pd_fall, first_access)

@@ -2,6 +2,8 @@
 # test_checkerboard.py - checkerboard errors and power-down figures
 # ============================================================================
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -126,8 +128,25 @@ def test_clean_memory_has_no_errors(clean):
     assert (clean["errors"], clean["errors_fast"], clean["errors_safe"]) == (0, 0, 0)
 
 
-def test_wake_is_the_longer_one(clean):
-    assert clean["wake_to_read_ns"] == pytest.approx(13.8, abs=1e-3)
+def test_each_wake_reads_at_the_first_edge(clean):
+    assert clean["wake_to_read1_ns"] == pytest.approx(6.8, abs=1e-3)
+    assert clean["wake_to_read2_ns"] == pytest.approx(6.8, abs=1e-3)
+    assert clean["wake_to_read_ns"] == pytest.approx(6.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("number", [1, 2])
+def test_wake_is_the_longer_one(sequence, number):
+    # Release PD of one wake 1 ns earlier
+    rise, release = sequence.power_downs[number - 1]
+    events = [(moment - 1.0 if moment == release else moment, levels)
+              for moment, levels in sequence.events]
+    power_downs = list(sequence.power_downs)
+    power_downs[number - 1] = (rise, release - 1.0)
+    early = dataclasses.replace(sequence, events=events, power_downs=power_downs)
+    figures = checkerboard.measure(macro(early), VDD, early)
+    assert figures[f"wake_to_read{number}_ns"] == pytest.approx(7.8, abs=1e-3)
+    assert figures[f"wake_to_read{3 - number}_ns"] == pytest.approx(6.8, abs=1e-3)
+    assert figures["wake_to_read_ns"] == pytest.approx(7.8, abs=1e-3)
 
 
 def test_power_down_windows(clean):
@@ -215,5 +234,6 @@ def test_script_prints_figures(sequence, tmp_path):
 
     figures = measure_script.figures(measure_script.run("checkerboard", tmp_path, SIGNOFF_VDD="1.8"))
     assert figures["errors"] == "1" and figures["errors_fast"] == "1"
-    assert float(figures["wake_to_read_ns"]) == pytest.approx(13.8, abs=1e-3)
-    assert len(figures) == 16
+    assert float(figures["wake_to_read_ns"]) == pytest.approx(6.8, abs=1e-3)
+    assert float(figures["wake_to_read2_ns"]) == pytest.approx(6.8, abs=1e-3)
+    assert len(figures) == 18

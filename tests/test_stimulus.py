@@ -73,12 +73,19 @@ def test_checkerboard_counts():
         assert release - rise == pytest.approx(42.0)
 
 
+# Longest wake time of the five corners (ss_cold), PD falling to QRST falling
+LONGEST_WAKE = 6.46
+
+
 def test_checkerboard_wake_reads():
     sequence = stimulus.checkerboard()
-    wakes = [sequence.first_access_after(release).edge - release
-             for _, release in sequence.power_downs]
-    assert wakes == pytest.approx([13.8, 12.5])
-    assert all(wake <= 20 for wake in wakes)
+    for _, release in sequence.power_downs:
+        first = sequence.first_access_after(release)
+        assert first.operation == "read"
+        assert first.edge - release == pytest.approx(6.8)
+        assert LONGEST_WAKE < first.edge - release < LONGEST_WAKE + stimulus.CHECKERBOARD_PERIOD
+        edges = [cycle.edge for cycle in sequence.cycles if release < cycle.edge < first.edge]
+        assert edges == []
 
 
 def test_checkerboard_words_and_modes():
@@ -140,8 +147,8 @@ def test_second_wake_parks_clock_high_over_a_trap():
     sequence = stimulus.checkerboard()
     release = sequence.power_downs[1][1]
     parked = [cycle for cycle in sequence.cycles if cycle.edge < release][-1]
-    assert parked.fall == pytest.approx(release + 9)
-    pins = pins_at(stimulus.waveforms(sequence), release + 5)
+    assert parked.fall == pytest.approx(release + 3.3)
+    pins = pins_at(stimulus.waveforms(sequence), release + 3)
     assert pins["clk_src"] == 1 and pins["en_src"] == 1 and pins["we_src"] == 1
     assert all(pins[f"d_src{bit}"] == 1 for bit in range(16))
     assert all(pins[f"a_src{bit}"] == 0 for bit in range(4))
