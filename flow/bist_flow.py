@@ -37,19 +37,33 @@ def router_violations(metrics_path):
     return value
 
 
+def log_value(text, name):
+    """Return the text after name on the one line of a log that starts with it."""
+    values = re.findall(rf"^{name} (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise FlowError(f"{name}: expected one line, found {len(values)}")
+    return values[0]
+
+
+def read_antennas(text):
+    """Return the count of nets that break the antenna rule from antenna.tcl."""
+    value = log_value(text, "antenna_violations")
+    if not re.fullmatch(r"\d+", value):
+        raise FlowError(f"antenna_violations: '{value}' is not a count")
+    return int(value)
+
+
 def read_slacks(text):
     """Return (setup, hold) in ns from one run of sta.tcl."""
     slacks = []
     for name in ("setup_slack_ns", "hold_slack_ns"):
-        values = re.findall(rf"^{name} (\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise FlowError(f"{name}: expected one line, found {len(values)}")
+        value = log_value(text, name)
         try:
-            slack = float(values[0])
+            slack = float(value)
         except ValueError:
-            raise FlowError(f"{name}: '{values[0]}' is not a number")
+            raise FlowError(f"{name}: '{value}' is not a number")
         if not math.isfinite(slack) or abs(slack) >= LARGEST_SLACK_NS:
-            raise FlowError(f"{name}: {values[0]} means no path was timed")
+            raise FlowError(f"{name}: {value} means no path was timed")
         slacks.append(slack)
     return tuple(slacks)
 
@@ -60,6 +74,12 @@ def worst(slacks, views, check):
     if missing:
         raise FlowError(f"no slack for {', '.join(missing)}")
     return min(slacks[view][check] for view in views)
+
+
+def corner_slacks(slacks):
+    """Setup and hold, each the worst over the slow and the fast views."""
+    views = SLOW_VIEWS + FAST_VIEWS
+    return worst(slacks, views, 0), worst(slacks, views, 1)
 
 
 def run(command, log, **options):
@@ -91,6 +111,13 @@ def main():
 
         violations = router_violations(work / "logs/sky130hd/westor_bist/base/5_2_route.json")
 
+        # Antenna rule on the final layout
+        log = work / "antenna.log"
+        run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/antenna.tcl")], log,
+            env=dict(os.environ, BIST_ODB=str(results / "6_final.odb"),
+                     BIST_ANTENNA_REPORT=str(work / "antenna.rpt")))
+        antennas = read_antennas(log.read_text())
+
         # One view a session
         slacks = {}
         for view in SLOW_VIEWS + FAST_VIEWS:
@@ -105,13 +132,16 @@ def main():
                 log, env=environment)
             slacks[view] = read_slacks(log.read_text())
 
-        setup = worst(slacks, SLOW_VIEWS, 0)
-        hold = worst(slacks, FAST_VIEWS, 1)
+        setup, hold = corner_slacks(slacks)
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"bist_flow: {error}", file=sys.stderr)
         return 1
 
     print(f"router_violations = {violations}")
+    print(f"antenna_violations = {antennas}")
+    for view in SLOW_VIEWS + FAST_VIEWS:
+        print(f"setup_slack_{view}_ns = {slacks[view][0]:.3f}")
+        print(f"hold_slack_{view}_ns = {slacks[view][1]:.3f}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     return 0

@@ -18,9 +18,9 @@ export CORE_UTILIZATION   = 40
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
-# The kit has no 125 C view. The cold ss view at 1.60 V stands for the slow
-# corner and the cold ff view at 1.95 V for the fast one, and the script
-# times both views of each side afterwards.
+# The kit has no 125 C view. The flow repairs the cold ss view at 1.60 V
+# for the slow corner and the cold ff view at 1.95 V for the fast one, and
+# the script then times setup and hold in both views of each side.
 
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -48,8 +48,12 @@ set_load 0.01 $system_outputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]
 
 # ----------------------------------------------------------------------------
-# Derate
+# Corners and derate
 # ----------------------------------------------------------------------------
+# The kit has no 125 C view of sky130_fd_sc_hd. The slow corner is timed in
+# ss_n40C_1v60 and ss_100C_1v60, the fast corner in ff_n40C_1v95 and
+# ff_100C_1v95, and the derate below is applied in every view on top of
+# them. Setup and hold are each taken as the worst of all four views.
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05

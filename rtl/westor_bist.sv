@@ -58,6 +58,9 @@ module westor_bist (
   logic [2:0] element;
   logic       writing;
   logic       last;
+  logic       check_last;
+  logic       armed;
+  logic       launch;
 
   logic       next_pass;
   logic [2:0] next_element;
@@ -89,6 +92,16 @@ module westor_bist (
     next_bit  = next_writing ? write_value(next_element) : read_value(next_element);
   end
 
+  // A test starts only on a start that has been low since the last one, so
+  // a start held high keeps the result instead of restarting.
+  assign launch = !busy && start && armed;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)      armed <= 1'b1;
+    else if (launch) armed <= 1'b0;
+    else if (!start) armed <= 1'b1;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy    <= 1'b0;
@@ -101,7 +114,7 @@ module westor_bist (
       mem_a   <= 4'd0;
       mem_d   <= 16'h0000;
     end else if (!busy) begin
-      if (start) begin
+      if (launch) begin
         busy    <= 1'b1;
         pass    <= 1'b0;
         element <= 3'd0;
@@ -111,8 +124,10 @@ module westor_bist (
         mem_a   <= 4'd0;
         mem_d   <= BACKGROUND_0;
       end
-    end else if (last) begin
+    end else if (check_last) begin
+      // Busy falls with done, after the last read is compared
       busy    <= 1'b0;
+    end else if (last) begin
       last    <= 1'b0;
       mem_en  <= 1'b0;
       mem_we  <= 1'b0;
@@ -138,7 +153,6 @@ module westor_bist (
   logic        check_read;
   logic [3:0]  check_addr;
   logic [15:0] check_expected;
-  logic        check_last;
   logic        mismatch;
 
   assign mismatch = check_read && (mem_q != check_expected);
@@ -158,7 +172,7 @@ module westor_bist (
       check_expected <= mem_d;
       check_last     <= last;
 
-      if (!busy && start) begin
+      if (launch) begin
         done <= 1'b0;
         fail <= 1'b0;
       end else begin

@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL   = ["rtl/westor_bist.sv"]
 MODEL = ["model/westor.sv"]
 
-# Each run: testbench, its sources and the count that it prints
+# Each run: testbench, its sources and the counts that it prints
 RUNS = [
-    ("westor_bist_tb",       RTL + MODEL + ["tb/westor_bist_tb.sv"],       "failures"),
-    ("westor_bist_reset_tb", RTL + ["tb/westor_bist_reset_tb.sv"],         "unknown_outputs"),
+    ("westor_bist_tb",       RTL + MODEL + ["tb/westor_bist_tb.sv"], ["failures"]),
+    ("westor_bist_reset_tb", RTL + ["tb/westor_bist_reset_tb.sv"],   ["unknown_outputs", "restart_failures"]),
 ]
 
 
@@ -61,14 +61,16 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     status = 0
-    for top, sources, name in RUNS:
+    for top, sources, names in RUNS:
         try:
-            value = read_count(simulate(top, sources, work), name)
+            text = simulate(top, sources, work)
+            values = {name: read_count(text, name) for name in names}
         except (BenchError, OSError, subprocess.SubprocessError) as error:
             print(f"bist: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"{name} = {value}")
+        for name, value in values.items():
+            print(f"{name} = {value}")
     return status
 
 

@@ -8,6 +8,7 @@ module westor_bist_reset_tb;
 
   localparam real PERIOD = 10.0;
   localparam int  WIDTH  = 29;
+  localparam int  CYCLES = 400;
 
   logic        clk = 1'b0;
   logic        clock_on = 1'b0;
@@ -36,8 +37,19 @@ module westor_bist_reset_tb;
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
+  // Ideal memory behind the pins, so that a running test sees known words.
+  // Q stays unknown until the first read.
+  logic [15:0] memory [16];
+
+  always @(posedge clk) begin
+    if (mem_en === 1'b1 && mem_we === 1'b1) memory[mem_a] <= mem_d;
+    else if (mem_en === 1'b1 && mem_we === 1'b0) mem_q <= #1 memory[mem_a];
+  end
+
   logic [WIDTH-1:0] outputs, unknown = '0;
   int               checks = 0;
+  int               restart_failures = 0;
+  int               cycles;
 
   assign outputs = {mem_en, mem_we, mem_a, mem_d, busy, done, fail, fail_addr};
 
@@ -67,7 +79,46 @@ module westor_bist_reset_tb;
       @(negedge clk) check("after release");
     end
 
+    // Start a test and reset it in its first read element, between edges
+    start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    repeat (40) begin
+      @(negedge clk) check("first test");
+    end
+    if (busy !== 1'b1) begin
+      $display("first test not running before the reset");
+      restart_failures++;
+    end
+    @(posedge clk) #(PERIOD / 4) rst_n = 1'b0;
+    #1 check("reset in a test");
+    if (busy !== 1'b0 || mem_en !== 1'b0 || done !== 1'b0 || fail !== 1'b0) begin
+      $display("reset left the test running: busy %b mem_en %b done %b fail %b", busy, mem_en, done, fail);
+      restart_failures++;
+    end
+    repeat (2) begin
+      @(negedge clk) check("reset in a test, clock running");
+    end
+    #(PERIOD / 4) rst_n = 1'b1;
+
+    // Start again and run to done
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    cycles = 0;
+    while (done !== 1'b1 && cycles < CYCLES) begin
+      @(negedge clk) check("second test");
+      cycles++;
+    end
+    repeat (4) begin
+      @(negedge clk) check("after the second test");
+    end
+    if (done !== 1'b1 || fail !== 1'b0 || busy !== 1'b0) begin
+      $display("second test: done %b fail %b busy %b after %0d cycles", done, fail, busy, cycles);
+      restart_failures++;
+    end
+
     $display("checks = %0d", checks);
+    $display("second test cycles = %0d", cycles);
+    $display("restart_failures = %0d", restart_failures);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
   end

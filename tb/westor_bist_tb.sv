@@ -17,6 +17,7 @@ module westor_bist_case #(
   input  logic       rst_n,
   input  logic       start,
   input  logic       pd,
+  output logic       busy,
   output logic       done,
   output logic       fail,
   output logic [3:0] fail_addr
@@ -28,6 +29,7 @@ module westor_bist_case #(
   localparam int TRANSITION = 3;
   localparam int DECODER    = 4;
   localparam int COUPLING   = 5;
+  localparam int RETENTION  = 6;
 
   logic        bist_en, bist_we;
   logic [3:0]  bist_a;
@@ -35,7 +37,6 @@ module westor_bist_case #(
   logic        macro_en, macro_we;
   logic [3:0]  macro_a;
   logic [15:0] macro_d, macro_q;
-  logic        busy;
 
   westor_bist bist (
     .clk       (clk),
@@ -111,6 +112,17 @@ module westor_bist_case #(
     end
   end
 
+  // Bit 0 of word 15 loses a 1 held for 40 cycles without a write. Only the
+  // last read of the test, the final r0 on the 0x5555 background, waits that
+  // long on a 1 in that bit. The loss is applied at the falling edge, away
+  // from the model's own events.
+  if (FAULT == RETENTION) begin : retention
+    realtime written = 0.0;
+    always @(posedge clk) if (macro_en === 1'b1 && macro_we === 1'b1 && macro_a === 4'd15) written = $realtime;
+    always @(negedge clk)
+      if ($realtime - written > 40 * PERIOD && macro.mem[15][0] === 1'b1) macro.mem[15][0] = 1'b0;
+  end
+
 endmodule
 
 // ----------------------------------------------------------------------------
@@ -120,8 +132,10 @@ endmodule
 module westor_bist_tb;
 
   localparam real PERIOD = 10.0;
-  localparam int  CASES  = 6;
+  localparam int  CASES  = 8;
   localparam int  CYCLES = 400;
+  localparam int  HELD   = 7;      // case whose start is held high
+  localparam int  KEEP   = 40;     // cycles of held start after done
 
   // Each case with its expected verdict and first failing address
   function automatic string case_name(input int k);
@@ -131,8 +145,14 @@ module westor_bist_tb;
       2:       return "stuck_at_1";
       3:       return "transition";
       4:       return "address_decoder";
-      default: return "coupling_down";
+      5:       return "coupling_down";
+      6:       return "retention_last";
+      default: return "held_start";
     endcase
+  endfunction
+
+  function automatic int fault_of(input int index);
+    return index == HELD ? 6 : index;
   endfunction
 
   function automatic logic [3:0] first_address(input int k);
@@ -142,6 +162,7 @@ module westor_bist_tb;
       3:       return 4'd2;
       4:       return 4'd14;
       5:       return 4'd3;
+      6, 7:    return 4'd15;
       default: return 4'd0;
     endcase
   endfunction
@@ -149,18 +170,22 @@ module westor_bist_tb;
   logic             clk = 1'b0;
   logic             rst_n = 1'b0;
   logic             start = 1'b0;
+  logic             start_held = 1'b0;
   logic             pd = 1'b1;
-  logic [CASES-1:0] done, fail;
+  logic [CASES-1:0] starts, busy, done, fail;
   logic [3:0]       fail_addr [CASES];
+
+  assign starts = {start_held, {CASES - 1{start}}};
 
   always #(PERIOD / 2) clk = ~clk;
 
   for (genvar k = 0; k < CASES; k++) begin : cases
-    westor_bist_case #(.FAULT(k), .PERIOD(PERIOD)) run (
+    westor_bist_case #(.FAULT(fault_of(k)), .PERIOD(PERIOD)) run (
       .clk       (clk),
       .rst_n     (rst_n),
-      .start     (start),
+      .start     (starts[k]),
       .pd        (pd),
+      .busy      (busy[k]),
       .done      (done[k]),
       .fail      (fail[k]),
       .fail_addr (fail_addr[k])
@@ -218,8 +243,14 @@ module westor_bist_tb;
     end
   end
 
+  // A fault seen only by the last read leaves fail low until done rises
+  logic [CASES-1:0] early_fail = '0;
+
+  always @(negedge clk) early_fail |= fail & ~done;
+
   int failures = 0;
   int cycles;
+  int held_wrong = 0;
 
   initial begin
     // Reset and wake
@@ -229,8 +260,9 @@ module westor_bist_tb;
     #0.2 pd = 1'b0;
     repeat (5) @(posedge clk);
 
-    // Run
+    // Run, the held case with start high throughout
     #1 start = 1'b1;
+    start_held = 1'b1;
     @(posedge clk);
     #1 start = 1'b0;
 
@@ -241,15 +273,41 @@ module westor_bist_tb;
     end
     #1;
 
+    // Held start keeps the result and starts nothing
+    repeat (KEEP) begin
+      @(negedge clk);
+      if (busy[HELD] !== 1'b0 || done[HELD] !== 1'b1 || fail[HELD] !== 1'b1 || fail_addr[HELD] !== 4'd15)
+        held_wrong++;
+    end
+
     // Verdicts
     for (int k = 0; k < CASES; k++) begin
       logic faulty, right;
       faulty = k != 0;
       right  = done[k] === 1'b1 && fail[k] === faulty && (!faulty || fail_addr[k] === first_address(k));
+      if (fault_of(k) == 6) right = right && !early_fail[k];
+      if (k == HELD) right = right && held_wrong == 0;
       $display("%-16s done %b fail %b fail_addr %0d, expected fail %b at %0d: %s",
                case_name(k), done[k], fail[k], fail_addr[k], faulty, first_address(k),
                right ? "right" : "WRONG");
+      if (fault_of(k) == 6)
+        $display("%-16s fail before done %b, expected 0", case_name(k), early_fail[k]);
+      if (k == HELD)
+        $display("%-16s %0d of %0d held cycles changed busy or the result", case_name(k), held_wrong, KEEP);
       if (!right) failures++;
+    end
+
+    // Start low, then high again, starts a new test
+    start_held = 1'b0;
+    @(posedge clk);
+    #1 start_held = 1'b1;
+    @(posedge clk);
+    #1;
+    if (busy[HELD] !== 1'b1 || done[HELD] !== 1'b0 || fail[HELD] !== 1'b0) begin
+      $display("held_start       no new test after start fell and rose: WRONG");
+      failures++;
+    end else begin
+      $display("held_start       new test after start fell and rose: right");
     end
     if (sequence_errors != 0 || taken != OPERATIONS) begin
       $display("sequence         %0d accesses, %0d out of order: WRONG", taken, sequence_errors);
