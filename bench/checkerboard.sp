@@ -10,6 +10,7 @@ Westor checkerboard and inverse in both modes with two wakes
 .param vdd=1.8
 
 .control
+set num_threads=1
 save v(clk) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vddp) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) vidd#branch
 * Steps of up to 200 ps: at tt the figures match those of 50 ps steps within
 * 1% (VDDP droop, wake peak) and 5 ps (wake_read), for two thirds of the CPU.
