@@ -241,8 +241,14 @@ rising edge that took EN low. EN must
 then be low at every rising edge from the edge before PD rises until the
 wake time after PD falls, and MODE must be settled before the next edge that
 takes EN high. The checkerboard testbench changes PD and MODE 0.2 ns after such
-an edge, and reads the first word 9.8 ns after PD falls (15 ns after it in
-the wake with CLK parked high).
+an edge. In each of its two wakes the first read is taken at the first
+rising edge after PD falls, 6.8 ns after it at the sources (6.76 ns at
+the pins at ss_cold, section 8). The wake time of section 8 lies between
+3.94 ns (ff_hot) and 6.46 ns (ss_cold), so at every corner this edge is
+the first one after that corner's wake time, about 0.3 ns (ss_cold) to
+2.9 ns (ff_hot) after it. In the second wake CLK is parked high over a
+write of 0xFFFF into word 0 on the pins until 3.3 ns after PD falls, and
+the read's inputs are then applied for the edge at 6.8 ns.
 
 After the reads the same run powers down with EN low, and wakes with CLK
 parked high over a write of 0xFFFF into row 6 on the pins. A testbench NMOS
@@ -333,7 +339,15 @@ every corner with no wrong bit (section 6). The cycle time is the 7 ns
 period of the checkerboard testbench, which wrote and read both patterns
 in both modes at every corner. A shorter cycle has not been run. The last
 row is the time from PD falling to the clock edge of the first read after a
-wake, which the checkerboard sets and which returned the kept data.
+wake, which the checkerboard sets and which returned the kept data. In the
+run of this section the checkerboard read at the second edge after the
+release. It now reads at the first edge after the wake time (section 6).
+``signoff sim signoff/westor.toml checkerboard --corner ss_cold`` on
+commit 0c8a655 (extracted column, 13.0 CPU-minutes) gave 6.76 ns from PD
+to CLK at the pins in both wakes, read every word correctly in both modes
+and after both wakes, drew a peak of 2.72 mA at wake and held VDDP at
+1.606 V or more in FAST reads. The other corners have not been run with
+this stimulus.
 
 PD must stay high for at least 10 ns after VDD has reached its level at
 power-on, because the always-on delay chain of the wake must settle first.
@@ -347,9 +361,10 @@ reset_single_release).
 9 Power
 =======
 
-The table gives the energy and current figures of the same run. Read
-energy is measured on the read that raises every Q bit, with all four
-address bits toggling. The write energy is the real-number model's.
+The table gives the energy and wake current figures of the same run and
+the power-down current at every corner. Read energy is measured on the
+read that raises every Q bit, with all four address bits toggling. The
+write energy is the real-number model's.
 
 +---------------------------+---------+---------+---------+---------+---------+
 | Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
@@ -366,10 +381,17 @@ address bits toggling. The write energy is the real-number model's.
 | Peak supply current at    | 5.24    | 2.72    | 6.24    | 2.75    | 4.62    |
 | wake (mA)                 |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
+| Power-down current (uA)   | 0.137   | 0.120   | 5.81    | 0.124   | 5.35    |
++---------------------------+---------+---------+---------+---------+---------+
 
-The power-down current is 0.137 uA at tt (1.8 V, 27 C) and
-5.81 uA at ff_hot (1.98 V, 125 C), with the extracted column
-and the periphery on the schematic. Most of it is cell and header leakage.
+The power-down current comes from ``signoff sim signoff/westor.toml
+pd_current --corner CORNER`` on commit 0c8a655, one run at each corner,
+with the extracted column and the periphery on the schematic. It is the
+supply current averaged over the last 100 ns of 200 ns with PD high, once
+VDDP has been discharged, and most of it is cell and header leakage. The
+specification's 1 uA applies at tt, and the two hot corners draw more
+than 40 times what the cold ones draw. Each run took 2.2 to 2.7
+CPU-minutes.
 The read energy at tt misses the specification's 4 pJ. Westor Read Energy
 Attempts gives the three attempts on this structure, where the energy goes
 and why the row stays open. The 16 Q loads alone take about 1.7 pJ on a read

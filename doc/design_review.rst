@@ -138,9 +138,10 @@ stand are listed below.
 |     |                                  |             |                                  | (Westor EN Reset Under a Seeded  |
 |     |                                  |             |                                  | Wake)                            |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| F7  | A first read at 19.8 ns gives    | Breaks a    | The first read after each wake   | checkerboard (9.8 ns and 15 ns   |
-|     | data after 20 ns                 | test        | is at 9.8 ns (first wake) and    | after release)                   |
-|     |                                  |             | 15 ns (second wake)              |                                  |
+| F7  | A first read at 19.8 ns gives    | Breaks a    | The first read after each wake   | checkerboard (6.8 ns after       |
+|     | data after 20 ns                 | test        | is at the first edge after the   | release in both wakes)           |
+|     |                                  |             | longest wake time, 6.8 ns after  |                                  |
+|     |                                  |             | release                          |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | F8  | A small discharge device leaves  | Breaks a    | The discharge NMOS is 8 um.      | checkerboard prints              |
 |     | VDDP charged at wake             | test        | VDDP is printed in each          | vddp_min_pd1_v and               |
@@ -288,4 +289,43 @@ signoff/pending.
 |     | macro's devices, 3 to 4 CPU-     | margin      | rebase the budget on a measured  |                                  |
 |     | minutes of CI, near the 180 CPU- |             | run                              |                                  |
 |     | minute cap                       |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+
+7 Findings on the landed design under the third revision
+=========================================================
+
+The review of the third revision of the plan also read the landed design
+against its records and its logic. R19 and R20 of those findings and how
+they stand are listed below.
+
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| No. | Failing case                     | Severity    | Fix                              | Covering run                     |
++=====+==================================+=============+==================================+==================================+
+| R19 | With start held high the         | Breaks      | busy falls with done, after the  | make bist on commit 0c8a655      |
+|     | self-test restarted at the edge  | function    | last compare, and a test starts  | (Westor Self-Test, section 5):   |
+|     | where the last read was          |             | only on a start that has been    | the held_start case of the bist  |
+|     | compared, so done never rose and |             | low since the previous one       | bench (done 1, fail 1, fail_addr |
+|     | a fault seen only by the last    |             | began, so a held start keeps     | 15, kept over 40 held cycles, 0  |
+|     | read was lost. The reset test    |             | done, fail and fail_addr         | wrong verdicts); the reset test  |
+|     | never reset a running test       |             | (Self-test restart under a held  | with a reset a quarter period    |
+|     |                                  |             | start)                           | after an edge in a running test  |
+|     |                                  |             |                                  | and a second test to done        |
+|     |                                  |             |                                  | (restart_failures 0,             |
+|     |                                  |             |                                  | unknown_outputs 0); the flow     |
+|     |                                  |             |                                  | report with setup and hold each  |
+|     |                                  |             |                                  | the worst of four views (0.632   |
+|     |                                  |             |                                  | and 0.167 ns) and 0 antenna      |
+|     |                                  |             |                                  | violations (row bist_antenna);   |
+|     |                                  |             |                                  | the planted fault                |
+|     |                                  |             |                                  | bist_held_start_restarts         |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R20 | Runs in the records cite commits | Costs       | The checkerboard's first read    | checkerboard at ss_cold on       |
+|     | that are not on main, the        | margin      | after each wake is at the first  | commit 0c8a655: wake_read 6.76   |
+|     | datasheet gave wake reads at 9.8 |             | edge after the wake time, 6.8 ns | ns in both wakes, 0 wrong bits.  |
+|     | and 15 ns where the stimulus     |             | after PD falls, which is the     | The other corners are not yet    |
+|     | gave 13.8 and 12.5 ns, and no    |             | first edge after the wake time   | run with this stimulus           |
+|     | testbench read at the wake time  |             | of every corner (Westor          |                                  |
+|     |                                  |             | Datasheet, section 6). The       |                                  |
+|     |                                  |             | citations of commits not on main |                                  |
+|     |                                  |             | stand open                       |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
