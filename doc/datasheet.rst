@@ -490,6 +490,12 @@ of 25.6 mV at tt, the descending march elements run ascending 2 wrong
 verdicts in the self-test bench, and the cut via of the write driver's BLB
 device an LVS mismatch of the column.
 
+The rows bist_restart and bist_antenna, the held-start case and the slack
+over all four Liberty views were added after this run. ``make bist`` on
+commit 0c8a655 met them, with 0 failed checks, 0 antenna violations and a
+setup and hold slack of 0.632 ns and 0.167 ns (Westor Self-Test,
+section 5).
+
 The CPU time of each bench in the same run is given below. Each ngspice run
 has one thread, so the time from its start to its end is its CPU time.
 

@@ -71,7 +71,15 @@ mismatch at ss_cold, from make column-mismatch (Westor Datasheet, section
 8). PD must be held high for 10 ns after VDD has reached its level at
 power-on (Westor Datasheet, section 6). The datasheet is
 doc/datasheet.rst and the self-test is described in doc/self_test.rst.
-`make bist` runs the self-test bench, its reset test and its flow.
+`make bist` runs the self-test bench, its reset test and its flow. On
+commit 0c8a655, after this run, it gave 0 wrong verdicts with the
+held-start case, 0 unknown outputs and 0 failed checks of a mid-test reset
+(row bist_restart), 0 antenna violations (row bist_antenna), and a setup
+and hold slack of 0.632 ns and 0.167 ns, each the worst of the four
+Liberty views (Westor Self-Test, section 5). On the same commit the
+checkerboard at ss_cold, now reading at the first edge after the wake
+time, gave 0 wrong bits and a wake_read of 6.76 ns (Westor Datasheet,
+section 8).
 
 ## Set-up and use
 
