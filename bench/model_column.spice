@@ -2,27 +2,22 @@
 * model_column.spice - column block run for the real-number model
 * ============================================================================
 * Included by model/run.py below the corner's header and the cell netlist.
-* Column A is read with two word-line pulses and then with a held word line.
-* Its word line is driven straight from a source with 50 ps edges, because
-* a buf_2 swallows a pulse short enough for the fast corners at ss_cold. The
-* two pulses are overridden per corner by model/run.py from the slope of a
-* first run.
+* Column A is written with a 0 and then a 1, and read with a held word line
+* while ISO stays open and SAE stays low, so its sense nodes show the split
+* at which the isolation gates stop passing. Its word line is driven
+* straight from a source with 50 ps edges.
 * Column B keeps both bitlines on sources, so the current of its cell 15 is
 * the read current at a full bitline. Its word line is ramped straight from
-* a source in the last cycle, slowly enough for the current to follow the
+* a source in the read, slowly enough for the current to follow the
 * word-line level. Both cells hold a 1, so BLB falls.
 
 .param edge      = 0.1n
 .param ramp      = 2n
 .param qrst_end  = 3n
 .param wl_delay  = 0.2n
-.param pulse_a   = 0.05n
-.param pulse_b   = 0.1n
 .param wl_edge   = 50p
 .param hold      = 2n
 .param ramp_b    = 1.2n
-.param iso_delay = 0.3n
-.param sae_delay = 0.3n
 .param high      = 3n
 .param low       = 2n
 .param step      = 0.2n
@@ -30,9 +25,7 @@
 * cycle starts
 .param t_w0  = 4n
 .param t_w1  = {t_w0 + high + low}
-.param t_ra  = {t_w1 + high + low}
-.param t_rb  = {t_ra + high + low}
-.param t_rc  = {t_rb + high + low}
+.param t_rc  = {t_w1 + high + low}
 .param t_end = {t_rc + high + low}
 .csparam t_end = {t_end}
 
@@ -53,8 +46,6 @@ vcol   vddp_r  vddp    0
 vpch_src  pch_src  0  pwl(0 0
 + {t_w0} 0  {t_w0+edge} {vdd}  {t_w0+high} {vdd}  {t_w0+high+edge} 0
 + {t_w1} 0  {t_w1+edge} {vdd}  {t_w1+high} {vdd}  {t_w1+high+edge} 0
-+ {t_ra} 0  {t_ra+edge} {vdd}  {t_ra+high+2*step} {vdd}  {t_ra+high+2*step+edge} 0
-+ {t_rb} 0  {t_rb+edge} {vdd}  {t_rb+high+2*step} {vdd}  {t_rb+high+2*step+edge} 0
 + {t_rc} 0  {t_rc+edge} {vdd}  {t_rc+high+2*step} {vdd}  {t_rc+high+2*step+edge} 0)
 
 vwclk_src wclk_src 0  pwl(0 0
@@ -68,22 +59,11 @@ vdb_src   db_src   0  pwl(0 {vdd}  {t_w1-low/2} {vdd}  {t_w1-low/2+edge} 0)
 vwl_a     wl15     0  pwl(0 0
 + {t_w0+wl_delay} 0  {t_w0+wl_delay+wl_edge} {vdd}  {t_w0+high+wl_delay} {vdd}  {t_w0+high+wl_delay+wl_edge} 0
 + {t_w1+wl_delay} 0  {t_w1+wl_delay+wl_edge} {vdd}  {t_w1+high+wl_delay} {vdd}  {t_w1+high+wl_delay+wl_edge} 0
-+ {t_ra+wl_delay} 0  {t_ra+wl_delay+wl_edge} {vdd}  {t_ra+wl_delay+pulse_a} {vdd}  {t_ra+wl_delay+pulse_a+wl_edge} 0
-+ {t_rb+wl_delay} 0  {t_rb+wl_delay+wl_edge} {vdd}  {t_rb+wl_delay+pulse_b} {vdd}  {t_rb+wl_delay+pulse_b+wl_edge} 0
 + {t_rc+wl_delay} 0  {t_rc+wl_delay+wl_edge} {vdd}  {t_rc+wl_delay+hold} {vdd}  {t_rc+wl_delay+hold+wl_edge} 0)
 
-* ISO closes after each pulse, and stays open through the held read
-viso_src  iso_src  0  pwl(0 0
-+ {t_ra+wl_delay+pulse_a+iso_delay} 0  {t_ra+wl_delay+pulse_a+iso_delay+edge} {vdd}
-+ {t_ra+high+step} {vdd}  {t_ra+high+step+edge} 0
-+ {t_rb+wl_delay+pulse_b+iso_delay} 0  {t_rb+wl_delay+pulse_b+iso_delay+edge} {vdd}
-+ {t_rb+high+step} {vdd}  {t_rb+high+step+edge} 0)
-
-vsae_src  sae_src  0  pwl(0 0
-+ {t_ra+wl_delay+pulse_a+iso_delay+sae_delay} 0  {t_ra+wl_delay+pulse_a+iso_delay+sae_delay+edge} {vdd}
-+ {t_ra+high} {vdd}  {t_ra+high+edge} 0
-+ {t_rb+wl_delay+pulse_b+iso_delay+sae_delay} 0  {t_rb+wl_delay+pulse_b+iso_delay+sae_delay+edge} {vdd}
-+ {t_rb+high} {vdd}  {t_rb+high+edge} 0)
+* ISO stays open and SAE low through the read
+viso_src  iso_src  0  0
+vsae_src  sae_src  0  0
 
 vqrst_src qrst_src 0  pwl(0 {vdd}  {qrst_end} {vdd}  {qrst_end+edge} 0)
 
@@ -123,6 +103,7 @@ xlqb   q_b     0 0 vsup vsup qload_b  sky130_fd_sc_hd__inv_2
 cqb    q_b     0  20f
 
 .control
+set num_threads=1
 save v(wl15_b) v(vsup) v(vddp) i(vcol) i(vq) i(vblb_b) v(pch_n) v(wl15) v(iso) v(sae) v(q) v(bl) v(blb) v(sn) v(snb)
 tran 5p $&t_end 0 20p
 let vdd = v(vsup)

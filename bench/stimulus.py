@@ -248,15 +248,6 @@ def model_read():
     return model_write_read("model_read").finish(after=CHECKERBOARD_PERIOD, mode_level="{mode*vdd}")
 
 
-def model_periphery():
-    # The same, then a SAFE read after an idle edge.
-    build = model_write_read("model_periphery")
-    build.idle(1)
-    build.switch(mode=SAFE)
-    build.read(WORDS - 1)
-    return build.finish(after=CHECKERBOARD_PERIOD)
-
-
 def wl_pulse():
     # A word that raises every Q bit and then its inverse, so the full
     # column reads both ways on the one row whose cells the reduced macro keeps.
@@ -422,7 +413,6 @@ FILES = {
     "read_access_stimulus.spice": (read_access, "read access bench sources"),
     "pd_current_stimulus.spice": (pd_current, "power-down current bench sources"),
     "model_read_stimulus.spice": (model_read, "model bench macro read sources"),
-    "model_periphery_stimulus.spice": (model_periphery, "model bench periphery sources"),
     "setup_stimulus.spice": (setup, "setup, hold and seeded wake sources"),
     "wl_pulse_stimulus.spice": (wl_pulse, "word-line pulse bench sources"),
 }

@@ -1,16 +1,17 @@
 // ============================================================================
 // model_bench.sv - FAST and SAFE reads of the model, figures printed
 // ============================================================================
-// The sequence follows the macro read of the model bench: PD falls at 3 ns,
-// an idle edge at 7 ns, a write of 0xFFFF to word 15 and its FAST read, an
-// idle edge with MODE changed to SAFE, and a SAFE read. The corner's
-// parameters come from model_parameters.svh, written by model/run.py.
+// The corner's parameters come from model_parameters.svh, written by
+// model/run.py. Word 15 holds 0xFFFF and word 0 holds 0x0000, so the FAST
+// read of word 15 raises every Q bit from the reset after PD release, as in
+// the macro read, and the SAFE read of word 0 then takes every bit back down.
 
 `timescale 1ns/1ps
 
 module model_bench;
 
     localparam real PERIOD = 7.0;
+    localparam real LAUNCH = 0.2;    // inputs change after the edge, past the hold
 
     logic        CLK = 0, EN = 0, WE = 0, MODE = 1, PD = 1;
     logic [3:0]  A = '0;
@@ -30,47 +31,49 @@ module model_bench;
         #(PERIOD / 2);
     endtask
 
-    // Inputs change 0.1 ns after an edge, as in the transistor bench.
-    task automatic setup(input logic enable, input logic write, input logic [3:0] address,
-                         input logic [15:0] data);
-        #0.1 EN = enable; WE = write; A = address; D = data;
+    task automatic next(input logic enable, input logic write, input logic [3:0] address,
+                        input logic [15:0] data);
+        #(LAUNCH) EN = enable; WE = write; A = address; D = data;
     endtask
 
+    // Q is polled from the edge, and the time at which it first holds the
+    // expected word must be the model's own access time.
     task automatic read_time(output real access, input logic [15:0] expected);
         real limit;
         edge_at = $realtime;
         limit = edge_at + PERIOD / 2;
+        if (Q === expected)
+            errors++;
         while (Q !== expected && $realtime < limit)
             #0.001;
         if (Q !== expected) begin
             errors++;
             access = -1.0;
-        end else
+        end else begin
             access = $realtime - edge_at;
+            if (access - dut.access_ns > 0.002 || dut.access_ns - access > 0.002)
+                errors++;
+        end
     endtask
 
     initial begin
         #3 PD = 0;
         #4;
 
-        // idle, then the write
-        fork clock(); setup(1, 1, 15, 16'hFFFF); join
-        fork clock(); setup(1, 0, 15, 16'h0000); join
+        // idle, then the writes
+        fork clock(); next(1, 1, 15, 16'hFFFF); join
+        fork clock(); next(1, 1, 0, 16'h0000); join
+        fork clock(); next(1, 0, 15, 16'h0000); join
         write_energy = dut.write_energy_pj;
 
-        // FAST read
-        fork clock(); begin read_time(fast_access, 16'hFFFF); end setup(0, 0, 15, 16'h0000); join
+        // FAST read of word 15
+        fork clock(); read_time(fast_access, 16'hFFFF); next(0, 0, 15, 16'h0000); join
         fast_split  = dut.split_v;
-        if (fast_access > 0 && (fast_access - dut.access_ns > 0.002 || dut.access_ns - fast_access > 0.002))
-            errors++;
         fast_energy = dut.read_energy_pj;
 
-        // idle edge, SAFE read
-        fork clock(); begin #0.2 MODE = 0; #0.1 EN = 1; end join
-        fork clock(); setup(0, 0, 15, 16'h0000); join
-        if (Q !== 16'hFFFF)
-            errors++;
-        safe_access = dut.access_ns;
+        // idle edge, MODE to SAFE, SAFE read of word 0
+        fork clock(); begin #(LAUNCH) MODE = 0; next(1, 0, 0, 16'h0000); end join
+        fork clock(); read_time(safe_access, 16'h0000); next(0, 0, 0, 16'h0000); join
         safe_split  = dut.split_v;
         safe_energy = dut.read_energy_pj;
 

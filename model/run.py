@@ -5,22 +5,42 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench import stimulus
 from measure import model_blocks
-from measure.crossing import report, signoff_dir, signoff_vdd
+from measure.crossing import NS, report, signoff_dir, signoff_vdd
 from measure.wavefile import MeasureError, read
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
+CONFIGURATION = ROOT / "signoff" / "westor.toml"
+LIMITS = ROOT / "signoff" / "westor.limits.toml"
 
-# Leaf cells of the one-cell column that loads the periphery run
+# Block figures that the model takes as parameters, by block run
+PARAMETERS = (
+    "T_CLK_RCLK", "T_RD_WL_RISE", "T_RD_WL_FALL", "T_PULSE_EFF_FAST", "T_PULSE_EFF_SAFE",
+    "E_DECODE_FAST", "E_DECODE_SAFE", "E_DECODE_WRITE",
+    "T_RCLK_RD", "T_TAP_FAST", "T_TAP_SAFE", "T_RD_SAE_FAST", "T_RD_SAE_SAFE",
+    "E_TAP_FAST", "E_TAP_SAFE",
+    "I_CELL", "C_BL", "SPLIT_CLIP", "E_COLUMN_WRITE",
+    "T_RESOLVE", "SPLIT_REF", "TAU_RESOLVE", "T_OUT", "E_SENSE_LATCH", "E_Q",
+    "T_WAKE",
+)
+
+# CPU seconds of each ngspice run
+CPU = {}
+
+# Leaf cells of a one-cell column, for reduced macros
 ROW_COLUMN = """\
 .subckt row_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCH_N WCLK D DB ISO SAE QRST Q BL BLB SN SNB VDDP VDD VSS
@@ -31,7 +51,7 @@ XSA  BL BLB ISO SAE SN SNB VDDP VDD VSS sense_amp
 XOL  SN SNB SAE QRST Q VDDP VDD VSS output_latch
 """
 
-# Lines of the column whose extracted wire is lumped onto the one-cell column
+# Lines of the column whose extracted wire is lumped onto a block's load
 LINES = ("WL15", "PCH_N", "WCLK", "ISO", "SAE", "QRST", "Q", "SN", "SNB", "D", "DB")
 
 MACRO_SAVE = (["v(clk)", "v(vdd_m)", "vidd#branch"] + [f"v(q{bit})" for bit in range(16)]
@@ -85,26 +105,13 @@ def row_column(netlist):
     return ROW_COLUMN + "\n".join(loads) + "\n.ends row_column\n"
 
 
-def macro_netlist(row_columns):
-    # The macro without its own includes. The column comes from the cell
-    # netlist (extracted), or is the one-cell column with its supply measured.
+def macro_netlist():
+    # The macro without its own includes, so the column comes from the cell
+    # netlist (extracted).
     lines = [f'.include "{ROOT / "spice" / "wires.spice"}"']
-    if row_columns:
-        lines.append(row_column(environment("SIGNOFF_NETLIST")))
     for line in logical_lines((ROOT / "spice" / "westor.spice").read_text()):
-        words = line.split()
-        if words[:1] == [".include"]:
-            continue
-        if row_columns and words and re.fullmatch(r"XCOL\d+", words[0]):
-            if words[-1] != "column":
-                raise MeasureError(f"column instance {words[0]} is not of the column")
-            line = re.sub(r"\bvddp\b", "vddp_columns", line)
-            line = line[: line.rstrip().rfind(" ")] + " row_column"
-        if row_columns and words[:1] == [".ends"]:
-            lines.append("VCOLUMNS vddp vddp_columns 0")
-        lines.append(line)
-    if row_columns and "VCOLUMNS vddp vddp_columns 0" not in lines:
-        raise MeasureError("spice/westor.spice has no .ends for the macro")
+        if line.split()[:1] != [".include"]:
+            lines.append(line)
     return "\n".join(lines) + "\n"
 
 
@@ -117,6 +124,7 @@ def control(names, save, table, stop):
     # wrdata writes the named vectors under plain names.
     lets = "\n".join(f"let {name} = {vector}" for name, vector in names.items())
     return f""".control
+set num_threads=1
 save {' '.join(save)}
 tran 10p {stop}n 0 100p
 {lets}
@@ -126,33 +134,49 @@ wrdata {table} {' '.join(names)}
 .endc"""
 
 
-def column_deck(timed=None):
-    body = f'.include "{ROOT / "bench" / "model_column.spice"}"'
-    if timed:
-        body += "\n.param pulse_a={:.4g}n pulse_b={:.4g}n".format(*timed)
-    return deck("Westor model bench, column block run", body)
+def loads(lines):
+    # Line capacitance of one column, for the block decks
+    names = ("wl", "pch", "wclk", "iso", "sae", "qrst", "sn", "snb", "q")
+    nets = ("WL15", "PCH_N", "WCLK", "ISO", "SAE", "QRST", "SN", "SNB", "Q")
+    return ".param " + " ".join(f"c_{name}={lines[net]:.5g}" for name, net in zip(names, nets))
 
 
-def periphery_deck(folder, sequence):
-    (folder / "westor_row.spice").write_text(macro_netlist(row_columns=True))
-    names = {"clk": "v(clk)", "vdd": "v(vdd_m)", "idd": "i(vidd)", "vddp": "v(xdut.vddp)",
-             "i_columns": "i(v.xdut.vcolumns)", "wl15": "v(xdut.wl15)", "sae": "v(xdut.sae)",
-             "pd": "v(pd)", "qrst": "v(xdut.qrst)", "sn0": "v(xdut.sn0)", "snb0": "v(xdut.snb0)",
-             "q0": "v(q0)"}
-    save = ["v(clk)", "v(vdd_m)", "vidd#branch", "v(xdut.vddp)", "v.xdut.vcolumns#branch",
-            "v(xdut.wl15)", "v(xdut.sae)", "v(pd)", "v(xdut.qrst)", "v(xdut.sn0)", "v(xdut.snb0)",
-            "v(q0)"]
-    body = "\n".join([
-        f'.include "{folder / "westor_row.spice"}"',
-        f'.include "{ROOT / "bench" / "harness.spice"}"',
-        f'.include "{ROOT / "bench" / "model_periphery_stimulus.spice"}"',
-        ".option trtol=1",
-        control(names, save, "model_periphery.txt", sequence.stop)])
-    return deck("Westor model bench, periphery with one-cell columns", body)
+def pwl(name, nodes, time, values, shifts):
+    # One source that repeats a recorded cycle at each shift, in ns.
+    points, last = [], -1.0
+    for shift in shifts:
+        for moment, value in zip(time + shift * NS, values):
+            if moment > last + 1e-15:
+                points.append(f"{moment:.6e} {value:.6g}")
+                last = moment
+    lines = [f"{name} {nodes} pwl(0 {values[0]:.6g}"]
+    lines += [f"+ {' '.join(points[start:start + 4])}" for start in range(0, len(points), 4)]
+    return "\n".join(lines) + ")"
+
+
+def block(name, title, lines, *extra):
+    body = [f'.include "{ROOT / "spice" / "wires.spice"}"', loads(lines), *extra,
+            f'.include "{ROOT / "bench" / f"{name}.spice"}"']
+    return deck(f"Westor model bench, {title}", "\n".join(body))
+
+
+def bitline_source(cycle, splits, vdd):
+    # BLB falls over the word-line pulse of the tap run and is restored once
+    # ISO has reopened.
+    points = [f"{model_blocks.RAMP:.4f}n {vdd:.5g}"]
+    for begin, split in zip(model_blocks.SENSE_READS, splits):
+        for moment, level in ((cycle["hold"], vdd), (cycle["release"], vdd - split),
+                              (cycle["reopen"], vdd - split), (cycle["reopen"] + 0.1, vdd)):
+            points.append(f"{begin + moment:.4f}n {level:.5g}")
+    return "vblb blb_src 0 pwl(0 0 " + " ".join(points) + ")"
+
+
+def column_deck():
+    return deck("Westor model bench, column block run", f'.include "{ROOT / "bench" / "model_column.spice"}"')
 
 
 def macro_deck(folder, sequence):
-    (folder / "westor_macro.spice").write_text(macro_netlist(row_columns=False))
+    (folder / "westor_macro.spice").write_text(macro_netlist())
     names = {"clk": "v(clk)", "vdd": "v(vdd_m)", "idd": "i(vidd)"}
     names |= {f"q{bit}": f"v(q{bit})" for bit in range(16)}
     names |= {f"{net}{bit}": f"v(xdut.{net}{bit})" for bit in range(16) for net in ("bl", "blb", "sn", "snb")}
@@ -175,9 +199,12 @@ def ngspice(folder, name, text, table=None):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     failures = [line for line in log.read_text(errors="replace").splitlines()
                 if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
     if done.returncode != 0 or failures:
@@ -193,11 +220,11 @@ def parameter_file(parameters):
     return "\n".join(lines) + "\n"
 
 
-def icarus(folder, parameters):
+def icarus(folder, parameters, model=MODEL / "westor.sv"):
     (folder / "model_parameters.svh").write_text(parameter_file(parameters))
     image = folder / "model_bench.vvp"
     compile_ = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image),
-                               str(MODEL / "westor.sv"), str(MODEL / "model_bench.sv")],
+                               str(model), str(MODEL / "model_bench.sv")],
                               capture_output=True, text=True)
     if compile_.returncode != 0:
         raise MeasureError(f"iverilog failed: {compile_.stderr.strip()[:300]}")
@@ -229,28 +256,73 @@ def parse_model(text):
 
 
 # ----------------------------------------------------------------------------
+# Quoted figures
+# ----------------------------------------------------------------------------
+
+def row_limit(path, name):
+    # The max of one [[spec]] row of a sign-off configuration
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path} can't be read: {error}") from None
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise MeasureError(f"{path} holds no single row {name} with a max")
+    return float(found[0]["max"])
+
+
+def quoted():
+    return {
+        "OFFSET_SIGMA": row_limit(LIMITS, "sa_offset_sigma") * 1e-3,
+        "T_SETUP": row_limit(CONFIGURATION, "setup_applied"),
+        "T_HOLD": row_limit(CONFIGURATION, "hold_applied"),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
 def main():
     folder, vdd = signoff_dir(), signoff_vdd()
+    lines = line_capacitance(environment("SIGNOFF_NETLIST"))
 
-    # block runs
-    timed = model_blocks.pulses(ngspice(folder, "model_slope", column_deck(), "model_column.txt"))
-    column, curve = model_blocks.column(ngspice(folder, "model_column", column_deck(timed)))
-    sequence = stimulus.model_periphery()
-    periphery = model_blocks.periphery(ngspice(folder, "model_periphery", periphery_deck(folder, sequence)),
-                                       vdd, sequence, curve)
-    parameters = {"VDD": vdd} | {name: value for name, value in periphery.items()
-                                 if not name.startswith("T_CLK_TAP")} | column
+    # column, then the tap chain, whose RD_N, ISO and SAE drive the decode
+    # and sense runs
+    column, curve = model_blocks.column(ngspice(folder, "model_column", column_deck()))
+    tap, cycles = model_blocks.tap(ngspice(folder, "model_tap", block("model_tap", "tap chain", lines)))
+
+    fast, safe = cycles["FAST"], cycles["SAFE"]
+    sources = pwl("vrd", "rd_n 0", np.concatenate((fast["time"], safe["time"] + model_blocks.PERIOD * NS)),
+                  np.concatenate((fast["rd_n"], safe["rd_n"])), [model_blocks.DECODE_FAST])
+    decode = model_blocks.decode(ngspice(folder, "model_decode", block("model_decode", "clock and decode",
+                                                                       lines, sources)), vdd, curve)
+
+    # The large split is the FAST split that the model will form, so that the
+    # latch is timed at the model's own operating point.
+    swing = column["I_CELL"] / column["C_BL"] * decode["T_PULSE_EFF_FAST"]
+    large = min(swing, column["SPLIT_CLIP"])
+    sources = [pwl(f"v{name}", f"{name} 0", fast["time"], fast[name], model_blocks.SENSE_READS)
+               for name in ("iso", "sae")]
+    sources.append(bitline_source(fast, (large, large, large / 2), vdd))
+    sense = model_blocks.sense(ngspice(folder, "model_sense", block("model_sense", "sense amplifier",
+                                                                    lines, *sources)))
+
+    power = model_blocks.power(ngspice(folder, "model_power", block("model_power", "power-down", lines)),
+                               vdd, model_blocks.POWER_RELEASE)
+
+    blocks = column | tap | decode | sense | power
+    try:
+        parameters = {"VDD": vdd} | quoted() | {name: blocks[name] for name in PARAMETERS}
+    except KeyError as error:
+        raise MeasureError(f"no block run gave the parameter {error}") from None
 
     # model, then transistors
     model = icarus(folder, parameters)
     sequence = stimulus.model_read()
     macro = model_blocks.macro(ngspice(folder, "model_read", macro_deck(folder, sequence)), vdd, sequence)
 
-    figures = {f"param_{name.lower()}": value for name, value in {**periphery, **column}.items()}
-    figures |= {"column_pulse_a_ns": timed[0], "column_pulse_b_ns": timed[1]}
+    figures = {f"param_{name.lower()}": value for name, value in blocks.items()}
     figures |= {
         "model_access_ns": model["access_ns"],
         "model_split_mv": model["split_mv"],
@@ -262,8 +334,12 @@ def main():
         "transistor_split_mv": macro["split_mv"],
         "transistor_read_energy_pj": macro["energy_pj"],
         "access_error_pct": 100 * abs(model["access_ns"] - macro["access_ns"]) / macro["access_ns"],
-        "read_energy_error_pct": 100 * abs(model["read_energy_pj"] - macro["energy_pj"]) / macro["energy_pj"],
+        "access_error_signed_pct": 100 * (model["access_ns"] - macro["access_ns"]) / macro["access_ns"],
+        "split_error_signed_mv": model["split_mv"] - macro["split_mv"],
+        "read_energy_error_signed_pct": 100 * (model["read_energy_pj"] - macro["energy_pj"]) / macro["energy_pj"],
     }
+    figures |= {f"cpu_s_{name}": seconds for name, seconds in CPU.items()}
+    figures["cpu_minutes"] = sum(CPU.values()) / 60
     return figures
 
 
