@@ -2,10 +2,12 @@
 * model_column.spice - column block run for the real-number model
 * ============================================================================
 * Included by model/run.py below the corner's header and the cell netlist.
-* Column A is written with a 0 and then a 1, and read with a held word line
-* while ISO stays open and SAE stays low, so its sense nodes show the split
-* at which the isolation gates stop passing. Its word line is driven
-* straight from a source with 50 ps edges.
+* Column A is written with a 0 and then a 1, and read twice while ISO stays
+* open and SAE stays low. A short word-line pulse leaves a bitline drop that
+* the sense nodes share once they have settled, which gives the capacitance
+* that a read discharges. A held word line then shows the split at which the
+* isolation gates stop passing. Its word line is driven straight from a
+* source with 50 ps edges.
 * Column B keeps both bitlines on sources, so the current of its cell 15 is
 * the read current at a full bitline. Its word line is ramped straight from
 * a source in the read, slowly enough for the current to follow the
@@ -17,6 +19,7 @@
 .param wl_delay  = 0.2n
 .param wl_edge   = 50p
 .param hold      = 2n
+.param pulse     = 60p
 .param ramp_b    = 1.2n
 .param high      = 3n
 .param low       = 2n
@@ -25,7 +28,8 @@
 * cycle starts
 .param t_w0  = 4n
 .param t_w1  = {t_w0 + high + low}
-.param t_rc  = {t_w1 + high + low}
+.param t_rp  = {t_w1 + high + low}
+.param t_rc  = {t_rp + high + low}
 .param t_end = {t_rc + high + low}
 .csparam t_end = {t_end}
 
@@ -46,6 +50,7 @@ vcol   vddp_r  vddp    0
 vpch_src  pch_src  0  pwl(0 0
 + {t_w0} 0  {t_w0+edge} {vdd}  {t_w0+high} {vdd}  {t_w0+high+edge} 0
 + {t_w1} 0  {t_w1+edge} {vdd}  {t_w1+high} {vdd}  {t_w1+high+edge} 0
++ {t_rp} 0  {t_rp+edge} {vdd}  {t_rp+high+2*step} {vdd}  {t_rp+high+2*step+edge} 0
 + {t_rc} 0  {t_rc+edge} {vdd}  {t_rc+high+2*step} {vdd}  {t_rc+high+2*step+edge} 0)
 
 vwclk_src wclk_src 0  pwl(0 0
@@ -59,6 +64,7 @@ vdb_src   db_src   0  pwl(0 {vdd}  {t_w1-low/2} {vdd}  {t_w1-low/2+edge} 0)
 vwl_a     wl15     0  pwl(0 0
 + {t_w0+wl_delay} 0  {t_w0+wl_delay+wl_edge} {vdd}  {t_w0+high+wl_delay} {vdd}  {t_w0+high+wl_delay+wl_edge} 0
 + {t_w1+wl_delay} 0  {t_w1+wl_delay+wl_edge} {vdd}  {t_w1+high+wl_delay} {vdd}  {t_w1+high+wl_delay+wl_edge} 0
++ {t_rp+wl_delay} 0  {t_rp+wl_delay+wl_edge} {vdd}  {t_rp+wl_delay+wl_edge+pulse} {vdd}  {t_rp+wl_delay+2*wl_edge+pulse} 0
 + {t_rc+wl_delay} 0  {t_rc+wl_delay+wl_edge} {vdd}  {t_rc+wl_delay+hold} {vdd}  {t_rc+wl_delay+hold+wl_edge} 0)
 
 * ISO stays open and SAE low through the read

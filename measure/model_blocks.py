@@ -15,8 +15,9 @@ from measure.wavefile import MeasureError
 RAMP = 2.0
 
 COLUMN_WRITE = 9.0
-COLUMN_READ = 14.0
-COLUMN_END = 19.0
+COLUMN_PULSE = 14.0
+COLUMN_READ = 19.0
+COLUMN_END = 24.0
 COLUMN_HIGH = 3.0
 
 TAP_FAST = 3.0
@@ -41,9 +42,11 @@ RAMP_TO = 1.4
 CURRENT_FROM = 1.5
 CURRENT_TO = 2.1
 
-# Bitline levels below the precharge between which the slope is taken
-SLOPE_FROM = 0.05
-SLOPE_TO = 0.15
+# After the pulsed read, the time from the word line's fall at which the
+# sense node must have joined its bitline, and how close it must be, in ns
+# and V
+SETTLE = 0.5
+JOINED = 0.01
 
 
 def _energy(time, voltage, current, start, stop):
@@ -62,12 +65,12 @@ def _level(wave, moment):
 # ----------------------------------------------------------------------------
 
 def column(wave):
-    # Held read: cell current against the word line, bitline slope, and the
-    # ceiling of the sense-node split.
+    # Held read: cell current against the word line and the ceiling of the
+    # sense-node split. Pulsed read: the capacitance that the cell
+    # discharges, with the sense node on its bitline.
     time = wave.time
     vddp = _level(wave, COLUMN_READ)
     start, stop = COLUMN_READ * NS, (COLUMN_READ + COLUMN_HIGH) * NS
-    rise = first_crossing(time, wave["wl"], vddp / 2, RISING, start, stop, "wl")
     begin, end = start + CURRENT_FROM * NS, start + CURRENT_TO * NS
     if ((time >= begin) & (time <= end)).sum() < 2:
         raise MeasureError("too few points in the cell current window")
@@ -82,18 +85,28 @@ def column(wave):
     curve = (np.concatenate(([-1.0], level, [level[-1] + 1.0])),
              np.concatenate(([0.0], np.maximum(current, 0.0) / cell, [1.0])))
 
-    level = value_at(time, wave["blb"], rise)
-    upper = first_crossing(time, wave["blb"], level - SLOPE_FROM, FALLING, rise, stop, "blb")
-    lower = first_crossing(time, wave["blb"], level - SLOPE_TO, FALLING, upper, stop, "blb")
-    slope = (SLOPE_TO - SLOPE_FROM) / (lower - upper)
     clip = window_max(time, wave["sn"] - wave["snb"], start, stop)
     if not clip > 0:
         raise MeasureError(f"the sense nodes of the held read split the wrong way ({clip * 1e3:.1f} mV)")
 
-    write = _energy(time, wave["vddp"], wave["i_column"], COLUMN_WRITE, COLUMN_READ)
+    begin, end = COLUMN_PULSE * NS, (COLUMN_PULSE + COLUMN_HIGH) * NS
+    rise = first_crossing(time, wave["wl"], vddp / 2, RISING, begin, end, "wl")
+    fall = first_crossing(time, wave["wl"], vddp / 2, FALLING, rise, end, "wl")
+    settled = fall + SETTLE * NS
+    drop = value_at(time, wave["blb"], begin) - value_at(time, wave["blb"], settled)
+    apart = value_at(time, wave["snb"], settled) - value_at(time, wave["blb"], settled)
+    if not abs(apart) < JOINED:
+        raise MeasureError(f"the sense node is {apart * 1e3:.1f} mV off its bitline "
+                           f"{SETTLE:.1f} ns after the pulsed read")
+    if not 0 < drop < clip:
+        raise MeasureError(f"the pulsed read dropped the bitline by {drop * 1e3:.1f} mV, "
+                           f"outside 0 to the {clip * 1e3:.1f} mV ceiling")
+    charge = cell * effective_pulse(time, wave["wl"], curve, begin, end)
+
+    write = _energy(time, wave["vddp"], wave["i_column"], COLUMN_WRITE, COLUMN_PULSE)
     return {
         "I_CELL": cell * 1e6,
-        "C_BL": cell / slope * 1e15,
+        "C_BL": charge / drop * 1e15,
         "SPLIT_CLIP": clip,
         "E_COLUMN_WRITE": write * 1e12,
     }, curve
