@@ -19,7 +19,7 @@
 .param wl_delay  = 0.2n
 .param wl_edge   = 50p
 .param hold      = 2n
-.param pulse     = 60p
+.param pulse     = 30p
 .param ramp_b    = 1.2n
 .param high      = 3n
 .param low       = 2n

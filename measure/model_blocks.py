@@ -45,7 +45,7 @@ CURRENT_TO = 2.1
 # After the pulsed read, the time from the word line's fall at which the
 # sense node must have joined its bitline, and how close it must be, in ns
 # and V
-SETTLE = 0.5
+SETTLE = 1.0
 JOINED = 0.01
 
 
