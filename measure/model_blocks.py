@@ -6,10 +6,12 @@ import math
 
 import numpy as np
 
-from measure.crossing import (FALLING, NS, RISING, crossing_near, first_crossing, integral,
-                              value_at, window, window_max)
+from measure.crossing import (FALLING, NS, RISING, crossing_near, crossings_between, first_crossing,
+                              integral, value_at, window, window_max)
 from measure.read_access import access_time, splits
 from measure.wavefile import MeasureError
+
+BITS = 16
 
 # VDD ramp and cycle starts of the block decks, in ns at the sources
 RAMP = 2.0
@@ -264,7 +266,9 @@ def power(wave, vdd, release):
 # ----------------------------------------------------------------------------
 
 def macro(wave, vdd, sequence):
-    # The FAST read that raises every Q bit, on transistors.
+    # The FAST read that raises every Q bit, on transistors, with its stages
+    # at SAE and at the last falling sense node, and its bitline and
+    # sense-node splits apart.
     time = wave.time
     half = vdd / 2
     reads = sequence.reads
@@ -278,4 +282,22 @@ def macro(wave, vdd, sequence):
     access = access_time(wave, half, edge, stop, read.data)
     split = min(splits(wave, vdd, edge, stop, read.data))
     energy = integral(time, wave["vdd"] * wave["idd"], scheduled, scheduled + period)
-    return {"access_ns": access / NS, "split_mv": split * 1e3, "energy_pj": energy * 1e12}
+
+    sae = first_crossing(time, wave["sae"], half, RISING, edge, stop, "sae")
+    tail = crossings_between(time, wave["sae"], vdd / 4, RISING, edge, sae)[-1]
+    bitline = min(value_at(time, wave[f"bl{bit}"], sae) - value_at(time, wave[f"blb{bit}"], sae)
+                  for bit in range(BITS))
+    node = min(value_at(time, wave[f"sn{bit}"], tail) - value_at(time, wave[f"snb{bit}"], tail)
+               for bit in range(BITS))
+    fall = max(first_crossing(time, wave[f"snb{bit}"], vdd / 4, FALLING, sae, stop, f"snb{bit}")
+               for bit in range(BITS))
+    return {
+        "access_ns": access / NS,
+        "split_mv": split * 1e3,
+        "energy_pj": energy * 1e12,
+        "bitline_split_mv": bitline * 1e3,
+        "sense_split_mv": node * 1e3,
+        "clk_sae_ns": (sae - edge) / NS,
+        "sae_sense_ns": (fall - sae) / NS,
+        "sense_q_ns": (edge + access - fall) / NS,
+    }

@@ -19,6 +19,7 @@ module model_bench;
     logic [15:0] Q;
     int          errors = 0;
     real         edge_at, fast_access, safe_access, fast_split, safe_split;
+    real         fast_sae, fast_resolve;
     real         fast_energy, safe_energy, write_energy;
 
     westor dut (.*);
@@ -69,6 +70,8 @@ module model_bench;
         // FAST read of word 15
         fork clock(); read_time(fast_access, 16'hFFFF); next(0, 0, 15, 16'h0000); join
         fast_split  = dut.split_v;
+        fast_sae    = dut.clk_to_wl_ns + dut.pulse_ns + dut.wl_to_sae_ns;
+        fast_resolve = dut.resolve_ns;
         fast_energy = dut.read_energy_pj;
 
         // idle edge, MODE to SAFE, SAFE read of word 0
@@ -79,6 +82,8 @@ module model_bench;
 
         $display("access_ns = %.4f", fast_access);
         $display("split_mv = %.2f", fast_split * 1e3);
+        $display("sae_ns = %.4f", fast_sae);
+        $display("resolve_ns = %.4f", fast_resolve);
         $display("read_energy_pj = %.4f", fast_energy);
         $display("write_energy_pj = %.4f", write_energy);
         $display("safe_access_ns = %.4f", safe_access);

@@ -234,7 +234,7 @@ def icarus(folder, parameters, model=MODEL / "westor.sv"):
     return parse_model(done.stdout)
 
 
-MODEL_FIGURES = ("access_ns", "split_mv", "read_energy_pj", "write_energy_pj", "safe_access_ns",
+MODEL_FIGURES = ("access_ns", "split_mv", "sae_ns", "resolve_ns", "read_energy_pj", "write_energy_pj", "safe_access_ns",
                  "safe_split_mv", "safe_read_energy_pj", "errors")
 
 
@@ -333,6 +333,14 @@ def main():
         "transistor_access_ns": macro["access_ns"],
         "transistor_split_mv": macro["split_mv"],
         "transistor_read_energy_pj": macro["energy_pj"],
+        "transistor_bitline_split_mv": macro["bitline_split_mv"],
+        "transistor_sense_split_mv": macro["sense_split_mv"],
+        "model_clk_sae_ns": model["sae_ns"],
+        "transistor_clk_sae_ns": macro["clk_sae_ns"],
+        "model_sae_sense_ns": model["resolve_ns"],
+        "transistor_sae_sense_ns": macro["sae_sense_ns"],
+        "model_sense_q_ns": parameters["T_OUT"],
+        "transistor_sense_q_ns": macro["sense_q_ns"],
         "access_error_pct": 100 * abs(model["access_ns"] - macro["access_ns"]) / macro["access_ns"],
         "access_error_signed_pct": 100 * (model["access_ns"] - macro["access_ns"]) / macro["access_ns"],
         "split_error_signed_mv": model["split_mv"] - macro["split_mv"],

@@ -49,6 +49,8 @@ def test_known_read(tmp_path):
     figures = run.icarus(tmp_path, KNOWN)
     assert figures["access_ns"] == pytest.approx(KNOWN_ACCESS, abs=0.002)
     assert figures["split_mv"] == pytest.approx(600.0, abs=0.1)
+    assert figures["sae_ns"] == pytest.approx(0.2 + 0.1 + 0.25 + 0.45, abs=0.001)
+    assert figures["resolve_ns"] == pytest.approx(0.1 - 0.05 * math.log(2), abs=0.001)
     assert figures["read_energy_pj"] == pytest.approx(KNOWN_ENERGY, abs=0.001)
     assert figures["write_energy_pj"] == pytest.approx(KNOWN_WRITE, abs=0.001)
     assert figures["safe_access_ns"] == pytest.approx(KNOWN_SAFE, abs=0.002)
