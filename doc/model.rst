@@ -1,6 +1,6 @@
-===================
+=============
 Westor Model
-===================
+=============
 
 1 Design
 ========
@@ -12,92 +12,205 @@ split, and the output delay. The split is the bitline slope (cell current over
 bitline capacitance) times the effective word-line pulse, clipped at the
 largest split that the isolation gates pass. The effective pulse weights the
 word line at each moment by the cell current at that level, so a word line
-that never reaches VDDP counts for less than its width. A read whose split is
-under six offset sigmas returns X, as does any access that breaks a pin rule
-of the datasheet (section 6), and a write cut by such a rule before its word
-line rises leaves its word unknown. Read and write energies are sums of
-block energies.
+that never reaches VDDP counts for less than its width. Read and write
+energies are sums of block energies.
 
-2 Parameters
+A read whose split is under six offset sigmas returns X. Any access that
+breaks a pin rule of the datasheet (section 6) returns X as well, and a write
+cut by such a rule leaves every word that it may have addressed unknown. The
+rules are the following.
+
++-----------------------------+--------------------------------------------------+
+| Rule                        | Model response                                   |
++=============================+==================================================+
+| EN, WE or A changes less    | Q is X, and an access that may have been a write |
+| than the quoted setup       | leaves both the old and the new word unknown     |
+| before CLK rises            |                                                  |
++-----------------------------+--------------------------------------------------+
+| D changes less than the     | The written word is unknown                      |
+| setup before a write edge   |                                                  |
++-----------------------------+--------------------------------------------------+
+| An input changes less than  | As for setup, for the access of that edge        |
+| the quoted hold after CLK   |                                                  |
+| rises                       |                                                  |
++-----------------------------+--------------------------------------------------+
+| CLK goes to X (or rises     | Whatever that edge can take is unknown: Q in a   |
+| from X)                     | read, the addressed word in a write              |
++-----------------------------+--------------------------------------------------+
+| MODE or PD changes after an | Q is X                                           |
+| edge that took EN high      |                                                  |
++-----------------------------+--------------------------------------------------+
+| An enabled edge inside the  | Q is X, and a write leaves its word unknown      |
+| wake time or in power-down  |                                                  |
++-----------------------------+--------------------------------------------------+
+
+The model has no default parameter. Every parameter is set for one corner by
+model/run.py from the block runs of section 2, and a parameter that no run
+gave stops the model's elaboration with an error. The offset sigma is the
+specification's limit of sa_offset_sigma, and the setup and hold are the
+quoted ones of setup_applied and hold_applied.
+
+2 Block runs
 ============
 
-The model bench (`model` in signoff/westor.toml, model/run.py) makes its
-parameters at each corner from three block runs and checks the model against a
-fourth run on transistors. The runs are listed below.
+The model bench (``model`` in signoff/westor.toml, model/run.py) makes the
+parameters at each corner from five block runs. Each run holds one block
+alone, built from the cell netlists, with its next stage as its load, so a
+change of a leaf (the word-line driver or the tap chain, for example) reaches
+the parameters without a change of the bench. Line loads are the wire
+capacitance of the extracted column, summed line by line from its netlist.
+The macro read of section 3 is used only for the comparison and sets no
+parameter. The runs are listed below.
 
-+-------------------+---------------------------------------------+----------------------------------------+
-| Run               | Circuit                                     | Parameters                             |
-+===================+=============================================+========================================+
-| model_slope       | Extracted column, held word line            | Slope, used to choose the next pulses  |
-+-------------------+---------------------------------------------+----------------------------------------+
-| model_column      | Extracted column, two timed reads, a held   | I_CELL, C_BL, SPLIT_CLIP, TAU_RESOLVE, |
-|                   | read, and a second column on bitline        | cell current against word-line level,  |
-|                   | sources                                     | column and Q energies                  |
-+-------------------+---------------------------------------------+----------------------------------------+
-| model_periphery   | Macro periphery on one-cell columns that    | T_CLK_WL, pulses, T_WL_SAE, T_RESOLVE, |
-|                   | carry the extracted column's line           | T_OUT, T_WAKE, periphery energies      |
-|                   | capacitance                                 |                                        |
-+-------------------+---------------------------------------------+----------------------------------------+
-| model_read        | Whole macro with the extracted column, one  | Transistor access, split and energy    |
-|                   | write and one FAST read of 0xFFFF           |                                        |
-+-------------------+---------------------------------------------+----------------------------------------+
++--------------+--------------------------------------+-----------------------------------+--------------------------------+
+| Run          | Block and stimulus                   | Load                              | Parameters                     |
++==============+======================================+===================================+================================+
+| model_column | Extracted column, written with 0 and | Q with sky130_fd_sc_hd__inv_2 and | I_CELL, C_BL, SPLIT_CLIP,      |
+|              | 1, read with a word-line pulse 30 ps | 20 fF                             | E_COLUMN_WRITE, and the cell   |
+|              | at full level and with a held word   |                                   | current against word-line      |
+|              | line, ISO open and SAE low. A second |                                   | level                          |
+|              | extracted column with its bitlines   |                                   |                                |
+|              | on sources and its word line ramped  |                                   |                                |
+|              | over 1.2 ns                          |                                   |                                |
++--------------+--------------------------------------+-----------------------------------+--------------------------------+
+| model_tap    | sae_chain, a FAST and a SAFE read,   | The clock gate of a control block | T_RCLK_RD, T_TAP_FAST,         |
+|              | RCLK and MODE through                | on RD_N, and 16 sense amplifiers  | T_TAP_SAFE, T_RD_SAE_FAST,     |
+|              | sky130_fd_sc_hd__buf_2               | and output latches with the ISO   | T_RD_SAE_SAFE, E_TAP_FAST,     |
+|              |                                      | and SAE lines                     | E_TAP_SAFE                     |
++--------------+--------------------------------------+-----------------------------------+--------------------------------+
+| model_decode | Input latches, control, predecoders  | sae_chain on RCLK, a row of 16    | T_CLK_RCLK, T_RD_WL_RISE,      |
+|              | and the 16 NOR word-line drivers. A  | cells on its word line, 16        | T_RD_WL_FALL,                  |
+|              | write, a FAST and a SAFE read, CLK   | precharge and write-driver gates  | T_PULSE_EFF_FAST,              |
+|              | through sky130_fd_sc_hd__clkbuf_4,   | on PCH_N and WCLK, and the row    | T_PULSE_EFF_SAFE,              |
+|              | RD_N from the model_tap waveforms    | wires                             | E_DECODE_FAST, E_DECODE_SAFE,  |
+|              |                                      |                                   | E_DECODE_WRITE                 |
++--------------+--------------------------------------+-----------------------------------+--------------------------------+
+| model_sense  | sense_amp and output_latch, three    | Q with sky130_fd_sc_hd__inv_2 and | T_RESOLVE, SPLIT_REF,          |
+|              | reads of 1 (the model's FAST split   | 20 fF, and the SN, SNB and Q      | TAU_RESOLVE, T_OUT,            |
+|              | raising Q, the same with Q high, and | lines                             | E_SENSE_LATCH, E_Q             |
+|              | half the split), bitlines from       |                                   |                                |
+|              | sources, ISO and SAE from the        |                                   |                                |
+|              | model_tap waveforms                  |                                   |                                |
++--------------+--------------------------------------+-----------------------------------+--------------------------------+
+| model_power  | header and power_control, PD through | QRST on 16 output latches, the EN | T_WAKE                         |
+|              | sky130_fd_sc_hd__buf_2 released 10   | latch and its line                |                                |
+|              | ns after the VDD ramp                |                                   |                                |
++--------------+--------------------------------------+-----------------------------------+--------------------------------+
+| model_read   | Whole macro with the extracted       | The Q loads of the Westor         | Comparison only: access,       |
+|              | column in all 16 columns, one write  | Architecture, section 6           | split and read energy          |
+|              | and one FAST read of 0xFFFF          |                                   |                                |
++--------------+--------------------------------------+-----------------------------------+--------------------------------+
+
+C_BL is the charge that the cell passes in the pulsed read (I_CELL times the
+effective pulse of that word line) over the drop that the bitline keeps once
+its sense node has settled on it, 1 ns after the word line falls. It is
+therefore the bitline with its sense node, as a read discharges it. The first
+slope of a held read counts the bitline alone, because the sense node lags
+behind its isolation gate there (Model split above the macro's split).
+
+SPLIT_CLIP is the largest sense-node split of the held read, where the
+isolation gates stop passing, and the model clips its split there. The latch
+resolve time is taken where the falling sense node crosses a quarter of
+VDDP (Model bench blind at the fast corner). TAU_RESOLVE comes from the
+resolve times at the full and the halved split. The sense run's split is the
+model's own FAST split at that corner, so the latch is timed at the model's
+operating point.
 
 3 Agreement
 ===========
 
-The table gives the figures of `signoff sim signoff/westor.toml model` at
-the five corners, with the out folders build/model_check (tt and ff_hot)
-and build/model_check3 (ss_cold, sf_cold and fs_hot). The model figures
-come from the model, and the transistor figures from the macro with the
-extracted column in all 16 columns and the other leaf cells on the
-schematic. The largest access error is 5.8% at fs_hot, against the 15%
-limit.
+The table gives the figures of ``signoff sim signoff/westor.toml model
+--corner CORNER`` at each of the five corners, run one corner at a time on
+commit 7cb6208, with the out folders build/model_final_CORNER. The model
+figures come from the real-number model with the parameters of the block runs
+of that corner. The macro figures come from the macro with the extracted
+column in all 16 columns and the other leaf cells on the schematic. Both
+errors are signed, model minus macro, and the access error is given as a
+share of the macro's access.
 
-+---------+--------------+-------------+-------+------------+------------+------------+-------------+
-| Corner  | Model access | Transistors | Error | Model      | Transistor | Model read | Transistor  |
-|         | (ns)         | (ns)        | (%)   | split (mV) | split (mV) | (pJ)       | read (pJ)   |
-+=========+==============+=============+=======+============+============+============+=============+
-| tt      | 1.814        | 1.873       | 3.1   | 602        | 572        | 3.95       | 4.17        |
-+---------+--------------+-------------+-------+------------+------------+------------+-------------+
-| ss_cold | 2.913        | 2.986       | 2.4   | 475        | 373        | 3.14       | 3.21        |
-+---------+--------------+-------------+-------+------------+------------+------------+-------------+
-| ff_hot  | 1.362        | 1.417       | 3.9   | 785        | 677        | 5.33       | 5.87        |
-+---------+--------------+-------------+-------+------------+------------+------------+-------------+
-| sf_cold | 2.552        | 2.578       | 1.0   | 508        | 423        | 3.06       | 3.14        |
-+---------+--------------+-------------+-------+------------+------------+------------+-------------+
-| fs_hot  | 2.208        | 2.343       | 5.8   | 700        | 491        | 3.59       | 3.82        |
-+---------+--------------+-------------+-------+------------+------------+------------+-------------+
++---------+------------+------------+---------+------------+------------+---------+-----------+-----------+
+| Corner  | Model      | Macro      | Access  | Model      | Macro      | Split   | Model     | Macro     |
+|         | access     | access     | error   | split (mV) | split (mV) | error   | read (pJ) | read (pJ) |
+|         | (ns)       | (ns)       | (%)     |            |            | (mV)    |           |           |
++=========+============+============+=========+============+============+=========+===========+===========+
+| tt      | 1.802      | 1.877      | -3.98   | 707        | 581        | +126    | 4.05      | 4.17      |
++---------+------------+------------+---------+------------+------------+---------+-----------+-----------+
+| ss_cold | 2.873      | 2.977      | -3.48   | 449        | 384        | +64     | 3.10      | 3.20      |
++---------+------------+------------+---------+------------+------------+---------+-----------+-----------+
+| ff_hot  | 1.345      | 1.419      | -5.20   | 888        | 682        | +207    | 5.69      | 5.88      |
++---------+------------+------------+---------+------------+------------+---------+-----------+-----------+
+| sf_cold | 2.524      | 2.579      | -2.13   | 630        | 430        | +200    | 3.09      | 3.14      |
++---------+------------+------------+---------+------------+------------+---------+-----------+-----------+
+| fs_hot  | 2.190      | 2.347      | -6.69   | 507        | 500        | +7      | 3.60      | 3.83      |
++---------+------------+------------+---------+------------+------------+---------+-----------+-----------+
 
-The model's split is the sense-node split at SAE before clipping losses, and
-it runs 30 to 210 mV above the transistors' figure, which is the smaller of
-the bitline split at SAE and the sense-node split at the tail. The
-transistor read here follows a write and a reset of Q, in a 7 ns cycle, so its
-energy is not the read_energy row of the read_access bench. The resolve time
-is taken where the falling sense node crosses a quarter of VDDP. The first
-runs took it at half of VDDP, and at ff_hot the bench failed, because the
-common-mode dip had already taken the sense node of the one-cell column
-below half of VDD when SAE rose. Each corner takes about 2 to 3 CPU-minutes.
+The largest access error is -6.69% at fs_hot, against the 15% limit of
+model_agreement, and the model is faster than the macro at every corner. The
+table below splits the FAST read at SAE and at the falling sense node's
+quarter level. The model's stages are its parameters, and the macro's are
+taken from the waveforms of the same run.
+
++---------+---------------------+---------------------+---------------------+
+| Corner  | CLK to SAE (ns),    | SAE to sense node   | Sense node to Q     |
+|         | model / macro       | (ns), model / macro | (ns), model / macro |
++=========+=====================+=====================+=====================+
+| tt      | 1.328 / 1.344       | 0.125 / 0.133       | 0.348 / 0.399       |
++---------+---------------------+---------------------+---------------------+
+| ss_cold | 2.066 / 2.076       | 0.249 / 0.280       | 0.559 / 0.621       |
++---------+---------------------+---------------------+---------------------+
+| ff_hot  | 1.019 / 1.038       | 0.067 / 0.074       | 0.259 / 0.307       |
++---------+---------------------+---------------------+---------------------+
+| sf_cold | 1.859 / 1.870       | 0.159 / 0.155       | 0.507 / 0.554       |
++---------+---------------------+---------------------+---------------------+
+| fs_hot  | 1.564 / 1.600       | 0.203 / 0.234       | 0.422 / 0.513       |
++---------+---------------------+---------------------+---------------------+
+
+The clock, decode and tap chain runs give SAE within 10 to 36 ps of the
+macro, and most of the error lies in the output latch and Q buffer, which
+are 47 to 91 ps slower in the macro. The sense run holds the schematic
+output latch with the extracted line capacitance of SN, SNB and Q on a VDDP
+fed through 0.5 ohm, while the macro's column carries the extracted
+capacitance inside the latch and buffer, and its 16 Q buffers switch
+together on the header. Which of these accounts for the difference was not
+run.
+
+The model's split is the bitline split that the cell current forms, clipped
+at SPLIT_CLIP (at sf_cold the FAST split sits at that ceiling, 630 mV). The
+macro's figure is the smaller of the bitline split at SAE and the
+sense-node split as the tail turns on. The bitline splits of the macro are
+657, 408, 824, 608 and 532 mV at the five corners in the order of the
+table, so the model's bitline split is within -25 to +64 mV of the macro's,
+and the rest of the split error is the sense node lagging its bitline
+through the isolation gate, 24 to 178 mV, which the model does not take off.
+
+The macro's read follows a write and a reset of Q in a 7 ns cycle, so its
+energy is not the read_energy row of the read_access bench. The model bench
+took 10.6 CPU-minutes over the five corners (2.0 to 2.2 a corner, timed
+around each ``signoff sim``), of which the macro read takes 66 to 83 s and
+the decode run 35 to 40 s a corner.
 
 4 Limits of the model
 =====================
 
 The offset sigma is the specification's 15 mV limit, because the model bench
-runs no mismatch. Leakage between accesses is left out of the energies. The
-latch time constant is fitted from two reads of the column, and the resolve
-time itself comes from the periphery run, where the latch sees the macro's
-own SAE edge.
+runs no mismatch. Leakage between accesses is left out of the energies.
 
-The model's split runs 30 to 210 mV above the transistors' figure (section
-3), because the lag of the isolation gates is not taken off it. The X
+The model's split runs above the macro's by the figures of section 3,
+because the lag of the sense node behind its bitline is not taken off. The X
 threshold of six offset sigmas is therefore optimistic by the same amount,
-and a read that the model resolves can still be closer to the offset on
+and a read that the model resolves can be closer to the offset on
 transistors.
+
+The bitline term of the read energy counts C_BL, which holds the sense
+node, at the modelled split, while the sense run also counts the restore of
+the sense node that the latch has taken to VSS. The sense node's share of
+the split is therefore counted twice. With the 10.7 fF sense node of the
+Westor Architecture (section 5) that is about 16 x 10.7 fF x 1.8 V x 0.71 V,
+or 0.22 pJ, at tt.
 
 The wake time T_WAKE is taken at the first wake after power-on, which
 follows the datasheet's rule of 10 ns with PD high after VDD has reached its
-level. Before the rule, PD was released 1.2 ns after VDD, QRST glitched low
-at sf_cold (Reset glitch at the first wake), and the model took 0.78 ns in
-place of the 6.25 ns release at that corner.
+level.
 
 5 Planted circuit fault
 =======================
@@ -105,10 +218,14 @@ place of the 6.25 ns release at that corner.
 The fault sense_pair_minimum_length leaves the sense amplifier's
 cross-coupled NMOS pair at the PDK's minimum length (1.4/0.15 in place of
 1.4/0.3). The fault check applies it to a copy and expects sa_offset_sigma
-to fail. On a patched copy of the design, `signoff sim signoff/westor.toml
-sa_offset` gave an offset sigma of 25.6 mV at tt and 24.7 to 26.8 mV at the
-other four corners, against the 15 mV limit, on the schematic. The model
-bench at tt on the same copy gave a resolve time T_RESOLVE of 0.108 ns
-against 0.123 ns on the clean design, so the slip moves a parameter of the
-model as well. The model's FAST access moved by only 7 ps (1.807 against
-1.814 ns), because the resolve time is a small part of the read.
+to fail. On a patched copy of the design, ``signoff sim signoff/westor.toml
+sa_offset`` gave an offset sigma of 25.6 mV at tt and 24.7 to 26.8 mV at the
+other four corners, against the 15 mV limit, on the schematic.
+
+The model bench at tt on the same patch, applied to a copy of commit 7cb6208,
+gave a resolve time T_RESOLVE of 0.113 ns against 0.125 ns on the clean
+design, because the model takes it from the sense amplifier run, which holds
+the schematic sense_amp. The slip therefore moves a parameter of the model.
+The model's FAST access moved by 7 ps (1.795 against 1.802 ns), because the
+resolve time is a small part of the read, and the macro's access did not
+move, because the macro's sense amplifiers come from the drawn column.
