@@ -50,11 +50,11 @@ The following table holds the findings on the first plan.
 |     | drawing 2 to 8 mA                |             | wake delay ends. The clamps turn | q_max_pd1_v, q_max_pd2_v and the |
 |     |                                  |             | on after the header is off       | supply peaks at entry and wake   |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| R7  | The model's access time left out | Breaks a    | The model's tap delay is taken   | model at every corner: T_CLK_WL  |
-|     | 0.3 ns from the CLK pin          | row         | from the CLK pin                 | and the taps are taken from the  |
-|     |                                  |             |                                  | CLK pin in the periphery run,    |
-|     |                                  |             |                                  | and model_agreement is at most   |
-|     |                                  |             |                                  | 5.8% (Westor Model, section 3)   |
+| R7  | The model's access time left out | Breaks a    | The model's tap delay is taken   | model at every corner: CLK to    |
+|     | 0.3 ns from the CLK pin          | row         | from the CLK pin                 | SAE is built from the decode and |
+|     |                                  |             |                                  | tap block runs, and              |
+|     |                                  |             |                                  | model_agreement is at most 6.7%  |
+|     |                                  |             |                                  | (Westor Model, section 3)        |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 
 3 Findings of the second reading
@@ -152,13 +152,12 @@ stand are listed below.
 |     | devices                          |             |                                  |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | F10 | The model split omits the pass   | Breaks a    | Model split taken to ISO closing | model at every corner prints     |
-|     | gate lag                         | test        | less the lag from a block run    | both splits. The model's runs 30 |
-|     |                                  |             |                                  | to 210 mV above the              |
-|     |                                  |             |                                  | transistors', so the lag is not  |
-|     |                                  |             |                                  | fully taken off and the model's  |
-|     |                                  |             |                                  | X threshold is optimistic by     |
-|     |                                  |             |                                  | that much (Westor Model, section |
-|     |                                  |             |                                  | 4)                               |
+|     | gate lag                         | test        | less the lag from a block run    | both splits. The model's runs 7  |
+|     |                                  |             |                                  | to 207 mV above the macro's, so  |
+|     |                                  |             |                                  | the lag is not taken off and the |
+|     |                                  |             |                                  | model's X threshold is           |
+|     |                                  |             |                                  | optimistic by that much (Westor  |
+|     |                                  |             |                                  | Model, section 4)                |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 
 5 Findings on the second revision

@@ -121,7 +121,7 @@ operating point.
 
 The table gives the figures of ``signoff sim signoff/westor.toml model
 --corner CORNER`` at each of the five corners, run one corner at a time on
-commit 7cb6208, with the out folders build/model_final_CORNER. The model
+commit 4693aca, with the out folders build/model_final_CORNER. The model
 figures come from the real-number model with the parameters of the block runs
 of that corner. The macro figures come from the macro with the extracted
 column in all 16 columns and the other leaf cells on the schematic. Both
@@ -146,9 +146,10 @@ share of the macro's access.
 
 The largest access error is -6.69% at fs_hot, against the 15% limit of
 model_agreement, and the model is faster than the macro at every corner. The
-table below splits the FAST read at SAE and at the falling sense node's
-quarter level. The model's stages are its parameters, and the macro's are
-taken from the waveforms of the same run.
+table below splits the FAST read at SAE and at the last falling sense
+node's quarter level, from the bench's figures model_clk_sae_ns,
+model_sae_sense_ns and model_sense_q_ns and the macro's figures of the same
+names that begin with transistor.
 
 +---------+---------------------+---------------------+---------------------+
 | Corner  | CLK to SAE (ns),    | SAE to sense node   | Sense node to Q     |
@@ -177,17 +178,17 @@ run.
 The model's split is the bitline split that the cell current forms, clipped
 at SPLIT_CLIP (at sf_cold the FAST split sits at that ceiling, 630 mV). The
 macro's figure is the smaller of the bitline split at SAE and the
-sense-node split as the tail turns on. The bitline splits of the macro are
-657, 408, 824, 608 and 532 mV at the five corners in the order of the
-table, so the model's bitline split is within -25 to +64 mV of the macro's,
+sense-node split as the tail turns on. The bitline splits of the macro
+(transistor_bitline_split_mv) are 657, 408, 824, 608 and 532 mV at the five
+corners in the order of the table, so the model's bitline split is within -25 to +64 mV of the macro's,
 and the rest of the split error is the sense node lagging its bitline
 through the isolation gate, 24 to 178 mV, which the model does not take off.
 
 The macro's read follows a write and a reset of Q in a 7 ns cycle, so its
 energy is not the read_energy row of the read_access bench. The model bench
-took 10.6 CPU-minutes over the five corners (2.0 to 2.2 a corner, timed
-around each ``signoff sim``), of which the macro read takes 66 to 83 s and
-the decode run 35 to 40 s a corner.
+took 9.6 CPU-minutes over the five corners (1.8 to 2.1 a corner, timed
+around each ``signoff sim``), of which the macro read takes 61 to 78 s and
+the decode run 28 to 31 s a corner.
 
 4 Limits of the model
 =====================
