@@ -43,7 +43,8 @@ def simulate(top, sources, work):
     image = work / f"{top}.vvp"
     log = work / f"{top}.log"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(ROOT / s) for s in sources],
+        ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", top, "-o", str(image)]
+        + [str(ROOT / s) for s in sources],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         log.write_text(compile_run.stdout + compile_run.stderr)

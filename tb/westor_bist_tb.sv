@@ -71,6 +71,10 @@ module westor_bist_case #(
     .Q    (macro_q)
   );
 
+  // The model has no default parameter, so the bench takes those of the
+  // model bench at tt.
+`include "westor_bist_parameters.svh"
+
   // --------------------------------------------------------------------------
   // Forced faults
   // --------------------------------------------------------------------------
