@@ -134,7 +134,10 @@ The bist bench holds eight copies of the self-test and the macro model in
 one Icarus run. One is clean and each other has one fault, forced by the
 testbench on the model's storage or decoded row. A case is right when done
 rises, fail matches the case and fail_addr is the first faulty word. The
-clean copy's accesses are also compared with march C- one by one.
+clean copy's accesses are also compared with march C- one by one. The model
+has no default parameter, so the bench takes those of the model bench at tt
+from tb/westor_bist_parameters.svh, which ``make bist-parameters`` writes
+(Westor Model, section 2).
 
 The cases are listed below. All but held_start share one start pulse of one
 cycle.

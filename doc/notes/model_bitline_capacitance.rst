@@ -7,7 +7,7 @@ Model split above the macro's split
 
 With every parameter taken from block runs, the model bench (``signoff sim
 signoff/westor.toml model``, one corner at a time) on the model and design
-of commit 2d0d315 put the model's FAST split 169 to 253 mV above the macro's
+of commit 00e7ead put the model's FAST split 169 to 253 mV above the macro's
 at tt, ss_cold and ff_hot. At ss_cold the model formed 623 mV where the
 macro's bitline split at SAE was 408 mV and its sense-node split 384 mV.
 
