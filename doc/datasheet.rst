@@ -394,8 +394,9 @@ than 40 times what the cold ones draw. Each run took 2.2 to 2.7
 CPU-minutes.
 The read energy at tt misses the specification's 4 pJ. Westor Read Energy
 Attempts gives the three attempts on this structure, where the energy goes
-and why the row stays open. The 16 Q loads alone take about 1.7 pJ on a read
-that raises them.
+and why the row stays open. The 16 Q loads alone take 1.7 pJ on a read
+that raises them (16 times E_Q of the model's column run at tt, commit
+9fb6f31).
 
 
 10 Layout

@@ -34,8 +34,9 @@ energy of a read that raises every Q bit.
 
 The cell reads 133 uA at tt, about 1.8 times the plan's figure, so the
 falling bitline of every pair is empty before SAE fires, and every sense
-node that falls goes to 0 V. The 16 Q loads alone take about 1.7 pJ (their
-capacitance times VDD squared) on a read that raises them.
+node that falls goes to 0 V. The 16 Q loads alone take 1.7 pJ on a read
+that raises them (16 times the 0.107 pJ of one Q load, E_Q of the model's
+column run at tt on commit 9fb6f31).
 
 3 Attempts
 ==========
@@ -131,7 +132,7 @@ that also holds the cold corners, and is listed on signoff/pending. The same
 design gives 4.49 pJ since the read testbench takes trtol=1 and 100 ps steps
 (CI run of Westor Datasheet, section 11). Three
 attempts on this structure have been made. The floor of the raising read is
-set by the 16 Q loads (about 1.6 pJ), the 16 sense nodes that fall to 0 V and
+set by the 16 Q loads (1.7 pJ), the 16 sense nodes that fall to 0 V and
 are restored (about 9 fF each with the slice's wire, 0.47 pJ), and the
 address toggle through four input latches and the static predecoder (about
 0.35 pJ). The tap is a chain of gates, so its pulse stretches at the slow
