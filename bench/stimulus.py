@@ -230,6 +230,12 @@ def read_access():
     build.write(WORDS - 1, 0xFFFF)
     for address in (WORDS - 1, 0, WORDS - 1, 0):
         build.read(address)
+
+    # SAFE reads of both words, for the sense-node split of the SAFE tap
+    build.idle(1)
+    build.switch(mode=SAFE)
+    for address in (WORDS - 1, 0):
+        build.read(address)
     return build.finish(after=PERIOD, mode_level="{mode*vdd}")
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# read_access.py - access time, split, dip and energy of reads
+# read_access.py - access, split, dip, word line and energy of reads
 # ============================================================================
 
 import sys
@@ -14,7 +14,7 @@ import numpy as np
 from bench import stimulus
 from measure.crossing import (FALLING, NS, RISING, crossing_near, crossings_between,
                               first_crossing, integral, run, signoff_dir, signoff_vdd, value_at,
-                              window_min, word_at)
+                              window, window_min, word_at)
 from measure.wavefile import MeasureError, read
 
 BITS = 16
@@ -35,19 +35,30 @@ def access_time(wave, half, edge, stop, expected):
     return max(settled) - edge
 
 
-def splits(wave, vdd, edge, stop, expected):
+def node_splits(wave, vdd, edge, stop, expected):
+    # Sense-node split at 25% of SAE, signed so that the stored bit is positive
     time = wave.time
     sense = first_crossing(time, wave["sae"], vdd / 2, RISING, edge, stop, "sae")
     early = crossings_between(time, wave["sae"], vdd / 4, RISING, edge, sense)
     if len(early) == 0:
         raise MeasureError(f"sae does not rise through 25% after the read edge at {edge / NS:.3f} ns")
-    tail = early[-1]
     values = []
     for bit in range(BITS):
         sign = 1 if expected >> bit & 1 else -1
+        values.append(sign * (value_at(time, wave[f"sn{bit}"], early[-1])
+                              - value_at(time, wave[f"snb{bit}"], early[-1])))
+    return values
+
+
+def splits(wave, vdd, edge, stop, expected):
+    # The lesser of the bitline split at 50% of SAE and the sense-node split
+    time = wave.time
+    sense = first_crossing(time, wave["sae"], vdd / 2, RISING, edge, stop, "sae")
+    values = []
+    for bit, node in enumerate(node_splits(wave, vdd, edge, stop, expected)):
+        sign = 1 if expected >> bit & 1 else -1
         bitline = value_at(time, wave[f"bl{bit}"], sense) - value_at(time, wave[f"blb{bit}"], sense)
-        node = value_at(time, wave[f"sn{bit}"], tail) - value_at(time, wave[f"snb{bit}"], tail)
-        values.append(min(sign * bitline, sign * node))
+        values.append(min(sign * bitline, node))
     return values
 
 
@@ -72,24 +83,44 @@ def wrong_bits(wave, vdd, sequence):
     return wrong
 
 
+def word_line_peak(wave, edge, stop, address):
+    # Peak of the selected word line as a fraction of VDDP at that moment
+    times, points = window(wave.time, wave[f"wl{address}"], edge, stop)
+    top = int(np.argmax(points))
+    supply = value_at(wave.time, wave["vddp"], times[top])
+    if supply <= 0:
+        raise MeasureError(f"vddp is {supply:.3f} V at the read edge at {edge / NS:.3f} ns")
+    return float(points[top] / supply)
+
+
 def measure(wave, vdd, sequence):
     half = vdd / 2
-    access, split, dip, energy = [], [], [], []
+    access, split, node, dip, energy, peak, safe = [], [], [], [], [], [], []
     power = wave["vdd"] * wave["idd"]
     for cycle in sequence.reads:
         scheduled = cycle.edge * NS
         edge = crossing_near(wave.time, wave["clk"], half, RISING, scheduled, "clk")
         stop = min(scheduled + CYCLE, sequence.stop * NS)
+        if cycle.mode == stimulus.SAFE:
+            safe += node_splits(wave, vdd, edge, stop, cycle.data)
+            continue
         access.append(access_time(wave, half, edge, stop, cycle.data))
         split += splits(wave, vdd, edge, stop, cycle.data)
+        node += node_splits(wave, vdd, edge, stop, cycle.data)
         dip += dips(wave, vdd, edge, stop, cycle.data)
+        peak.append(word_line_peak(wave, edge, stop, cycle.address))
 
         # The window starts at the scheduled edge, not the pin crossing,
         # because the record ends exactly one period after the last edge.
         energy.append(integral(wave.time, power, scheduled, scheduled + CYCLE))
+    if not access or not safe:
+        raise MeasureError("the sequence needs FAST and SAFE reads")
 
     return {"access_ns": max(access) / NS,
             "split_mv": min(split) * 1e3,
+            "node_split_fast_mv": min(node) * 1e3,
+            "node_split_safe_mv": min(safe) * 1e3,
+            "wl_peak_fast": min(peak),
             "bl_dip_mv": max(dip) * 1e3,
             "energy_pj": max(energy) * 1e12,
             "energy_mean_pj": float(np.mean(energy)) * 1e12}

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_read_access.py - access time, split, dip and energy of reads
+# test_read_access.py - access, split, dip, word line and energy of reads
 # ============================================================================
 
 import numpy as np
@@ -13,7 +13,8 @@ VDD = 1.8
 SUPPLY_PIN = 1.75    # the macro's own supply, below the nominal
 NS = 1e-9
 PIN_DELAY = 0.2      # ns from source to macro pin
-READS = 4
+READS = 6            # four FAST reads, then two SAFE reads
+FAST_READS = 4
 
 
 def trapezoid(time, points):
@@ -21,17 +22,19 @@ def trapezoid(time, points):
     return np.interp(time, times, levels)
 
 
-def macro(access=None, bitline=None, node=None, dip=None, current=None, stuck=None):
+def macro(access=None, bitline=None, node=None, dip=None, current=None, stuck=None, peak=None):
     # Reads with per-read, per-column figures. Each table is READS x 16, or a
-    # list of READS values for current.
+    # list of READS values for current and for the word-line peak (a
+    # fraction of VDDP).
     sequence = stimulus.read_access()
     access = np.full((READS, 16), 1.0) if access is None else access
     bitline = np.full((READS, 16), 0.15) if bitline is None else bitline
     node = np.full((READS, 16), 0.20) if node is None else node
     dip = np.full((READS, 16), 0.03) if dip is None else dip
     current = [1e-3] * READS if current is None else current
+    peak = [0.99] * READS if peak is None else peak
 
-    time = np.arange(0, 80.0 + 1e-9, 0.01)
+    time = np.arange(0, sequence.stop + 1e-9, 0.01)
     clk = np.zeros_like(time)
     for cycle in sequence.cycles:
         edge = cycle.edge + PIN_DELAY
@@ -50,8 +53,12 @@ def macro(access=None, bitline=None, node=None, dip=None, current=None, stuck=No
     q = np.zeros((16, len(time)))
     lines = {name: np.full((16, len(time)), VDD) for name in ("bl", "blb", "sn", "snb")}
     sae, iso, pch_n = (np.zeros_like(time) for _ in range(3))
+    wl = {address: np.zeros_like(time) for address in (0, 15)}
+    vddp = np.full_like(time, SUPPLY_PIN)
     for index, cycle in enumerate(sequence.reads):
         edge = cycle.edge + PIN_DELAY + 0.05
+        wl[cycle.address] += trapezoid(time, [(0, 0), (edge + 0.3, 0), (edge + 0.6, peak[index] * SUPPLY_PIN),
+                                               (edge + 0.7, peak[index] * SUPPLY_PIN), (edge + 0.9, 0)])
         sae += trapezoid(time, [(0, 0), (edge + 1.5, 0), (edge + 2.5, VDD), (edge + 7, VDD), (edge + 7.1, 0)])
         iso += trapezoid(time, [(0, 0), (edge + 2.0, 0), (edge + 2.1, VDD), (edge + 7, VDD), (edge + 7.1, 0)])
         pch_n += trapezoid(time, [(0, 0), (edge + 0.4, 0), (edge + 0.5, VDD), (edge + 6.0, VDD), (edge + 6.1, 0)])
@@ -84,7 +91,7 @@ def macro(access=None, bitline=None, node=None, dip=None, current=None, stuck=No
     for name, values in lines.items():
         columns.update({f"{name}{bit}": values[bit] for bit in range(16)})
     columns.update({f"q{bit}": q[bit] for bit in range(16)})
-    columns.update({"sae": sae, "iso": iso, "pch_n": pch_n})
+    columns.update({"sae": sae, "iso": iso, "pch_n": pch_n, "wl0": wl[0], "wl15": wl[15], "vddp": vddp})
     return Waveform(columns)
 
 
@@ -135,11 +142,13 @@ def test_dip_is_the_largest(dip):
     assert measure(macro(dip=dip))["bl_dip_mv"] == pytest.approx(70, abs=0.5)
 
 
-@pytest.mark.parametrize("current", [[0.5e-3, 1.0e-3, 0.8e-3, 0.6e-3], [1.0e-3, 0.5e-3, 0.6e-3, 0.8e-3]])
+@pytest.mark.parametrize("current", [[0.5e-3, 1.0e-3, 0.8e-3, 0.6e-3, 2e-3, 2e-3],
+                                     [1.0e-3, 0.5e-3, 0.6e-3, 0.8e-3, 0.1e-3, 0.1e-3]])
 def test_energy_per_read(current):
+    # Only the FAST reads count, so the SAFE reads' currents are set apart
     figures = measure(macro(current=current))
     base = SUPPLY_PIN * 50e-6 * 10 * NS
-    energies = [(SUPPLY_PIN * amps * 2.0 * NS + base) * 1e12 for amps in current]
+    energies = [(SUPPLY_PIN * amps * 2.0 * NS + base) * 1e12 for amps in current[:FAST_READS]]
     assert figures["energy_pj"] == pytest.approx(max(energies), rel=1e-3)
     assert figures["energy_mean_pj"] == pytest.approx(np.mean(energies), rel=1e-3)
 
@@ -165,3 +174,56 @@ def test_read_words_are_checked():
     late = np.full((READS, 16), 1.0)
     late[2, :] = 9.8
     assert read_access.wrong_bits(macro(access=late), VDD, sequence) == 16
+
+
+# ----------------------------------------------------------------------------
+# FAST and SAFE reads apart, and the word-line peak
+# ----------------------------------------------------------------------------
+
+def test_sequence_ends_with_two_safe_reads():
+    modes = [cycle.mode for cycle in stimulus.read_access().reads]
+    assert modes == [stimulus.FAST] * FAST_READS + [stimulus.SAFE] * (READS - FAST_READS)
+
+
+@pytest.mark.parametrize("read, value", [(0, 0.91), (3, 0.80), (2, 0.97)])
+def test_word_line_peak_is_the_lowest_fast_peak(read, value):
+    peak = [0.99] * READS
+    peak[read] = value
+    assert measure(macro(peak=peak))["wl_peak_fast"] == pytest.approx(value, abs=1e-3)
+
+
+def test_word_line_peak_leaves_out_safe_reads():
+    peak = [0.99] * FAST_READS + [0.5, 0.6]
+    assert measure(macro(peak=peak))["wl_peak_fast"] == pytest.approx(0.99, abs=1e-3)
+
+
+def test_safe_reads_leave_the_fast_figures_alone():
+    access = np.full((READS, 16), 1.0)
+    access[FAST_READS:, :] = 3.0
+    node = np.full((READS, 16), 0.20)
+    node[FAST_READS + 1, 6] = 0.05
+    figures = measure(macro(access=access, node=node))
+    assert figures["access_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["split_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["node_split_fast_mv"] == pytest.approx(200, abs=0.5)
+    assert figures["node_split_safe_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_safe_split_is_the_smallest_signed():
+    node = np.full((READS, 16), 0.40)
+    node[FAST_READS, 11] = -0.02
+    assert measure(macro(node=node))["node_split_safe_mv"] == pytest.approx(-20, abs=0.5)
+
+
+def test_missing_word_line_fails():
+    wave = macro()
+    del wave.columns["wl15"]
+    with pytest.raises(MeasureError, match="no column wl15"):
+        measure(wave)
+
+
+def test_missing_periphery_supply_fails():
+    wave = macro()
+    wave.columns["vddp"] = np.zeros_like(wave.time)
+    with pytest.raises(MeasureError, match="vddp is 0.000 V"):
+        measure(wave)

@@ -47,7 +47,7 @@ def test_every_pwl_time_list_increases(name):
 
 
 @pytest.mark.parametrize("name, mode", [("checkerboard", {"0", "{vdd}"}),
-                                        ("read_access", {"{mode*vdd}"}),
+                                        ("read_access", {"{mode*vdd}", "0"}),
                                         ("pd_current", {"0", "{vdd}"})])
 def test_levels_are_parameters(name, mode):
     sources = pwl((BENCH / f"{name}_stimulus.spice").read_text())
@@ -159,9 +159,11 @@ def test_read_access_sequence():
     assert [(cycle.edge, cycle.operation, cycle.address, cycle.data) for cycle in sequence.cycles] == [
         (10, "idle", 0, 0), (20, "write", 0, 0x0000), (30, "write", 15, 0xFFFF),
         (40, "read", 15, 0xFFFF), (50, "read", 0, 0x0000),
-        (60, "read", 15, 0xFFFF), (70, "read", 0, 0x0000)]
+        (60, "read", 15, 0xFFFF), (70, "read", 0, 0x0000), (80, "idle", 0, 0),
+        (90, "read", 15, 0xFFFF), (100, "read", 0, 0x0000)]
+    assert [cycle.mode for cycle in sequence.reads] == [stimulus.FAST] * 4 + [stimulus.SAFE] * 2
     assert sequence.power_up_release == stimulus.POWER_ON
-    assert sequence.stop == 80.0
+    assert sequence.stop == 110.0
 
 
 # ----------------------------------------------------------------------------
@@ -198,7 +200,8 @@ wrdata {tmp_path / "pins.txt"} {vectors}
         if not cycle.access:
             continue
         assert pin("we_src", taken) == (cycle.operation == "write"), cycle
-        assert pin("mode_src", taken) == (cycle.mode if mode is None else mode), cycle
+        # The deck's mode parameter sets the FAST reads' pin; SAFE reads stay SAFE.
+        assert pin("mode_src", taken) == (cycle.mode if mode is None else mode * cycle.mode), cycle
         assert not pin("pd_src", taken), cycle
         assert sum(pin(f"a_src{bit}", taken) << bit for bit in range(4)) == cycle.address, cycle
         if cycle.operation == "write":
