@@ -102,8 +102,8 @@ yield-rule: netlists layout $(PYTHON)
 
 .PHONY: wl-pulse-mismatch
 
-# 30 samples at ss_cold and at sf_cold, on the macro reduced to one whole
-# column and 15 one-cell columns, three runs at once.
+# 30 samples at each of ss_cold, sf_cold and fs_cold, on the macro reduced
+# to one whole column and 15 one-cell columns, three runs at once.
 wl-pulse-mismatch: netlists layout $(PYTHON)
 	signoff sim bench/wl_pulse_mismatch.toml wl_pulse -j 3 --out build/wl_pulse_mismatch
 

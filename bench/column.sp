@@ -189,14 +189,14 @@ vqrst_src qrst_src 0  pwl(0 {vdd}  {qrst_end} {vdd}  {qrst_end+edge} 0)
 * them against the leaf netlists.
 
 .subckt row_driver pa_n pb_n wl vddp vdd vss
-xmpb p0 pb_n vddp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-xmpa wl pa_n p0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-xmna wl pa_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
-xmnb wl pb_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xmpb p0 pb_n vddp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20
++ ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+xmpa wl pa_n p0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20
++ ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+xmna wl pa_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xmnb wl pb_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 .ends row_driver
 
 .subckt row_cell bl blb wl vdd vss

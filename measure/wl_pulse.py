@@ -24,6 +24,16 @@ def pulse(time, values, half, start, stop):
     return peak, float(fall[0] - rise[0])
 
 
+def height(time, values, supply, start, stop):
+    # Peak as a fraction of VDDP at the moment of the peak
+    times, points = window(time, values, start, stop)
+    top = int(np.argmax(points))
+    level = float(np.interp(times[top], time, supply))
+    if level <= 0:
+        raise MeasureError(f"vddp is {level:.3f} V at the word-line peak after {start / NS:.3f} ns")
+    return float(points[top] / level)
+
+
 def splits(wave, vdd, start, stop, bit):
     # Sense-node split at 25% of SAE and bitline split as ISO closes, signed
     # so that the direction of the stored bit is positive.
@@ -42,12 +52,13 @@ def splits(wave, vdd, start, stop, bit):
 def measure(wave, vdd, sequence):
     half = vdd / 2
     period = (sequence.cycles[1].edge - sequence.cycles[0].edge) * NS
-    peaks, widths, nodes, bitlines, wrong = [], [], [], [], 0
+    peaks, widths, nodes, bitlines, heights, wrong = [], [], [], [], [], 0
     for cycle in sequence.reads:
         scheduled = cycle.edge * NS
         edge = crossing_near(wave.time, wave["clk"], half, RISING, scheduled, "clk")
         stop = min(scheduled + period, sequence.stop * NS)
         peak, width = pulse(wave.time, wave["wl15"], half, edge, stop)
+        heights.append(height(wave.time, wave["wl15"], wave["vddp"], edge, stop))
         node, bitline = splits(wave, vdd, edge, stop, cycle.data & 1)
         peaks.append(peak)
         widths.append(width)
@@ -60,6 +71,7 @@ def measure(wave, vdd, sequence):
     figures = {"read_errors": wrong,
                "wl_peak_v": min(peaks),
                "wl_width_ps": min(widths) / 1e-12,
+               "wl_peak_frac": min(heights),
                "split_mv": min(nodes) * 1e3,
                "bitline_split_mv": min(bitlines) * 1e3}
     for index, (peak, width, node) in enumerate(zip(peaks, widths, nodes), start=1):

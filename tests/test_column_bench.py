@@ -41,8 +41,9 @@ def test_bench_copy_matches_leaf(leaf, copy):
     netlist = (ROOT / "build" / "xschem" / f"{leaf}.spice").read_text()
     # the NOR of wordline_driver sits in its nor2 gate
     if leaf == "wordline_driver":
-        assert re.search(r"^XW PA_N PB_N WL VDDP VDD VSS nor2 wn=0.84 wp=3$", netlist, re.M)
-        netlist = netlist.replace("W=wn", "W=0.84").replace("W=wp", "W=3")
+        sizes = re.search(r"^XW PA_N PB_N WL VDDP VDD VSS nor2 wn=(\S+) wp=(\S+)$", netlist, re.M)
+        assert sizes
+        netlist = netlist.replace("W=wn", f"W={sizes[1]}").replace("W=wp", f"W={sizes[2]}")
         assert devices(bench, copy) == devices(netlist, "nor2")
     else:
         assert devices(bench, copy) == devices(netlist)

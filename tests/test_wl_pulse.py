@@ -30,7 +30,8 @@ def reads(peaks=(1.2, 1.2), widths=(0.3, 0.3), nodes=(0.2, 0.2), bitlines=(0.25,
     sequence = stimulus.wl_pulse()
     time = np.arange(0, sequence.stop + 1e-9, 0.005)
     columns = {"time": time * NS, "clk": np.zeros_like(time), "wl15": np.zeros_like(time),
-               "sae": np.zeros_like(time), "iso": np.zeros_like(time), "q0": np.zeros_like(time)}
+               "sae": np.zeros_like(time), "iso": np.zeros_like(time), "q0": np.zeros_like(time),
+               "vddp": np.full_like(time, VDD)}
     for name in ("bl0", "blb0", "sn0", "snb0"):
         columns[name] = np.full_like(time, VDD)
     for cycle in sequence.cycles:
@@ -139,3 +140,17 @@ def test_reduced_macro_keeps_one_whole_column():
 def test_reduced_macro_needs_an_extraction():
     with pytest.raises(MeasureError):
         bench.reduced_macro(CASES / "column_missing.spice")
+
+
+@pytest.mark.parametrize("peaks", [(1.6, 1.5), (1.45, 1.62)])
+def test_peak_as_a_fraction_of_vddp(peaks):
+    wave, sequence = reads(peaks=peaks)
+    figures = wl_pulse.measure(wave, VDD, sequence)
+    assert figures["wl_peak_frac"] == pytest.approx(min(peaks) / VDD, abs=1e-3)
+
+
+def test_missing_periphery_supply_fails():
+    wave, sequence = reads()
+    wave.columns["vddp"] = np.zeros_like(wave.time)
+    with pytest.raises(MeasureError, match="vddp is 0.000 V"):
+        wl_pulse.measure(wave, VDD, sequence)

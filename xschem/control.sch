@@ -94,7 +94,7 @@ T {drives 16 write drivers} 560 270 0 0 0.15 0.15 {}
 N 440 200 560 200 {lab=wclk_n}
 C {lab_pin.sym} 640 200 0 1 {name=l29 sig_type=std_logic lab=WCLK}
 N 640 200 800 200 {lab=WCLK}
-C {nand2.sym} 400 400 0 0 {name=XA wn=2 wp=2}
+C {nand2.sym} 400 400 0 0 {name=XA wn=10 wp=12}
 N 400 360 400 340 {lab=VDDP}
 C {lab_pin.sym} 400 340 3 0 {name=l30 sig_type=std_logic lab=VDDP}
 N 420 360 420 340 {lab=VDD}
@@ -105,7 +105,7 @@ N 360 390 340 390 {lab=RD_N}
 C {lab_pin.sym} 340 390 0 0 {name=l33 sig_type=std_logic lab=RD_N}
 N 360 410 340 410 {lab=wclk_n}
 C {lab_pin.sym} 340 410 0 0 {name=l34 sig_type=std_logic lab=wclk_n}
-T {drives the gated predecoder} 360 470 0 0 0.15 0.15 {}
+T {sharp edges into the four 8/10 um gated predecoder gates} 360 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 400 0 1 {name=l35 sig_type=std_logic lab=ACLK}
 N 440 400 800 400 {lab=ACLK}
 C {nand2.sym} 0 600 0 0 {name=XP1 wn=0.84 wp=0.84}

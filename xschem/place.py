@@ -556,7 +556,7 @@ def decoder(sheet, kind, inputs, wn, wp, reason):
        ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")])
 def predecoder(sheet):
     decoder(sheet, "nand3", [["G", "A1B", "A0B"], ["G", "A1B", "A0"], ["G", "A1", "A0B"], ["G", "A1", "A0"]],
-            2.0, 1.5, "gated by ACLK, shapes the word-line pulse")
+            8.0, 10.0, "gated by ACLK; sharp PA_N edges into four 20 um NOR pull-ups")
 
 
 @leaf("predecoder_static", "static 2-to-4 predecoder",
@@ -571,8 +571,9 @@ def predecoder_static(sheet):
 @leaf("wordline_driver", "word-line NOR",
       [("PA_N", "in"), ("PB_N", "in"), ("WL", "out"), ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")])
 def wordline_driver(sheet):
-    pins = gate(sheet, "nor2", "W", 200, 0, ["PA_N", "PB_N"], "WL", 0.84, 3.0,
-                "for a WL rise of 0.3 ns into 16 cells at ss_cold", labels=[])
+    pins = gate(sheet, "nor2", "W", 200, 0, ["PA_N", "PB_N"], "WL", 4.0, 20.0,
+                "series 20 um pull-up: 10-90% rise under a third of the FAST window at sf_cold; "
+                "4 um pull-down ends the pulse sharply", labels=[])
     sheet.wire("PA_N", (0, pins["A"][1]), pins["A"])
     sheet.pin("PA_N", (0, pins["A"][1]))
     sheet.wire("PB_N", (0, pins["B"][1]), pins["B"])
@@ -590,15 +591,16 @@ def wordline_driver(sheet):
        ("VDDP", "inout"), ("VDD", "inout"), ("VSS", "inout")])
 def sae_chain(sheet):
     sheet.pin("RCLK", (-100, 0))
-    row(sheet, 0, 0, chain("F", "RCLK", "fast", 2, 0.42, 0.42, 0.3, "FAST pulse long enough for the cold corners") +
+    row(sheet, 0, 0, chain("F", "RCLK", "fast", 2, 0.42, 0.42, 0.15,
+                           "FAST window: the word line's 10-90% rise under a third of it at sf_cold") +
         [("nand2", "HF", ["fast", "MODE"], "hold_fast", 0.42, 0.42, "FAST release")], source=("RCLK", (-100, 0)))
     sheet.pin("MODE", (-100, 200))
     row(sheet, 0, 200, [("inv", "M", ["MODE"], "modeb", 0.42, 0.42, "mode select")], source=("MODE", (-100, 200)))
     row(sheet, 0, 400, [("nand2", "SI", ["fast", "modeb"], "safe_in", 0.42, 0.42, "SAFE extension idle in FAST reads")] +
         chain("S", "safe_in", "safe", 5, 0.42, 0.42, 0.15, "SAFE pulse more than twice FAST") +
         [("nand2", "HS", ["safe", "modeb"], "hold_safe", 0.42, 0.42, "SAFE release")])
-    window = row(sheet, 1600, 200, [("nand3", "W", ["RCLK", "hold_fast", "hold_safe"], "RD_N", 1.5, 1.0,
-                                     "read word-line window to ACLK")])
+    window = row(sheet, 1600, 200, [("nand3", "W", ["RCLK", "hold_fast", "hold_safe"], "RD_N", 6.0, 6.0,
+                                     "square window edges into the 10/12 um ACLK gate")])
     sheet.wire("RD_N", window[-1]["Y"], (1800, 200))
     sheet.pin("RD_N", (1800, 200))
     release = row(sheet, 0, 600,
@@ -633,7 +635,8 @@ def control(sheet):
                                    {"fingers": 2})])
     sheet.wire("WCLK", write[-1]["Y"], (800, write[-1]["Y"][1]))
     sheet.pin("WCLK", (800, write[-1]["Y"][1]))
-    access = row(sheet, 400, 400, [("nand2", "A", ["RD_N", "wclk_n"], "ACLK", 2.0, 2.0, "drives the gated predecoder")])
+    access = row(sheet, 400, 400, [("nand2", "A", ["RD_N", "wclk_n"], "ACLK", 10.0, 12.0,
+                                    "sharp edges into the four 8/10 um gated predecoder gates")])
     sheet.wire("ACLK", access[-1]["Y"], (800, access[-1]["Y"][1]))
     sheet.pin("ACLK", (800, access[-1]["Y"][1]))
 

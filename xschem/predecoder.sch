@@ -19,7 +19,7 @@ C {opin.sym} 600 300 0 0 {name=p8 lab=Y3_N}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=VDDP}
 C {iopin.sym} -400 -340 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -320 0 0 {name=p11 lab=VSS}
-C {nand3.sym} 400 -300 0 0 {name=XD0 wn=2 wp=1.5}
+C {nand3.sym} 400 -300 0 0 {name=XD0 wn=8 wp=10}
 N 400 -340 400 -360 {lab=VDDP}
 C {lab_pin.sym} 400 -360 3 0 {name=l1 sig_type=std_logic lab=VDDP}
 N 420 -340 420 -360 {lab=VDD}
@@ -32,9 +32,9 @@ N 360 -300 340 -300 {lab=A1B}
 C {lab_pin.sym} 340 -300 0 0 {name=l5 sig_type=std_logic lab=A1B}
 N 360 -280 340 -280 {lab=A0B}
 C {lab_pin.sym} 340 -280 0 0 {name=l6 sig_type=std_logic lab=A0B}
-T {gated by ACLK, shapes the word-line pulse} 360 -230 0 0 0.15 0.15 {}
+T {gated by ACLK; sharp PA_N edges into four 20 um NOR pull-ups} 360 -230 0 0 0.15 0.15 {}
 N 440 -300 600 -300 {lab=Y0_N}
-C {nand3.sym} 400 -100 0 0 {name=XD1 wn=2 wp=1.5}
+C {nand3.sym} 400 -100 0 0 {name=XD1 wn=8 wp=10}
 N 400 -140 400 -160 {lab=VDDP}
 C {lab_pin.sym} 400 -160 3 0 {name=l7 sig_type=std_logic lab=VDDP}
 N 420 -140 420 -160 {lab=VDD}
@@ -47,9 +47,9 @@ N 360 -100 340 -100 {lab=A1B}
 C {lab_pin.sym} 340 -100 0 0 {name=l11 sig_type=std_logic lab=A1B}
 N 360 -80 340 -80 {lab=A0}
 C {lab_pin.sym} 340 -80 0 0 {name=l12 sig_type=std_logic lab=A0}
-T {gated by ACLK, shapes the word-line pulse} 360 -30 0 0 0.15 0.15 {}
+T {gated by ACLK; sharp PA_N edges into four 20 um NOR pull-ups} 360 -30 0 0 0.15 0.15 {}
 N 440 -100 600 -100 {lab=Y1_N}
-C {nand3.sym} 400 100 0 0 {name=XD2 wn=2 wp=1.5}
+C {nand3.sym} 400 100 0 0 {name=XD2 wn=8 wp=10}
 N 400 60 400 40 {lab=VDDP}
 C {lab_pin.sym} 400 40 3 0 {name=l13 sig_type=std_logic lab=VDDP}
 N 420 60 420 40 {lab=VDD}
@@ -62,9 +62,9 @@ N 360 100 340 100 {lab=A1}
 C {lab_pin.sym} 340 100 0 0 {name=l17 sig_type=std_logic lab=A1}
 N 360 120 340 120 {lab=A0B}
 C {lab_pin.sym} 340 120 0 0 {name=l18 sig_type=std_logic lab=A0B}
-T {gated by ACLK, shapes the word-line pulse} 360 170 0 0 0.15 0.15 {}
+T {gated by ACLK; sharp PA_N edges into four 20 um NOR pull-ups} 360 170 0 0 0.15 0.15 {}
 N 440 100 600 100 {lab=Y2_N}
-C {nand3.sym} 400 300 0 0 {name=XD3 wn=2 wp=1.5}
+C {nand3.sym} 400 300 0 0 {name=XD3 wn=8 wp=10}
 N 400 260 400 240 {lab=VDDP}
 C {lab_pin.sym} 400 240 3 0 {name=l19 sig_type=std_logic lab=VDDP}
 N 420 260 420 240 {lab=VDD}
@@ -77,5 +77,5 @@ N 360 300 340 300 {lab=A1}
 C {lab_pin.sym} 340 300 0 0 {name=l23 sig_type=std_logic lab=A1}
 N 360 320 340 320 {lab=A0}
 C {lab_pin.sym} 340 320 0 0 {name=l24 sig_type=std_logic lab=A0}
-T {gated by ACLK, shapes the word-line pulse} 360 370 0 0 0.15 0.15 {}
+T {gated by ACLK; sharp PA_N edges into four 20 um NOR pull-ups} 360 370 0 0 0.15 0.15 {}
 N 440 300 600 300 {lab=Y3_N}

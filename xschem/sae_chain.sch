@@ -15,17 +15,17 @@ C {opin.sym} 400 800 0 0 {name=p4 lab=SAE}
 C {iopin.sym} -400 -460 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} -400 -440 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=VSS}
-C {inv.sym} 0 0 0 0 {name=XF0 wn=0.42 wp=0.42 l=0.3 nf=1}
+C {inv.sym} 0 0 0 0 {name=XF0 wn=0.42 wp=0.42 l=0.15 nf=1}
 N 0 -40 0 -60 {lab=VDDP}
 C {lab_pin.sym} 0 -60 3 0 {name=l1 sig_type=std_logic lab=VDDP}
 N 20 -40 20 -60 {lab=VDD}
 C {lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=VDD}
 N 0 40 0 60 {lab=VSS}
 C {lab_pin.sym} 0 60 3 0 {name=l3 sig_type=std_logic lab=VSS}
-T {FAST pulse long enough for the cold corners} -40 70 0 0 0.15 0.15 {}
+T {FAST window: the word line's 10-90% rise under a third of it at sf_cold} -40 70 0 0 0.15 0.15 {}
 N -100 0 -40 0 {lab=RCLK}
 C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=F0}
-C {inv.sym} 200 0 0 0 {name=XF1 wn=0.42 wp=0.42 l=0.3 nf=1}
+C {inv.sym} 200 0 0 0 {name=XF1 wn=0.42 wp=0.42 l=0.15 nf=1}
 N 200 -40 200 -60 {lab=VDDP}
 C {lab_pin.sym} 200 -60 3 0 {name=l5 sig_type=std_logic lab=VDDP}
 N 220 -40 220 -60 {lab=VDD}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1140 420 0 0 {name=l47 sig_type=std_logic lab=modeb}
 T {SAFE release} 1160 480 0 0 0.15 0.15 {}
 N 1040 400 1160 400 {lab=safe}
 C {lab_pin.sym} 1240 410 0 1 {name=l48 sig_type=std_logic lab=hold_safe}
-C {nand3.sym} 1600 200 0 0 {name=XW wn=1.5 wp=1}
+C {nand3.sym} 1600 200 0 0 {name=XW wn=6 wp=6}
 N 1600 160 1600 140 {lab=VDDP}
 C {lab_pin.sym} 1600 140 3 0 {name=l49 sig_type=std_logic lab=VDDP}
 N 1620 160 1620 140 {lab=VDD}
@@ -140,7 +140,7 @@ N 1560 200 1540 200 {lab=hold_fast}
 C {lab_pin.sym} 1540 200 0 0 {name=l53 sig_type=std_logic lab=hold_fast}
 N 1560 220 1540 220 {lab=hold_safe}
 C {lab_pin.sym} 1540 220 0 0 {name=l54 sig_type=std_logic lab=hold_safe}
-T {read word-line window to ACLK} 1560 270 0 0 0.15 0.15 {}
+T {square window edges into the 10/12 um ACLK gate} 1560 270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1640 200 0 1 {name=l55 sig_type=std_logic lab=RD_N}
 N 1640 200 1800 200 {lab=RD_N}
 C {nand2.sym} 0 600 0 0 {name=XR wn=0.42 wp=0.42}

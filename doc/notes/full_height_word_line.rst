@@ -1,0 +1,42 @@
+=====================================================
+Full-height FAST word line: swallowed and stretched
+=====================================================
+
+1 Failure
+=========
+
+Two sizings met on the way to a word line that reaches 95% of VDDP with a
+10-90% rise under a third of the FAST window failed. Each was a copy of
+commit d5399a5 with the netlists of wordline_driver, predecoder, control and
+sae_chain edited, run by ``signoff sim bench/wl_pulse_nominal.toml wl_pulse
+--corner CORNER`` without mismatch (reduced macro, extracted column 0,
+schematic periphery). Rise and width below are read from the bench's
+waveforms of WL15, at 10-90% and at 50% of VDDP.
+
+* A 16 um NOR pull-up (4 um pull-down), a gated predecoder NAND3 of
+  6/6 um and an ACLK NAND2 of 6/6 um behind the old 1.5/1 um RD_N NAND3,
+  with both FAST window inverters at L = 0.15 um: the word line never rose
+  at tt (peak 0.014 of VDDP) or ff_hot, and the read of a 1 failed
+  (read_errors 1), while ss_cold gave a full 290 ps pulse.
+* The same NOR at 16 um with the predecoder at 8/4 um and ACLK at 6/12 um:
+  the RD_N window of 344 ps at tt came out as a 462 ps word line, and the
+  bitline split at tt reached 1760 mV.
+
+2 Cause
+=======
+
+In the first, the 1.5/1 um RD_N NAND3 drove the 12 um ACLK gate, so RD_N
+fell only to 0.23 V in a V-shaped pulse of about 200 ps at tt, and ACLK
+peaked at 1.16 V: the pulse died in the path that carries it. In the
+second, the 4 um predecoder PMOS raised PA_N slowly into four NOR gates of
+20 um of gate each, so the word line fell late and every window stretched
+by about 120 ps.
+
+3 Fix
+=====
+
+Every stage of the path is sized for sharp edges both ways: RD_N NAND3
+6/6 um, ACLK NAND2 10/12 um, gated predecoder NAND3 8/10 um, NOR 20 um
+pull-up and 4 um pull-down. With the FAST window inverters at L = 0.15 um
+the word line rose from 10 to 90% of VDDP in 123 ps at sf_cold with a
+384 ps pulse (a third is 128 ps), and peaked at 1.06 of VDDP.
