@@ -605,12 +605,18 @@ def sae_chain(sheet):
     sheet.pin("RD_N", (1800, 200))
     release = row(sheet, 0, 600,
                   [("nand2", "R", ["hold_fast", "hold_safe"], "released", 0.42, 0.42, "word line released")] +
-                  chain("D", "released", "settled", 6, 0.42, 0.42, 0.15, "word line falls, sense nodes settle") +
-                  [("nor2", "I", ["settled", "SAE"], "isob", 0.42, 0.84, "ISO holds until SAE has fallen"),
+                  chain("D", "released", "settled_f", 2, 0.42, 0.42, 0.15, "word line falls, sense nodes settle") +
+                  [("nand2", "IF", ["settled_f", "MODE"], "iso_fast_n", 0.42, 0.42, "FAST: ISO once the split is there"),
+                   ("nand2", "IJ", ["iso_fast_n", "iso_safe_n"], "settled", 0.42, 0.42, "ISO from the selected tap"),
+                   ("nor2", "I", ["settled", "SAE"], "isob", 0.42, 0.84, "ISO holds until SAE has fallen"),
                    ("inv", "IB", ["isob"], "ISO", 0.84, 1.68, "drives 32 pass gates of 0.6 um and wire")] +
                   chain("ID", "ISO", "iso_late", 2, 0.42, 0.42, 0.15, "SAE waits for ISO at the line end"))
-    sheet.pin("ISO", (release[8]["Y"][0], release[8]["Y"][1] - 60))
-    sheet.wire("ISO", release[8]["Y"], (release[8]["Y"][0], release[8]["Y"][1] - 60))
+    sheet.pin("ISO", (release[6]["Y"][0], release[6]["Y"][1] - 60))
+    sheet.wire("ISO", release[6]["Y"], (release[6]["Y"][0], release[6]["Y"][1] - 60))
+    row(sheet, 0, 1000, [("nand2", "IS", ["settled_f", "modeb"], "iso_safe_in", 0.42, 0.42,
+                          "SAFE ISO extension, idle in FAST reads")] +
+        chain("IS", "iso_safe_in", "iso_safe_n", 6, 0.42, 0.42, 0.15,
+              "SAFE sense nodes settle nearer the isolation ceiling"))
     enable = row(sheet, 0, 800, [("nand2", "E", ["released", "iso_late"], "saeb", 0.84, 0.84, "SAE falls first with RCLK"),
                                  ("inv", "EB", ["saeb"], "SAE", 0.84, 1.68, "drives 16 tails and latch feet")])
     sheet.wire("SAE", enable[-1]["Y"], (400, 800))

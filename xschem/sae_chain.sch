@@ -10,7 +10,7 @@ T {sae_chain - word-line window, ISO and SAE timing (made by xschem/place.py)} -
 C {ipin.sym} -100 0 0 0 {name=p0 lab=RCLK}
 C {ipin.sym} -100 200 0 0 {name=p1 lab=MODE}
 C {opin.sym} 1800 200 0 0 {name=p2 lab=RD_N}
-C {opin.sym} 1640 550 0 0 {name=p3 lab=ISO}
+C {opin.sym} 1240 570 0 0 {name=p3 lab=ISO}
 C {opin.sym} 400 800 0 0 {name=p4 lab=SAE}
 C {iopin.sym} -400 -460 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} -400 -440 0 0 {name=p6 lab=VDD}
@@ -174,106 +174,162 @@ C {lab_pin.sym} 420 540 0 1 {name=l67 sig_type=std_logic lab=VDD}
 N 400 640 400 660 {lab=VSS}
 C {lab_pin.sym} 400 660 3 0 {name=l68 sig_type=std_logic lab=VSS}
 N 240 600 360 600 {lab=D0}
-C {lab_pin.sym} 440 600 0 1 {name=l69 sig_type=std_logic lab=D1}
-C {inv.sym} 600 600 0 0 {name=XD2 wn=0.42 wp=0.42 l=0.15 nf=1}
-N 600 560 600 540 {lab=VDDP}
-C {lab_pin.sym} 600 540 3 0 {name=l70 sig_type=std_logic lab=VDDP}
-N 620 560 620 540 {lab=VDD}
-C {lab_pin.sym} 620 540 0 1 {name=l71 sig_type=std_logic lab=VDD}
-N 600 640 600 660 {lab=VSS}
-C {lab_pin.sym} 600 660 3 0 {name=l72 sig_type=std_logic lab=VSS}
-N 440 600 560 600 {lab=D1}
-C {lab_pin.sym} 640 600 0 1 {name=l73 sig_type=std_logic lab=D2}
-C {inv.sym} 800 600 0 0 {name=XD3 wn=0.42 wp=0.42 l=0.15 nf=1}
-N 800 560 800 540 {lab=VDDP}
-C {lab_pin.sym} 800 540 3 0 {name=l74 sig_type=std_logic lab=VDDP}
-N 820 560 820 540 {lab=VDD}
-C {lab_pin.sym} 820 540 0 1 {name=l75 sig_type=std_logic lab=VDD}
-N 800 640 800 660 {lab=VSS}
-C {lab_pin.sym} 800 660 3 0 {name=l76 sig_type=std_logic lab=VSS}
-N 640 600 760 600 {lab=D2}
-C {lab_pin.sym} 840 600 0 1 {name=l77 sig_type=std_logic lab=D3}
-C {inv.sym} 1000 600 0 0 {name=XD4 wn=0.42 wp=0.42 l=0.15 nf=1}
-N 1000 560 1000 540 {lab=VDDP}
-C {lab_pin.sym} 1000 540 3 0 {name=l78 sig_type=std_logic lab=VDDP}
-N 1020 560 1020 540 {lab=VDD}
-C {lab_pin.sym} 1020 540 0 1 {name=l79 sig_type=std_logic lab=VDD}
-N 1000 640 1000 660 {lab=VSS}
-C {lab_pin.sym} 1000 660 3 0 {name=l80 sig_type=std_logic lab=VSS}
-N 840 600 960 600 {lab=D3}
-C {lab_pin.sym} 1040 600 0 1 {name=l81 sig_type=std_logic lab=D4}
-C {inv.sym} 1200 600 0 0 {name=XD5 wn=0.42 wp=0.42 l=0.15 nf=1}
-N 1200 560 1200 540 {lab=VDDP}
-C {lab_pin.sym} 1200 540 3 0 {name=l82 sig_type=std_logic lab=VDDP}
-N 1220 560 1220 540 {lab=VDD}
-C {lab_pin.sym} 1220 540 0 1 {name=l83 sig_type=std_logic lab=VDD}
-N 1200 640 1200 660 {lab=VSS}
-C {lab_pin.sym} 1200 660 3 0 {name=l84 sig_type=std_logic lab=VSS}
-N 1040 600 1160 600 {lab=D4}
-C {lab_pin.sym} 1240 600 0 1 {name=l85 sig_type=std_logic lab=settled}
-C {nor2.sym} 1400 610 0 0 {name=XI wn=0.42 wp=0.84}
-N 1400 570 1400 550 {lab=VDDP}
-C {lab_pin.sym} 1400 550 3 0 {name=l86 sig_type=std_logic lab=VDDP}
-N 1420 570 1420 550 {lab=VDD}
-C {lab_pin.sym} 1420 550 0 1 {name=l87 sig_type=std_logic lab=VDD}
-N 1400 650 1400 670 {lab=VSS}
-C {lab_pin.sym} 1400 670 3 0 {name=l88 sig_type=std_logic lab=VSS}
-N 1360 620 1340 620 {lab=SAE}
-C {lab_pin.sym} 1340 620 0 0 {name=l89 sig_type=std_logic lab=SAE}
-T {ISO holds until SAE has fallen} 1360 680 0 0 0.15 0.15 {}
-N 1240 600 1360 600 {lab=settled}
-C {lab_pin.sym} 1440 610 0 1 {name=l90 sig_type=std_logic lab=isob}
-C {inv.sym} 1600 610 0 0 {name=XIB wn=0.84 wp=1.68 l=0.15 nf=1}
-N 1600 570 1600 550 {lab=VDDP}
-C {lab_pin.sym} 1600 550 3 0 {name=l91 sig_type=std_logic lab=VDDP}
-N 1620 570 1620 550 {lab=VDD}
-C {lab_pin.sym} 1620 550 0 1 {name=l92 sig_type=std_logic lab=VDD}
-N 1600 650 1600 670 {lab=VSS}
-C {lab_pin.sym} 1600 670 3 0 {name=l93 sig_type=std_logic lab=VSS}
-T {drives 32 pass gates of 0.6 um and wire} 1560 680 0 0 0.15 0.15 {}
-N 1440 610 1560 610 {lab=isob}
-C {lab_pin.sym} 1640 610 0 1 {name=l94 sig_type=std_logic lab=ISO}
-C {inv.sym} 1800 610 0 0 {name=XID0 wn=0.42 wp=0.42 l=0.15 nf=1}
-N 1800 570 1800 550 {lab=VDDP}
-C {lab_pin.sym} 1800 550 3 0 {name=l95 sig_type=std_logic lab=VDDP}
-N 1820 570 1820 550 {lab=VDD}
-C {lab_pin.sym} 1820 550 0 1 {name=l96 sig_type=std_logic lab=VDD}
-N 1800 650 1800 670 {lab=VSS}
-C {lab_pin.sym} 1800 670 3 0 {name=l97 sig_type=std_logic lab=VSS}
-T {SAE waits for ISO at the line end} 1760 680 0 0 0.15 0.15 {}
-N 1640 610 1760 610 {lab=ISO}
-C {lab_pin.sym} 1840 610 0 1 {name=l98 sig_type=std_logic lab=ID0}
-C {inv.sym} 2000 610 0 0 {name=XID1 wn=0.42 wp=0.42 l=0.15 nf=1}
-N 2000 570 2000 550 {lab=VDDP}
-C {lab_pin.sym} 2000 550 3 0 {name=l99 sig_type=std_logic lab=VDDP}
-N 2020 570 2020 550 {lab=VDD}
-C {lab_pin.sym} 2020 550 0 1 {name=l100 sig_type=std_logic lab=VDD}
-N 2000 650 2000 670 {lab=VSS}
-C {lab_pin.sym} 2000 670 3 0 {name=l101 sig_type=std_logic lab=VSS}
-N 1840 610 1960 610 {lab=ID0}
-C {lab_pin.sym} 2040 610 0 1 {name=l102 sig_type=std_logic lab=iso_late}
-N 1640 610 1640 550 {lab=ISO}
+C {lab_pin.sym} 440 600 0 1 {name=l69 sig_type=std_logic lab=settled_f}
+C {nand2.sym} 600 610 0 0 {name=XIF wn=0.42 wp=0.42}
+N 600 570 600 550 {lab=VDDP}
+C {lab_pin.sym} 600 550 3 0 {name=l70 sig_type=std_logic lab=VDDP}
+N 620 570 620 550 {lab=VDD}
+C {lab_pin.sym} 620 550 0 1 {name=l71 sig_type=std_logic lab=VDD}
+N 600 650 600 670 {lab=VSS}
+C {lab_pin.sym} 600 670 3 0 {name=l72 sig_type=std_logic lab=VSS}
+N 560 620 540 620 {lab=MODE}
+C {lab_pin.sym} 540 620 0 0 {name=l73 sig_type=std_logic lab=MODE}
+T {FAST: ISO once the split is there} 560 680 0 0 0.15 0.15 {}
+N 440 600 560 600 {lab=settled_f}
+C {lab_pin.sym} 640 610 0 1 {name=l74 sig_type=std_logic lab=iso_fast_n}
+C {nand2.sym} 800 620 0 0 {name=XIJ wn=0.42 wp=0.42}
+N 800 580 800 560 {lab=VDDP}
+C {lab_pin.sym} 800 560 3 0 {name=l75 sig_type=std_logic lab=VDDP}
+N 820 580 820 560 {lab=VDD}
+C {lab_pin.sym} 820 560 0 1 {name=l76 sig_type=std_logic lab=VDD}
+N 800 660 800 680 {lab=VSS}
+C {lab_pin.sym} 800 680 3 0 {name=l77 sig_type=std_logic lab=VSS}
+N 760 630 740 630 {lab=iso_safe_n}
+C {lab_pin.sym} 740 630 0 0 {name=l78 sig_type=std_logic lab=iso_safe_n}
+T {ISO from the selected tap} 760 690 0 0 0.15 0.15 {}
+N 640 610 760 610 {lab=iso_fast_n}
+C {lab_pin.sym} 840 620 0 1 {name=l79 sig_type=std_logic lab=settled}
+C {nor2.sym} 1000 630 0 0 {name=XI wn=0.42 wp=0.84}
+N 1000 590 1000 570 {lab=VDDP}
+C {lab_pin.sym} 1000 570 3 0 {name=l80 sig_type=std_logic lab=VDDP}
+N 1020 590 1020 570 {lab=VDD}
+C {lab_pin.sym} 1020 570 0 1 {name=l81 sig_type=std_logic lab=VDD}
+N 1000 670 1000 690 {lab=VSS}
+C {lab_pin.sym} 1000 690 3 0 {name=l82 sig_type=std_logic lab=VSS}
+N 960 640 940 640 {lab=SAE}
+C {lab_pin.sym} 940 640 0 0 {name=l83 sig_type=std_logic lab=SAE}
+T {ISO holds until SAE has fallen} 960 700 0 0 0.15 0.15 {}
+N 840 620 960 620 {lab=settled}
+C {lab_pin.sym} 1040 630 0 1 {name=l84 sig_type=std_logic lab=isob}
+C {inv.sym} 1200 630 0 0 {name=XIB wn=0.84 wp=1.68 l=0.15 nf=1}
+N 1200 590 1200 570 {lab=VDDP}
+C {lab_pin.sym} 1200 570 3 0 {name=l85 sig_type=std_logic lab=VDDP}
+N 1220 590 1220 570 {lab=VDD}
+C {lab_pin.sym} 1220 570 0 1 {name=l86 sig_type=std_logic lab=VDD}
+N 1200 670 1200 690 {lab=VSS}
+C {lab_pin.sym} 1200 690 3 0 {name=l87 sig_type=std_logic lab=VSS}
+T {drives 32 pass gates of 0.6 um and wire} 1160 700 0 0 0.15 0.15 {}
+N 1040 630 1160 630 {lab=isob}
+C {lab_pin.sym} 1240 630 0 1 {name=l88 sig_type=std_logic lab=ISO}
+C {inv.sym} 1400 630 0 0 {name=XID0 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 1400 590 1400 570 {lab=VDDP}
+C {lab_pin.sym} 1400 570 3 0 {name=l89 sig_type=std_logic lab=VDDP}
+N 1420 590 1420 570 {lab=VDD}
+C {lab_pin.sym} 1420 570 0 1 {name=l90 sig_type=std_logic lab=VDD}
+N 1400 670 1400 690 {lab=VSS}
+C {lab_pin.sym} 1400 690 3 0 {name=l91 sig_type=std_logic lab=VSS}
+T {SAE waits for ISO at the line end} 1360 700 0 0 0.15 0.15 {}
+N 1240 630 1360 630 {lab=ISO}
+C {lab_pin.sym} 1440 630 0 1 {name=l92 sig_type=std_logic lab=ID0}
+C {inv.sym} 1600 630 0 0 {name=XID1 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 1600 590 1600 570 {lab=VDDP}
+C {lab_pin.sym} 1600 570 3 0 {name=l93 sig_type=std_logic lab=VDDP}
+N 1620 590 1620 570 {lab=VDD}
+C {lab_pin.sym} 1620 570 0 1 {name=l94 sig_type=std_logic lab=VDD}
+N 1600 670 1600 690 {lab=VSS}
+C {lab_pin.sym} 1600 690 3 0 {name=l95 sig_type=std_logic lab=VSS}
+N 1440 630 1560 630 {lab=ID0}
+C {lab_pin.sym} 1640 630 0 1 {name=l96 sig_type=std_logic lab=iso_late}
+N 1240 630 1240 570 {lab=ISO}
+C {nand2.sym} 0 1000 0 0 {name=XIS wn=0.42 wp=0.42}
+N 0 960 0 940 {lab=VDDP}
+C {lab_pin.sym} 0 940 3 0 {name=l97 sig_type=std_logic lab=VDDP}
+N 20 960 20 940 {lab=VDD}
+C {lab_pin.sym} 20 940 0 1 {name=l98 sig_type=std_logic lab=VDD}
+N 0 1040 0 1060 {lab=VSS}
+C {lab_pin.sym} 0 1060 3 0 {name=l99 sig_type=std_logic lab=VSS}
+N -40 990 -60 990 {lab=settled_f}
+C {lab_pin.sym} -60 990 0 0 {name=l100 sig_type=std_logic lab=settled_f}
+N -40 1010 -60 1010 {lab=modeb}
+C {lab_pin.sym} -60 1010 0 0 {name=l101 sig_type=std_logic lab=modeb}
+T {SAFE ISO extension, idle in FAST reads} -40 1070 0 0 0.15 0.15 {}
+C {lab_pin.sym} 40 1000 0 1 {name=l102 sig_type=std_logic lab=iso_safe_in}
+C {inv.sym} 200 1000 0 0 {name=XIS0 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 200 960 200 940 {lab=VDDP}
+C {lab_pin.sym} 200 940 3 0 {name=l103 sig_type=std_logic lab=VDDP}
+N 220 960 220 940 {lab=VDD}
+C {lab_pin.sym} 220 940 0 1 {name=l104 sig_type=std_logic lab=VDD}
+N 200 1040 200 1060 {lab=VSS}
+C {lab_pin.sym} 200 1060 3 0 {name=l105 sig_type=std_logic lab=VSS}
+T {SAFE sense nodes settle nearer the isolation ceiling} 160 1070 0 0 0.15 0.15 {}
+N 40 1000 160 1000 {lab=iso_safe_in}
+C {lab_pin.sym} 240 1000 0 1 {name=l106 sig_type=std_logic lab=IS0}
+C {inv.sym} 400 1000 0 0 {name=XIS1 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 400 960 400 940 {lab=VDDP}
+C {lab_pin.sym} 400 940 3 0 {name=l107 sig_type=std_logic lab=VDDP}
+N 420 960 420 940 {lab=VDD}
+C {lab_pin.sym} 420 940 0 1 {name=l108 sig_type=std_logic lab=VDD}
+N 400 1040 400 1060 {lab=VSS}
+C {lab_pin.sym} 400 1060 3 0 {name=l109 sig_type=std_logic lab=VSS}
+N 240 1000 360 1000 {lab=IS0}
+C {lab_pin.sym} 440 1000 0 1 {name=l110 sig_type=std_logic lab=IS1}
+C {inv.sym} 600 1000 0 0 {name=XIS2 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 600 960 600 940 {lab=VDDP}
+C {lab_pin.sym} 600 940 3 0 {name=l111 sig_type=std_logic lab=VDDP}
+N 620 960 620 940 {lab=VDD}
+C {lab_pin.sym} 620 940 0 1 {name=l112 sig_type=std_logic lab=VDD}
+N 600 1040 600 1060 {lab=VSS}
+C {lab_pin.sym} 600 1060 3 0 {name=l113 sig_type=std_logic lab=VSS}
+N 440 1000 560 1000 {lab=IS1}
+C {lab_pin.sym} 640 1000 0 1 {name=l114 sig_type=std_logic lab=IS2}
+C {inv.sym} 800 1000 0 0 {name=XIS3 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 800 960 800 940 {lab=VDDP}
+C {lab_pin.sym} 800 940 3 0 {name=l115 sig_type=std_logic lab=VDDP}
+N 820 960 820 940 {lab=VDD}
+C {lab_pin.sym} 820 940 0 1 {name=l116 sig_type=std_logic lab=VDD}
+N 800 1040 800 1060 {lab=VSS}
+C {lab_pin.sym} 800 1060 3 0 {name=l117 sig_type=std_logic lab=VSS}
+N 640 1000 760 1000 {lab=IS2}
+C {lab_pin.sym} 840 1000 0 1 {name=l118 sig_type=std_logic lab=IS3}
+C {inv.sym} 1000 1000 0 0 {name=XIS4 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 1000 960 1000 940 {lab=VDDP}
+C {lab_pin.sym} 1000 940 3 0 {name=l119 sig_type=std_logic lab=VDDP}
+N 1020 960 1020 940 {lab=VDD}
+C {lab_pin.sym} 1020 940 0 1 {name=l120 sig_type=std_logic lab=VDD}
+N 1000 1040 1000 1060 {lab=VSS}
+C {lab_pin.sym} 1000 1060 3 0 {name=l121 sig_type=std_logic lab=VSS}
+N 840 1000 960 1000 {lab=IS3}
+C {lab_pin.sym} 1040 1000 0 1 {name=l122 sig_type=std_logic lab=IS4}
+C {inv.sym} 1200 1000 0 0 {name=XIS5 wn=0.42 wp=0.42 l=0.15 nf=1}
+N 1200 960 1200 940 {lab=VDDP}
+C {lab_pin.sym} 1200 940 3 0 {name=l123 sig_type=std_logic lab=VDDP}
+N 1220 960 1220 940 {lab=VDD}
+C {lab_pin.sym} 1220 940 0 1 {name=l124 sig_type=std_logic lab=VDD}
+N 1200 1040 1200 1060 {lab=VSS}
+C {lab_pin.sym} 1200 1060 3 0 {name=l125 sig_type=std_logic lab=VSS}
+N 1040 1000 1160 1000 {lab=IS4}
+C {lab_pin.sym} 1240 1000 0 1 {name=l126 sig_type=std_logic lab=iso_safe_n}
 C {nand2.sym} 0 800 0 0 {name=XE wn=0.84 wp=0.84}
 N 0 760 0 740 {lab=VDDP}
-C {lab_pin.sym} 0 740 3 0 {name=l103 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 0 740 3 0 {name=l127 sig_type=std_logic lab=VDDP}
 N 20 760 20 740 {lab=VDD}
-C {lab_pin.sym} 20 740 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 740 0 1 {name=l128 sig_type=std_logic lab=VDD}
 N 0 840 0 860 {lab=VSS}
-C {lab_pin.sym} 0 860 3 0 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 860 3 0 {name=l129 sig_type=std_logic lab=VSS}
 N -40 790 -60 790 {lab=released}
-C {lab_pin.sym} -60 790 0 0 {name=l106 sig_type=std_logic lab=released}
+C {lab_pin.sym} -60 790 0 0 {name=l130 sig_type=std_logic lab=released}
 N -40 810 -60 810 {lab=iso_late}
-C {lab_pin.sym} -60 810 0 0 {name=l107 sig_type=std_logic lab=iso_late}
+C {lab_pin.sym} -60 810 0 0 {name=l131 sig_type=std_logic lab=iso_late}
 T {SAE falls first with RCLK} -40 870 0 0 0.15 0.15 {}
-C {lab_pin.sym} 40 800 0 1 {name=l108 sig_type=std_logic lab=saeb}
+C {lab_pin.sym} 40 800 0 1 {name=l132 sig_type=std_logic lab=saeb}
 C {inv.sym} 200 800 0 0 {name=XEB wn=0.84 wp=1.68 l=0.15 nf=1}
 N 200 760 200 740 {lab=VDDP}
-C {lab_pin.sym} 200 740 3 0 {name=l109 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 200 740 3 0 {name=l133 sig_type=std_logic lab=VDDP}
 N 220 760 220 740 {lab=VDD}
-C {lab_pin.sym} 220 740 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 740 0 1 {name=l134 sig_type=std_logic lab=VDD}
 N 200 840 200 860 {lab=VSS}
-C {lab_pin.sym} 200 860 3 0 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 860 3 0 {name=l135 sig_type=std_logic lab=VSS}
 T {drives 16 tails and latch feet} 160 870 0 0 0.15 0.15 {}
 N 40 800 160 800 {lab=saeb}
-C {lab_pin.sym} 240 800 0 1 {name=l112 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 240 800 0 1 {name=l136 sig_type=std_logic lab=SAE}
 N 240 800 400 800 {lab=SAE}
