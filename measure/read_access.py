@@ -14,7 +14,7 @@ import numpy as np
 from bench import stimulus
 from measure.crossing import (FALLING, NS, RISING, crossing_near, crossings_between,
                               first_crossing, integral, run, signoff_dir, signoff_vdd, value_at,
-                              window, window_min, word_at)
+                              driven_height, window_min, word_at)
 from measure.wavefile import MeasureError, read
 
 BITS = 16
@@ -84,13 +84,12 @@ def wrong_bits(wave, vdd, sequence):
 
 
 def word_line_peak(wave, edge, stop, address):
-    # Peak of the selected word line as a fraction of VDDP at that moment
-    times, points = window(wave.time, wave[f"wl{address}"], edge, stop)
-    top = int(np.argmax(points))
-    supply = value_at(wave.time, wave["vddp"], times[top])
-    if supply <= 0:
-        raise MeasureError(f"vddp is {supply:.3f} V at the read edge at {edge / NS:.3f} ns")
-    return float(points[top] / supply)
+    # Height of the selected word line while its NOR pulls up, as a
+    # fraction of VDDP. Rows 0 to 3 take PA_N from pa0_n, rows 12 to 15
+    # from pa3_n.
+    group = address // 4
+    return driven_height(wave.time, wave[f"wl{address}"], wave[f"pa{group}_n"], wave["vddp"],
+                         edge, stop, f"pa{group}_n")
 
 
 def measure(wave, vdd, sequence):

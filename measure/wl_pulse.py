@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from measure.crossing import (FALLING, NS, RISING, crossing_near, crossings_between,
+from measure.crossing import (FALLING, NS, RISING, crossing_near, crossings_between, driven_height,
                               first_crossing, value_at, window, word_at)
 from measure.wavefile import MeasureError
 
@@ -22,16 +22,6 @@ def pulse(time, values, half, start, stop):
         raise MeasureError(f"the word line makes {len(rise)} rises and {len(fall)} falls through "
                            f"{half:.3f} V between {start / NS:.3f} ns and {stop / NS:.3f} ns")
     return peak, float(fall[0] - rise[0])
-
-
-def height(time, values, supply, start, stop):
-    # Peak as a fraction of VDDP at the moment of the peak
-    times, points = window(time, values, start, stop)
-    top = int(np.argmax(points))
-    level = float(np.interp(times[top], time, supply))
-    if level <= 0:
-        raise MeasureError(f"vddp is {level:.3f} V at the word-line peak after {start / NS:.3f} ns")
-    return float(points[top] / level)
 
 
 def splits(wave, vdd, start, stop, bit):
@@ -58,7 +48,7 @@ def measure(wave, vdd, sequence):
         edge = crossing_near(wave.time, wave["clk"], half, RISING, scheduled, "clk")
         stop = min(scheduled + period, sequence.stop * NS)
         peak, width = pulse(wave.time, wave["wl15"], half, edge, stop)
-        heights.append(height(wave.time, wave["wl15"], wave["vddp"], edge, stop))
+        heights.append(driven_height(wave.time, wave["wl15"], wave["pa3_n"], wave["vddp"], edge, stop, "pa3_n"))
         node, bitline = splits(wave, vdd, edge, stop, cycle.data & 1)
         peaks.append(peak)
         widths.append(width)

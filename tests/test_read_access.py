@@ -54,11 +54,17 @@ def macro(access=None, bitline=None, node=None, dip=None, current=None, stuck=No
     lines = {name: np.full((16, len(time)), VDD) for name in ("bl", "blb", "sn", "snb")}
     sae, iso, pch_n = (np.zeros_like(time) for _ in range(3))
     wl = {address: np.zeros_like(time) for address in (0, 15)}
+    pa = {address: np.full_like(time, SUPPLY_PIN) for address in (0, 15)}
     vddp = np.full_like(time, SUPPLY_PIN)
     for index, cycle in enumerate(sequence.reads):
         edge = cycle.edge + PIN_DELAY + 0.05
+        # PA_N of the row's group is low from 0.2 to 0.8 ns, and its rise
+        # kicks the word line up by 0.1 of VDDP as it starts to fall.
+        pa[cycle.address] -= trapezoid(time, [(0, 0), (edge + 0.2, 0), (edge + 0.3, SUPPLY_PIN),
+                                              (edge + 0.7, SUPPLY_PIN), (edge + 0.8, 0)])
         wl[cycle.address] += trapezoid(time, [(0, 0), (edge + 0.3, 0), (edge + 0.6, peak[index] * SUPPLY_PIN),
-                                               (edge + 0.7, peak[index] * SUPPLY_PIN), (edge + 0.9, 0)])
+                                               (edge + 0.72, peak[index] * SUPPLY_PIN),
+                                               (edge + 0.77, (peak[index] + 0.1) * SUPPLY_PIN), (edge + 0.9, 0)])
         sae += trapezoid(time, [(0, 0), (edge + 1.5, 0), (edge + 2.5, VDD), (edge + 7, VDD), (edge + 7.1, 0)])
         iso += trapezoid(time, [(0, 0), (edge + 2.0, 0), (edge + 2.1, VDD), (edge + 7, VDD), (edge + 7.1, 0)])
         pch_n += trapezoid(time, [(0, 0), (edge + 0.4, 0), (edge + 0.5, VDD), (edge + 6.0, VDD), (edge + 6.1, 0)])
@@ -91,7 +97,8 @@ def macro(access=None, bitline=None, node=None, dip=None, current=None, stuck=No
     for name, values in lines.items():
         columns.update({f"{name}{bit}": values[bit] for bit in range(16)})
     columns.update({f"q{bit}": q[bit] for bit in range(16)})
-    columns.update({"sae": sae, "iso": iso, "pch_n": pch_n, "wl0": wl[0], "wl15": wl[15], "vddp": vddp})
+    columns.update({"sae": sae, "iso": iso, "pch_n": pch_n, "wl0": wl[0], "wl15": wl[15], "vddp": vddp,
+                    "pa0_n": pa[0], "pa3_n": pa[15]})
     return Waveform(columns)
 
 
@@ -226,4 +233,16 @@ def test_missing_periphery_supply_fails():
     wave = macro()
     wave.columns["vddp"] = np.zeros_like(wave.time)
     with pytest.raises(MeasureError, match="vddp is 0.000 V"):
+        measure(wave)
+
+
+def test_kick_after_the_driver_turns_off_is_not_height():
+    # Each word line is kicked 0.1 of VDDP above its level after PA_N rises
+    assert measure(macro(peak=[0.90] * READS))["wl_peak_fast"] == pytest.approx(0.90, abs=1e-3)
+
+
+def test_driver_input_that_never_rises_fails():
+    wave = macro()
+    wave.columns["pa3_n"] = np.where(wave.time > 40.5 * NS, 0.0, wave.columns["pa3_n"])
+    with pytest.raises(MeasureError, match="pa3_n does not rise back"):
         measure(wave)

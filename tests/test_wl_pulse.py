@@ -31,7 +31,7 @@ def reads(peaks=(1.2, 1.2), widths=(0.3, 0.3), nodes=(0.2, 0.2), bitlines=(0.25,
     time = np.arange(0, sequence.stop + 1e-9, 0.005)
     columns = {"time": time * NS, "clk": np.zeros_like(time), "wl15": np.zeros_like(time),
                "sae": np.zeros_like(time), "iso": np.zeros_like(time), "q0": np.zeros_like(time),
-               "vddp": np.full_like(time, VDD)}
+               "vddp": np.full_like(time, VDD), "pa3_n": np.full_like(time, VDD)}
     for name in ("bl0", "blb0", "sn0", "snb0"):
         columns[name] = np.full_like(time, VDD)
     for cycle in sequence.cycles:
@@ -44,6 +44,10 @@ def reads(peaks=(1.2, 1.2), widths=(0.3, 0.3), nodes=(0.2, 0.2), bitlines=(0.25,
         off = on + widths[index]
         columns["wl15"] += trapezoid(time, [(0, 0), (on - 0.05, 0), (on + 0.05, peaks[index]),
                                             (off - 0.05, peaks[index]), (off + 0.05, 0), (on + 2, 0)])
+        # PA_N falls 0.1 ns before the word line rises and rises 0.05 ns
+        # before it falls
+        columns["pa3_n"] -= trapezoid(time, [(0, 0), (on - 0.15, 0), (on - 0.1, VDD), (off - 0.1, VDD),
+                                             (off - 0.05, 0), (on + 2, 0)])
         iso, sae = off + 0.4, off + 0.7
         columns["iso"] += trapezoid(time, [(0, 0), (iso, 0), (iso + 0.1, VDD), (edge + 3.3, VDD),
                                            (edge + 3.4, 0)])
