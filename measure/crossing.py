@@ -85,10 +85,11 @@ def window_min(time, values, start, stop):
 def driven_height(time, line, driver, supply, start, stop, name):
     # Highest level of a word line while its NOR pulls up, as a fraction of
     # the supply at that moment. The pull-up is on from the fall of the
-    # driver input (PA_N) through half the supply until that input rises
-    # back through 10%; the kick that the rising input couples into the
-    # line through the NOR's gate-drain capacitance comes after that and
-    # is not height.
+    # driver input (PA_N) through half the supply until that input turns up
+    # again: the last moment within 1% of the supply of its lowest point
+    # before it rises back through 10%. The kick that the rising input
+    # couples into the line through the NOR's gate-drain capacitance comes
+    # after that and is not height.
     level = value_at(time, supply, start)
     if level <= 0:
         raise MeasureError(f"vddp is {level:.3f} V at {start / NS:.3f} ns")
@@ -96,7 +97,9 @@ def driven_height(time, line, driver, supply, start, stop, name):
     off = crossings_between(time, driver, 0.1 * level, RISING, on, stop)
     if len(off) == 0:
         raise MeasureError(f"{name} does not rise back through 10% after {on / NS:.3f} ns")
-    times, points = window(time, line, on, off[0])
+    inputs, levels = window(time, driver, on, off[0])
+    bottom = inputs[np.flatnonzero(levels <= levels.min() + 0.01 * level)[-1]]
+    times, points = window(time, line, on, max(bottom, on + SLACK))
     top = int(np.argmax(points))
     return float(points[top] / value_at(time, supply, times[top]))
 
