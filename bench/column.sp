@@ -12,22 +12,30 @@ Westor column write and read on the nearest and farthest cell
 * ----------------------------------------------------------------------------
 * Every figure is a source time, and each control passes one buf_2, so the
 * offsets between source edges carry over to the column ports. The word lines
-* pass a buf_2 on PA_N and then the macro's NOR driver with the rest of the
-* row as its load. A cycle starts as PCH_N begins to rise. The read figures
+* pass a buf_16 on PA_N, for edges like those of the macro's 8/10 um gated
+* predecoder into four 20/4 um NOR drivers, and then the macro's NOR driver
+* with the rest of the row as its load. A cycle starts as PCH_N begins to rise. The read figures
 * follow the FAST timing at ss_cold.
 *
 * wl_delay     PCH_N release to the fall of PA_N, 0.18 ns in a read and
 *              0.23 ns in a write in a read_access run of the macro schematic
 *              at ss_cold
-* wl_pulse     PA_N low time at the source. The macro's FAST pulse under
-*              mismatch at ss_cold was narrowest in its sample 11, 268 ps at
-*              the half level with a 1.11 V peak (Westor Word-Line Pulse Under
-*              Mismatch), and 0.47 ns here gives about that at WL0
-* iso_delay    PA_N rise to ISO, inside the 0.40 ns budget row (Westor
-*              Architecture, section 5)
-* sae_delay    ISO to SAE, 0.35 ns through sae_chain at ss_cold in the macro
-* read_high    cycle start to SAE fall. SAE stays high 2.1 ns, against 4.7 ns
-*              in the macro, which is ample for the output latch
+* wl_pulse     PA_N low time at the source, for the macro's FAST window
+*              3.1 sigmas narrow at ss_cold: 532.2 ps mean and 36.4 ps sigma
+*              of the WL15 pulse at half VDDP over 30 samples, so 419 ps
+*              (ss_cold run of make wl-pulse-mismatch on the design of
+*              commit 01792f4, Westor Word-Line Pulse Under Mismatch).
+*              0.45 ns gives 416 ps at WL0 here at ss_cold without mismatch
+* iso_delay    PA_N rise to ISO at the source, for the macro's PA_N rise to
+*              ISO 3.1 sigmas short at ss_cold in the same run: 474.8 ps
+*              mean, 22.8 ps sigma, so 404 ps. The kit buffers put the ports
+*              27 ps closer than the sources, so 0.43 ns gives about 403 ps
+* sae_delay    ISO to SAE at the source, for the macro's ISO to SAE 3.1
+*              sigmas short at ss_cold in the same run: 597.6 ps mean,
+*              26.1 ps sigma, so 517 ps; the ports come about 4 ps further
+*              apart than the sources, so 0.51 ns gives about 514 ps
+* read_high    cycle start to SAE fall. SAE stays high 1.4 ns, against about
+*              2.4 ns in the macro, which is ample for the output latch
 * write_high   word line held for the whole 5 ns high phase, as in the macro
 * low          precharge phase, cut from 5 ns to 2 ns. The precharge is sized
 *              to restore a written bitline within 10 mV in 1.5 ns at ss_cold
@@ -42,9 +50,9 @@ Westor column write and read on the nearest and farthest cell
 .param ramp       = 2n
 .param qrst_end   = 3n
 .param wl_delay   = 0.2n
-.param wl_pulse   = 0.47n
-.param iso_delay  = 0.3n
-.param sae_delay  = 0.3n
+.param wl_pulse   = 0.45n
+.param iso_delay  = 0.43n
+.param sae_delay  = 0.51n
 .param read_high  = 3n
 .param write_high = 5n
 .param low        = 2n
@@ -226,10 +234,10 @@ xbiso   iso_src   0 0 vsup vsup iso    sky130_fd_sc_hd__buf_2
 xbsae   sae_src   0 0 vsup vsup sae    sky130_fd_sc_hd__buf_2
 xbqrst  qrst_src  0 0 vsup vsup qrst   sky130_fd_sc_hd__buf_2
 
-xbpa0   pa0_src   0 0 vsup vsup pa0_n  sky130_fd_sc_hd__buf_2
-xbpa1   pax_src   0 0 vsup vsup pa1_n  sky130_fd_sc_hd__buf_2
-xbpa2   pax_src   0 0 vsup vsup pa2_n  sky130_fd_sc_hd__buf_2
-xbpa3   pa3_src   0 0 vsup vsup pa3_n  sky130_fd_sc_hd__buf_2
+xbpa0   pa0_src   0 0 vsup vsup pa0_n  sky130_fd_sc_hd__buf_16
+xbpa1   pax_src   0 0 vsup vsup pa1_n  sky130_fd_sc_hd__buf_16
+xbpa2   pax_src   0 0 vsup vsup pa2_n  sky130_fd_sc_hd__buf_16
+xbpa3   pa3_src   0 0 vsup vsup pa3_n  sky130_fd_sc_hd__buf_16
 xbpb0   pb0_src   0 0 vsup vsup pb0_n  sky130_fd_sc_hd__buf_2
 xbpb1   pbx_src   0 0 vsup vsup pb1_n  sky130_fd_sc_hd__buf_2
 xbpb2   pbx_src   0 0 vsup vsup pb2_n  sky130_fd_sc_hd__buf_2

@@ -167,3 +167,33 @@ line gave a sharp pulse about 0.2 ns wide at the half level, while the
 macro's NOR driver carries 16 cells and gives a slower pulse that peaks near
 1.22 V at ss_cold, so the splits of those runs sat far above the macro's. The
 testbench now drives its word lines as section 1 describes.
+
+6 The full-height window
+========================
+
+The third revision raised the FAST word line to full height (the design
+of commit 01792f4), and the testbench now takes the macro's FAST window
+3.1 sigmas narrow at ss_cold from its own mismatch run (Westor Word-Line
+Pulse Under Mismatch, section 4): PA_N is driven through
+sky130_fd_sc_hd__buf_16 into the 20/4 um NOR copies, low for 0.45 ns at the
+source, with iso_delay 0.43 ns and sae_delay 0.51 ns. Without mismatch this
+gives WL0 a pulse of 416 ps at half VDDP with a 10-90% rise of 105 ps at
+ss_cold.
+
+The CI guard of the column, ``signoff sim bench/column_mismatch.toml column
+--corner ss_cold --samples 30 -j 3``, ran on the design and testbench of the
+commit that adds this text, on the slice extracted from the layout of commit
+2c133f5 and later. Every one of the 30 samples wrote and read every cell
+correctly (errors 0). The sense-node split was 583.5 mV on average with a
+sigma of 14.0 mV and 552.4 mV at the least (sample 1, a read of 0); reads of
+a 1 gave 636.0 mV with a sigma of 16.2 mV and 596.6 mV at the least
+(sample 10). The WL0 pulse spread from 411 to 423 ps and every peak was
+1.74 V. The smallest bitline split as ISO closed was 1142.8 mV. The run took
+about 5.5 minutes of wall time with three samples at once.
+``signoff run signoff/column.toml -j 3`` on the same state passed DRC, LVS,
+its fault and its bench at tt, ss_cold and ff_hot, with splits of 879,
+591 and 1205 mV.
+
+The yield rule (make yield-rule at ss_cold, sf_cold and fs_cold) was not run
+on this window, so the runs of sections 3 and 4 stand as the record of the
+narrow window of the second revision.

@@ -8,12 +8,11 @@ Westor Word-Line Pulse Under Mismatch
 In a FAST read the FAST tap of sae_chain ends the read window on RD_N, the
 control block forms ACLK from it, the gated predecoder pulls PA_N low for the
 selected group of four rows, and the NOR word-line driver of the selected row
-raises its word line for as long as PA_N stays low. At ss_cold the word line
-never reaches VDDP in that time. In one run of the testbench below without
-mismatch (``signoff sim bench/wl_pulse_mismatch.toml wl_pulse --corner
-ss_cold --samples 0``) it rose for about 0.3 ns, fell again from 1.215 V and
-was 324 ps wide at the half level, so a slow stage anywhere on that path
-lowers the peak and narrows the pulse, and the split falls with it.
+raises its word line for as long as PA_N stays low. Since the third revision
+of the architecture the word line must reach 95% of VDDP before it falls, in
+every sample, so the run below checks the height and the width of that pulse
+and the split it leaves, and it gives the window from which the column
+testbench takes its word line, ISO and SAE (Westor Architecture, section 5).
 
 The testbench runs this path under mismatch on a reduced macro. It is
 spice/westor.spice with every leaf in place (input latches, control,
@@ -52,6 +51,12 @@ figures below.
 +==================+======+====================================================+
 | wl_peak_v        | V    | Lowest peak of WL15 over the two reads             |
 +------------------+------+----------------------------------------------------+
+| wl_peak_frac     |      | Lowest height of WL15 as a fraction of VDDP, taken |
+|                  |      | while its NOR pulls up: from the fall of PA_N to   |
+|                  |      | the moment it turns up again, before the rising    |
+|                  |      | PA_N kicks the line above VDDP through the NOR's   |
+|                  |      | gate-drain capacitance                             |
++------------------+------+----------------------------------------------------+
 | wl_width_ps      | ps   | Narrowest WL15 pulse at half the supply, 0 for a   |
 |                  |      | pulse that never reaches it                        |
 +------------------+------+----------------------------------------------------+
@@ -64,128 +69,172 @@ figures below.
 |                  |      | edge                                               |
 +------------------+------+----------------------------------------------------+
 
-The split is judged against six sigmas of the sense amplifier's offset. The
-last sign-off run gave an offset sigma of 13.18 mV (sa_offset at tt, 30
-samples, schematic), so the limit is 79.1 mV. The word-line peak is judged
-against half of the 1.62 V supply.
+The rows ask for no read error, a height of at least 0.95 of VDDP, a peak
+above half the supply and a split of at least six offset sigmas (79.1 mV
+from the 13.18 mV of sa_offset at tt, 30 samples, schematic). The 10-90%
+rise of WL15, the time from the rise of PA_N to ISO and from ISO to SAE
+(all at 50%) were read from each sample's waveforms (wl_pulse.txt) with
+the crossing routine of the project's measurements; the bench itself does
+not print them.
 
 2 Conditions
 ============
 
-The run is ``make wl-pulse-mismatch``, which runs bench/wl_pulse.py through
-signoff with 30 fixed-seed mismatch samples at ss_cold (1.62 V, -40 C) and at
-sf_cold (1.62 V, -40 C), three at once, and writes under
-build/wl_pulse_mismatch. Every figure here comes from one run on commit
-458512b with a clean working tree, with the periphery on its schematics and
-column 0 and the lumped loads from the extracted slice. The run took 27.0
-minutes of wall time and 79.2 CPU-minutes, over the 60 CPU-minutes aimed at.
-One sample alone took about 1.0 CPU-minute at ss_cold, and with three runs
-at once each took about 1.3.
+The run is ``make wl-pulse-mismatch``: bench/wl_pulse.py through signoff
+with 30 fixed-seed mismatch samples at ss_cold, sf_cold and fs_cold (each
+1.62 V, -40 C), three at once, with the periphery on its schematics and
+column 0 and the lumped loads from the extracted slice. The design is that
+of commit 01792f4 (word-line driver, gated predecoder, ACLK, sae_chain).
+Two runs make the figures below:
+
+* sf_cold and fs_cold come from the signoff command of the make target
+  (``signoff sim bench/wl_pulse_mismatch.toml wl_pulse -j 3``) on that
+  design, which took 34.5 minutes of wall time for all 90 samples, about
+  1.1 CPU-minutes a sample. Its build folder still held the column slice
+  drawn before commit 2c133f5 (both sense-pair dummies on SN), so those two
+  corners ran on that slice.
+* ss_cold was run again on the slice of commit 2c133f5 and later, with
+  ``signoff sim bench/wl_pulse_mismatch.toml wl_pulse --corner ss_cold -j 3``
+  on the same design. Its 30 samples gave, against the first run, the
+  same pulse (mean 532.2 against 532.1 ps, sigma 36.4 ps in both) and a
+  sense-node split 14 mV higher (mean 576.8 against 562.3 mV).
+
+The height was taken again from every sample's waveforms with
+measure/wl_pulse.py of commit 01792f4, because the bench's own figure
+changed during the first run from the plain peak to the height while the
+NOR pulls up.
 
 3 Results
 =========
 
-Every sample read both words correctly, and no word-line pulse was swallowed.
-The summary over the 30 samples of each corner is given below.
+Every sample read both words correctly, and every word line reached full
+height. The summary over the 30 samples of each corner is given below;
+heights are fractions of VDDP.
 
-+---------+-------------+-------------------+--------------------+----------------------+---------------------+
-| Corner  | read_errors | Lowest peak       | Narrowest pulse    | Smallest split       | Split mean and      |
-|         |             |                   |                    |                      | sigma               |
-+=========+=============+===================+====================+======================+=====================+
-| ss_cold | 0           | 1.112 V (mean     | 268 ps (mean       | 128.5 mV (sample 11) | 287.7 mV, 79.2 mV   |
-|         |             | 1.224 V)          | 331 ps)            |                      |                     |
-+---------+-------------+-------------------+--------------------+----------------------+---------------------+
-| sf_cold | 0           | 0.995 V (mean     | 197 ps (mean       | 226.2 mV (sample 2)  | 340.9 mV, 54.4 mV   |
-|         |             | 1.070 V)          | 242 ps)            |                      |                     |
-+---------+-------------+-------------------+--------------------+----------------------+---------------------+
++----------+--------+---------------+------------------+-----------------+----------+-------------------+------------------+---------------+
+| Corner   | Read   | Lowest height | Narrowest pulse  | Pulse mean,     | Slowest  | Smallest split    | Split mean,      | Smallest      |
+|          | errors | (of VDDP)     |                  | sigma           | rise     |                   | sigma            | bitline split |
++==========+========+===============+==================+=================+==========+===================+==================+===============+
+| ss_cold  | 0      | 0.993 (s11)   | 461 ps (s11)     | 532.2, 36.4 ps  | 121 ps   | 543.3 mV (s16)    | 576.8, 18.6 mV   | 1480 mV       |
++----------+--------+---------------+------------------+-----------------+----------+-------------------+------------------+---------------+
+| sf_cold  | 0      | 0.983 (s24)   | 343 ps (s24)     | 388.2, 21.9 ps  | 124 ps   | 482.9 mV (s16)    | 517.7, 17.9 mV   | 1536 mV       |
++----------+--------+---------------+------------------+-----------------+----------+-------------------+------------------+---------------+
+| fs_cold  | 0      | 0.993 (s11)   | 395 ps (s11)     | 466.4, 36.0 ps  | 99 ps    | 655.8 mV (s11)    | 698.6, 20.4 mV   | 1282 mV       |
++----------+--------+---------------+------------------+-----------------+----------+-------------------+------------------+---------------+
 
-The smallest split, 128.5 mV in ss_cold sample 11, is 1.6 times the limit of
-79.1 mV and above the 100 mV row of the specification. The same sample gave
-the lowest peak and the narrowest pulse at both corners, since the seeds are
-shared between corners. The smallest bitline split as ISO closed was
-125.5 mV at ss_cold and 236.9 mV at sf_cold. The figures of every sample
-are listed below, each the worse of the two reads.
+The figures of every sample are listed below, each the worse of the two
+reads.
 
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| Sample | ss_cold peak | ss_cold width | ss_cold split | sf_cold peak | sf_cold width | sf_cold split |
-|        | V            | ps            | mV            | V            | ps            | mV            |
-+========+==============+===============+===============+==============+===============+===============+
-| 1      | 1.228        | 328           | 381.2         | 1.090        | 251           | 405.5         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 2      | 1.217        | 328           | 170.6         | 1.052        | 234           | 226.2         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 3      | 1.200        | 308           | 364.6         | 1.054        | 223           | 394.8         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 4      | 1.269        | 353           | 259.8         | 1.108        | 264           | 316.3         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 5      | 1.236        | 335           | 227.6         | 1.093        | 254           | 311.9         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 6      | 1.172        | 308           | 199.3         | 1.031        | 224           | 296.1         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 7      | 1.276        | 368           | 274.7         | 1.120        | 274           | 363.5         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 8      | 1.233        | 342           | 272.6         | 1.081        | 259           | 335.2         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 9      | 1.312        | 386           | 426.1         | 1.146        | 292           | 426.0         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 10     | 1.201        | 311           | 388.2         | 1.055        | 226           | 395.2         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 11     | 1.112        | 268           | 128.5         | 0.995        | 197           | 238.3         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 12     | 1.216        | 325           | 229.1         | 1.055        | 232           | 297.2         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 13     | 1.240        | 333           | 286.1         | 1.079        | 245           | 338.7         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 14     | 1.193        | 326           | 409.5         | 1.043        | 232           | 399.5         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 15     | 1.217        | 330           | 299.1         | 1.071        | 246           | 357.1         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 16     | 1.243        | 344           | 284.0         | 1.086        | 253           | 337.5         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 17     | 1.205        | 317           | 318.1         | 1.057        | 232           | 371.5         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 18     | 1.233        | 326           | 322.6         | 1.068        | 234           | 369.4         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 19     | 1.280        | 373           | 363.3         | 1.104        | 267           | 391.5         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 20     | 1.190        | 301           | 243.2         | 1.045        | 217           | 353.6         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 21     | 1.204        | 317           | 276.9         | 1.040        | 224           | 342.5         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 22     | 1.166        | 299           | 168.5         | 1.012        | 209           | 231.6         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 23     | 1.308        | 395           | 342.0         | 1.135        | 295           | 373.0         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 24     | 1.166        | 298           | 230.2         | 1.028        | 214           | 335.8         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 25     | 1.198        | 313           | 240.6         | 1.044        | 227           | 319.4         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 26     | 1.239        | 341           | 321.8         | 1.074        | 248           | 356.8         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 27     | 1.223        | 327           | 264.8         | 1.068        | 239           | 325.6         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 28     | 1.224        | 322           | 366.5         | 1.063        | 233           | 378.1         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 29     | 1.223        | 324           | 169.3         | 1.062        | 231           | 234.3         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
-| 30     | 1.307        | 368           | 402.7         | 1.144        | 277           | 404.5         |
-+--------+--------------+---------------+---------------+--------------+---------------+---------------+
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| Sample | ss_cold | ss_cold  | ss_cold  | sf_cold | sf_cold  | sf_cold  | fs_cold | fs_cold  | fs_cold  |
+|        | height  | width ps | split mV | height  | width ps | split mV | height  | width ps | split mV |
++========+=========+==========+==========+=========+==========+==========+=========+==========+==========+
+| 1      | 0.996   | 530      | 601.4    | 0.990   | 392      | 541.7    | 0.996   | 458      | 716.5    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 2      | 0.997   | 561      | 574.5    | 0.994   | 404      | 514.9    | 0.998   | 496      | 701.4    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 3      | 0.995   | 519      | 564.3    | 0.989   | 380      | 507.2    | 0.996   | 456      | 686.8    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 4      | 0.997   | 573      | 578.7    | 0.992   | 416      | 516.9    | 0.998   | 505      | 710.3    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 5      | 0.995   | 508      | 590.3    | 0.993   | 385      | 532.7    | 0.996   | 437      | 716.1    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 6      | 0.994   | 488      | 600.2    | 0.987   | 361      | 540.6    | 0.995   | 424      | 712.8    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 7      | 0.997   | 577      | 594.8    | 0.992   | 418      | 534.3    | 0.998   | 507      | 716.9    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 8      | 0.995   | 530      | 582.9    | 0.991   | 392      | 523.3    | 0.996   | 460      | 705.3    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 9      | 0.998   | 598      | 585.7    | 0.993   | 425      | 525.2    | 0.998   | 530      | 718.0    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 10     | 0.994   | 493      | 577.5    | 0.988   | 362      | 521.4    | 0.996   | 427      | 691.7    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 11     | 0.993   | 461      | 544.0    | 0.986   | 350      | 487.1    | 0.993   | 395      | 655.8    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 12     | 0.995   | 526      | 575.6    | 0.988   | 377      | 517.2    | 0.997   | 466      | 698.0    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 13     | 0.996   | 537      | 591.5    | 0.989   | 391      | 531.4    | 0.996   | 469      | 717.5    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 14     | 0.994   | 495      | 572.0    | 0.985   | 361      | 514.4    | 0.996   | 433      | 690.2    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 15     | 0.996   | 502      | 584.8    | 0.990   | 371      | 526.6    | 0.996   | 437      | 696.1    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 16     | 0.995   | 531      | 543.3    | 0.989   | 381      | 482.9    | 0.997   | 467      | 670.6    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 17     | 0.995   | 522      | 578.4    | 0.990   | 390      | 518.4    | 0.996   | 454      | 704.6    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 18     | 0.997   | 570      | 596.9    | 0.993   | 411      | 536.9    | 0.998   | 504      | 722.3    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 19     | 0.998   | 584      | 604.3    | 0.993   | 417      | 543.6    | 0.998   | 520      | 732.9    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 20     | 0.996   | 480      | 556.2    | 0.985   | 359      | 499.4    | 0.995   | 413      | 671.2    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 21     | 0.995   | 537      | 554.2    | 0.990   | 388      | 494.5    | 0.997   | 476      | 685.6    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 22     | 0.995   | 524      | 545.7    | 0.989   | 382      | 486.5    | 0.996   | 460      | 665.2    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 23     | 0.998   | 599      | 570.1    | 0.993   | 425      | 509.7    | 0.998   | 532      | 703.3    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 24     | 0.993   | 465      | 560.4    | 0.983   | 343      | 506.8    | 0.994   | 400      | 662.7    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 25     | 0.995   | 516      | 555.3    | 0.990   | 380      | 498.2    | 0.996   | 453      | 676.4    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 26     | 0.997   | 551      | 561.3    | 0.992   | 399      | 502.0    | 0.997   | 486      | 687.5    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 27     | 0.997   | 553      | 611.3    | 0.992   | 396      | 548.9    | 0.998   | 490      | 733.8    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 28     | 0.995   | 528      | 570.2    | 0.993   | 384      | 510.6    | 0.996   | 462      | 693.3    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 29     | 0.996   | 545      | 584.9    | 0.991   | 396      | 523.8    | 0.997   | 480      | 706.0    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
+| 30     | 0.997   | 561      | 592.1    | 0.991   | 409      | 535.3    | 0.998   | 493      | 708.0    |
++--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
 
-4 Margin
-========
+The word line rises from 10 to 90% of VDDP in about 120 ps at ss_cold and
+sf_cold and 97 ps at fs_cold, within a few picoseconds from sample to
+sample, while the pulse spreads with a sigma of 22 to 36 ps, set by the
+gates of the window. The bitline falls by 1.3 to 1.6 V before the word line
+falls, so the sense-node split sits near the isolation gates' ceiling at
+every corner, with a sigma of 18 to 20 mV.
 
-Every sample passed, but the split spreads widely. Its sigma over 30 samples
-at ss_cold is 79.2 mV about a mean of 287.7 mV, and it follows the read
-cell's current more than the pulse (the split and the pulse width correlate
-by 0.53 at ss_cold). Each sample reads one cell, while the array holds 256,
-so the weakest cell of a macro lies about 2.8 sigmas below the mean, near
-66 mV at ss_cold if the spread were normal. The split is clipped at the
-top by the isolation gates and 30 samples do not fix its tail, so this is
-an estimate and not a run, but it is below the 79.1 mV limit. The FAST
-pulse at ss_cold, which the architecture sizes for 150 mV on the sense nodes
-at the nominal, leaves little room for the cell's own spread.
+4 Window for the column testbench
+=================================
 
-The column testbench, run at the narrowest of these pulses with the
-macro's NOR driver and row load, lost 6 of its 30 samples at ss_cold (Westor
-Column Under Mismatch). The design note Narrow FAST Split at the Slow Corner
-holds that failure, and the run stays on signoff/pending.
+The whole macro shares one tap and one predecoder, so the column testbench
+takes the macro's FAST window 3.1 sigmas narrow (Westor Architecture,
+section 5), at ss_cold, the corner of its read timing. The run gave:
+
++--------------------------------+-----------+-----------+--------------------+
+| Interval (50% points)          | Mean ps   | Sigma ps  | 3.1 sigmas short   |
++================================+===========+===========+====================+
+| WL15 pulse at half VDDP        | 532.2     | 36.4      | 419 ps             |
++--------------------------------+-----------+-----------+--------------------+
+| PA_N rise to ISO               | 474.8     | 22.8      | 404 ps             |
++--------------------------------+-----------+-----------+--------------------+
+| ISO to SAE                     | 597.6     | 26.1      | 517 ps             |
++--------------------------------+-----------+-----------+--------------------+
+
+bench/column.sp drives PA_N through sky130_fd_sc_hd__buf_16 for edges like
+those of the 8/10 um gated predecoder, and sets wl_pulse = 0.45 ns (416 ps
+at WL0 at ss_cold without mismatch, read from the column testbench's
+wl_pulse_ps), iso_delay = 0.43 ns (about 403 ps from the PA_N rise to ISO
+at the column's ports) and sae_delay = 0.51 ns (about 514 ps from ISO to
+SAE). Taking the other intervals short as well gives the sense nodes less
+time to settle and the latch less time after ISO, so both err to the safe
+side. At sf_cold the same run gives a pulse of 388.2 ps with a sigma of
+21.9 ps (320 ps at 3.1 sigmas) and at fs_cold 466.4 ps and 36.0 ps
+(355 ps), from the slice drawn before commit 2c133f5.
+
+5 Earlier window
+================
+
+The second revision's window, with a 3 um NOR pull-up and the window
+inverters at L = 0.3 um, was run the same way on commit 458512b at ss_cold
+and sf_cold. Every sample read correctly, but the word line peaked at only
+1.112 V (ss_cold) and 0.995 V (sf_cold) at the least, 268 and 197 ps wide,
+and the split spread with a sigma of 79.2 mV about 287.7 mV at ss_cold,
+down to 128.5 mV in sample 11, because at that gate drive the cell current
+follows the access device's own threshold. The column testbench at the
+narrowest of those pulses lost 6 of 30 samples at ss_cold (Westor Column
+Under Mismatch), which led to the full-height word line of the third
+revision.

@@ -40,3 +40,25 @@ Every stage of the path is sized for sharp edges both ways: RD_N NAND3
 pull-up and 4 um pull-down. With the FAST window inverters at L = 0.15 um
 the word line rose from 10 to 90% of VDDP in 123 ps at sf_cold with a
 384 ps pulse (a third is 128 ps), and peaked at 1.06 of VDDP.
+
+4 Read energy of the full-height design
+=======================================
+
+read_access at tt on commit 01792f4 (macro, extracted column, schematic
+periphery) gave 6.34 pJ for the read that raises every Q bit (mean 5.48 pJ
+over the four FAST reads), against 4.49 pJ for the second revision. At tt
+the FAST word line is 333 ps wide at half VDDP and the falling bitline
+splits by about 1.75 V, against 0.56 V before, which accounts for about
+0.5 pJ at 0.44 pJ a volt (Westor Architecture, section 5). The rest, about
+1.3 pJ, is the decode path sized for the fast rise: PA_N carries four NOR
+inputs of 24 um of gate, ACLK four gated predecoder gates of 18 um, and the
+gated predecoder's own drains. No energy split by block was run on this
+design.
+
+Since the bitline is near its full swing already, a longer window costs
+little more bitline energy, while every micrometre of the decode path costs
+on every read. The next attempt is therefore a lighter decode path (a NOR
+pull-up near 12 um with a gated predecoder and ACLK of about half the
+present widths) with the window widened until the rise is again under a
+third of it at sf_cold, checked against the 3.5 ns stretch row at ss_cold,
+where the present design reads in 3.25 ns.
