@@ -62,3 +62,37 @@ pull-up near 12 um with a gated predecoder and ACLK of about half the
 present widths) with the window widened until the rise is again under a
 third of it at sf_cold, checked against the 3.5 ns stretch row at ss_cold,
 where the present design reads in 3.25 ns.
+
+5 Figures per corner
+====================
+
+read_access on commit dfb7b7c (``signoff sim signoff/westor.toml
+read_access --corner CORNER``; macro, extracted column of that commit,
+schematic periphery). Height is wl_peak_fast, the lowest FAST word-line
+height while the NOR pulls up, as a fraction of VDDP; each corner runs at
+its own supply and temperature and at 1.62 V at -40 and 125 C, and the
+table gives the worst of the three.
+
+=========  ======  =========  ==========  ===========  ============
+Corner     Height  Access ns  FAST split  SAFE split   Energy pJ
+                              mV          mV           (own corner)
+=========  ======  =========  ==========  ===========  ============
+tt         0.991   2.547      622.0       688.2        6.34
+ss_cold    0.994   3.243      574.8       633.3        4.88
+sf_cold    0.984   2.703      527.8       586.1        4.73
+fs_hot     0.995   2.635      719.1       777.8        5.84
+ff_hot     0.980   2.082      674.8       739.2        9.33
+=========  ======  =========  ==========  ===========  ============
+
+The splits are those of the worst of the three runs (at -40 C), and the
+energy is that of the corner's own run (tt at 1.80 V and 27 C). access_fast
+stays under its 3.5 ns stretch row at ss_cold (3.24 ns against 3.15 ns
+before). In every FAST read ISO closed at least 108 ps after the word line
+had fallen to 10% of VDDP (ff_hot, read from the waveforms), and SAE rose
+at least 287 ps after ISO. Each corner's three runs took 7 to 9 minutes of
+CPU when run one at a time (150 to 190 s a run), against about 7 a corner
+before with the 80 ns deck; the 110 ns deck with its two SAFE reads was not
+trimmed. The checkerboard at ss_cold read every bit in both modes and both
+wakes (wake_read 13.76 ns, wake current 2.60 mA, VDDP 1.606 V in a FAST
+read), and the setup bench at tt met every row (setup 0.987 ns, hold
+0.092 ns, no wrong bit).
