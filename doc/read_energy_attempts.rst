@@ -142,3 +142,21 @@ swing at tt. The tap at 0.2 um channel, with 0.3 V at tt, lost the cold
 corners. A further attempt needs a word-line pulse that tracks the cell
 current (a replica bitline) and a sense node lighter than the slice now
 draws (3.7 fF of wire), which is a change of the plan and needs its review.
+
+6 The full-height word line of the third revision
+=================================================
+
+The third revision puts yield first: the FAST word line reaches full
+height, with its 10-90% rise under a third of the window at ss_cold and
+sf_cold. The design of commit dfb7b7c (20/4 um NOR, 8/10 um gated
+predecoder, 10/12 um ACLK gate, 6/6 um RD_N gate, window inverters at
+L = 0.15 um) gives 6.34 pJ at tt (read_access on that commit, extracted
+column, schematic periphery; mean 5.48 pJ over the four FAST reads), with a
+tt bitline split near 1.75 V and a FAST sense-node split at ss_cold of
+574.8 mV, which the column's 30 samples at ss_cold hold at 552.4 mV or more.
+No energy split by block was run on it. About 0.5 pJ of the rise is the
+bitline swing and about 1.3 pJ the wider decode path, by the estimate in
+the design note Full-height FAST word line: swallowed and stretched
+(section 4), which also names the next attempt: a lighter decode path with
+a longer window, since the bitline swing is near its full height already.
+This is the first recorded figure on the third revision's structure.
