@@ -55,14 +55,15 @@ The testbench prints the following figures.
 2 Conditions
 ============
 
-The mismatch run is ``make column-mismatch``, which runs the column testbench
-with 30 fixed-seed mismatch samples at ss_cold (1.62 V, -40 C) and at sf_cold
-(1.62 V, -40 C) and writes its figures under build/column_mismatch. Every
-figure here comes from one run on commit a555cc0 with a clean working tree, on
-the column slice extracted from build/layout/column.gds (capacitance only).
-The kit buffers and the NOR drivers carry mismatch as well, so the word-line
-pulse at the column varies from sample to sample. The run took 9.1 minutes
-with two simulations at once, and 18.0 CPU-minutes.
+The mismatch run of the second revision ran the column testbench through
+``signoff sim bench/column_mismatch.toml column`` with 30 fixed-seed
+mismatch samples at ss_cold (1.62 V, -40 C) and at sf_cold (1.62 V, -40 C).
+Every figure of sections 2 to 4 comes from one run on commit 44fc73b with a
+clean working tree, on the column slice extracted from
+build/layout/column.gds (capacitance only). The kit buffers and the NOR
+drivers carry mismatch as well, so the word-line pulse at the column varies
+from sample to sample. The run took 6.2 minutes with two simulations at
+once, and 12.3 CPU-minutes.
 
 The split is judged against six sigmas of the sense amplifier's offset. The
 last sign-off run gave a sigma of 13.18 mV (sa_offset at tt, 30 samples,
@@ -127,13 +128,11 @@ the macro's own read (Westor Word-Line Pulse Under Mismatch, section 4), and
 the design note Narrow FAST Split at the Slow Corner holds the failure.
 
 Every wrong read was also the read of a 0 after the read of a 1, while reads
-of a 1 came out right with splits down to 50.3 mV. The extraction gives SN
-3.69 fF of wire against 3.30 fF on SNB, and both dummies of the sense pair
-hang on SN (the design note Sense-Pair Dummies Left in LVS). Reruns of the
-decks of samples 1 and 17 under the sign-off start-up file with 1 fF added
-on SNB still read the 0 wrong, so that imbalance alone does not explain the
-lean, and four reads are too few to show one. signoff/pending lists the run
-with its figures.
+of a 1 came out right with splits down to 50.3 mV. The dummies of the sense
+pair, tied with every terminal on SN to pass LVS, loaded SN alone and leaned
+the latch toward reading a 1 by some 80 mV. They are now held off on VSS,
+and the cause and the runs that show it are in the design note Reads of 0
+Taken as 1.
 
 5 Earlier runs
 ==============
@@ -194,6 +193,48 @@ about 5.5 minutes of wall time with three samples at once.
 its fault and its bench at tt, ss_cold and ff_hot, with splits of 879,
 591 and 1205 mV.
 
-The yield rule (make yield-rule at ss_cold, sf_cold and fs_cold) was not run
-on this window, so the runs of sections 3 and 4 stand as the record of the
-narrow window of the second revision.
+7 Yield rule
+============
+
+The yield rule of Westor Architecture, section 5, was run by ``make
+yield-rule`` on commit d27d201, the design and column window of section 6.
+At each of ss_cold, sf_cold and fs_cold it runs the column testbench with
+30 fixed-seed mismatch samples and the sense amplifier offset bench
+(sa_offset) with 30, and then shortens the nominal slice's window, from
+0.70 to 0.15 ns of PA_N low time and then in ten steps across the last
+failing and first passing window, to find the smallest split that reads
+correctly. For reads of 0 and of 1 apart, the margin is the mean split
+minus 6.0 times the root sum of squares of the split's sigma and the offset
+sigma, minus that floor. The run took 13.7 minutes of wall time on four
+cores and 49.0 CPU-minutes. Its table is given below.
+
++---------+------+--------+------------+------------+-------------+---------+---------+
+| Corner  | Read | Read   | Mean split | Split      | Offset      | Floor   | Margin  |
+|         |      | errors | (mV)       | sigma (mV) | sigma (mV)  | (mV)    | (mV)    |
++=========+======+========+============+============+=============+=========+=========+
+| ss_cold | 1    | 0      | 636.0      | 16.2       | 12.97       | 11.8    | 499.8   |
++---------+------+--------+------------+------------+-------------+---------+---------+
+| ss_cold | 0    | 0      | 583.5      | 14.0       | 12.97       | 151.8   | 317.1   |
++---------+------+--------+------------+------------+-------------+---------+---------+
+| sf_cold | 1    | 0      | 609.6      | 16.4       | 12.98       | 13.4    | 470.7   |
++---------+------+--------+------------+------------+-------------+---------+---------+
+| sf_cold | 0    | 0      | 557.4      | 12.2       | 12.98       | 214.2   | 236.4   |
++---------+------+--------+------------+------------+-------------+---------+---------+
+| fs_cold | 1    | 0      | 802.1      | 10.4       | 12.97       | 10.4    | 692.0   |
++---------+------+--------+------------+------------+-------------+---------+---------+
+| fs_cold | 0    | 0      | 764.8      | 11.9       | 12.97       | 201.1   | 458.3   |
++---------+------+--------+------------+------------+-------------+---------+---------+
+
+Every one of the 90 samples wrote and read every cell correctly, and every
+margin is positive, so the rule holds at all three corners. The split comes
+from the extracted slice and the offset from the sense amplifier's
+schematic.
+
+The floors are upper bounds. With the full-height driver the split of the
+nominal slice jumps within 5 ps of window from a runt word line to a full
+one (at ss_cold, 5.2 mV at a PA_N low time of 0.225 ns and 151.8 mV at
+0.230 ns), so the smallest split that reads correctly is taken as the first
+correct one above the last failure. Reads of 1 never failed, even with no
+word line at all, because the latch leans toward 1 by about 12 mV (Reads of
+0 Taken as 1, section 3). Their floor is the split of that runt read, which
+is the lean itself.

@@ -8,9 +8,9 @@ Reads of 0 Taken as 1
 Under mismatch at ss_cold, with the narrow FAST word line of the second
 revision, the drawn column read a stored 0 as a 1 in four of 30 samples
 (samples 1, 8, 17 and 20 of bench/column_mismatch.toml through signoff sim
-on commit 44fc73b). Their smallest sense-node splits were 58.6 to 78.3 mV,
-all in the right direction, while reads of 1 with smaller splits came out
-correct. The offset sigma at ss_cold is about 13 mV, so a split of 70 mV is
+on commit 44fc73b). The reads that went wrong had sense-node splits of 68.1
+to 78.3 mV, all in the right direction, while reads of 1 with splits down
+to 50.3 mV came out correct. The offset sigma at ss_cold is about 13 mV, so a split of 70 mV is
 more than five sigmas and should never be lost.
 
 The nominal slice shows the same bias without mismatch. Its window was
