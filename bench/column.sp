@@ -24,7 +24,7 @@ Westor column write and read on the nearest and farthest cell
 *              3.1 sigmas narrow at ss_cold: 532.2 ps mean and 36.4 ps sigma
 *              of the WL15 pulse at half VDDP over 30 samples, so 419 ps
 *              (ss_cold run of make wl-pulse-mismatch on the design of
-*              commit 01792f4, Westor Word-Line Pulse Under Mismatch).
+*              commit 2d004a9, Westor Word-Line Pulse Under Mismatch).
 *              0.45 ns gives 416 ps at WL0 here at ss_cold without mismatch
 * iso_delay    PA_N rise to ISO at the source, for the macro's PA_N rise to
 *              ISO 3.1 sigmas short at ss_cold in the same run: 474.8 ps

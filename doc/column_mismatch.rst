@@ -171,7 +171,7 @@ testbench now drives its word lines as section 1 describes.
 ========================
 
 The third revision raised the FAST word line to full height (the design
-of commit 01792f4), and the testbench now takes the macro's FAST window
+of commit 2d004a9), and the testbench now takes the macro's FAST window
 3.1 sigmas narrow at ss_cold from its own mismatch run (Westor Word-Line
 Pulse Under Mismatch, section 4): PA_N is driven through
 sky130_fd_sc_hd__buf_16 into the 20/4 um NOR copies, low for 0.45 ns at the

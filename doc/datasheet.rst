@@ -121,10 +121,11 @@ window, including the falling edge.
 -----------------
 
 MODE selects the tap. FAST is the mode of the specification's access,
-split and energy rows. SAFE lengthens the word-line pulse, so the split is
-about twice as large and the read tolerates a weaker cell or a larger
-offset, at a longer access. MODE may change only between accesses
-(section 6).
+split and energy rows. SAFE lengthens the word-line pulse and closes ISO
+later, at a longer access. With the full-height FAST word line the FAST
+sense-node split already lies near the isolation gates' ceiling at the
+cold corners, so SAFE adds only about 60 mV there (section 12). MODE may
+change only between accesses (section 6).
 
 4.3 Power-down and wake
 -----------------------
@@ -204,36 +205,33 @@ the corner, and the testbench prints the longest and the shortest setup and
 hold that any input was given at the pins. The longest must lie inside the
 quoted figures.
 
-The table gives the runs of `signoff sim signoff/westor.toml setup --corner
-CORNER` at commit 572ebb8, with the extracted column and the other leaves on
-the schematic. The setup and hold columns give the longest and, in
-parentheses, the shortest figure given. The CPU time is the user and system
-time of the run on a shared machine.
+The table gives the run of `signoff sim signoff/westor.toml setup --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2` on commit 229242f, with the extracted
+column and the other leaves on the schematic. The setup and hold columns
+give the longest and, in parentheses, the shortest figure given. The five
+runs took 10.2 CPU-minutes, two at a time.
 
-+---------+----------------+----------------+--------+------------+----------+
-| Corner  | Setup (ns)     | Hold (ns)      | Errors | Wake       | CPU-min  |
-|         |                |                |        | errors     |          |
-+=========+================+================+========+============+==========+
-| tt      | 0.987 (0.958)  | 0.092 (0.051)  | 0      | 0          | 2.46     |
-+---------+----------------+----------------+--------+------------+----------+
-| ss_cold | 0.995 (0.929)  | 0.082 (0.081)  | 0      | 0          | 2.69     |
-+---------+----------------+----------------+--------+------------+----------+
-| ff_hot  | 0.982 (0.962)  | 0.094 (0.043)  | 0      | 0          | 2.27     |
-+---------+----------------+----------------+--------+------------+----------+
-| sf_cold | 0.985 (0.908)  | 0.096 (0.090)  | 0      | 0          | 3.56     |
-+---------+----------------+----------------+--------+------------+----------+
-| fs_hot  | 0.993 (0.978)  | 0.082 (0.027)  | 0      | 0          | 2.84     |
-+---------+----------------+----------------+--------+------------+----------+
++---------+----------------+----------------+--------+------------+
+| Corner  | Setup (ns)     | Hold (ns)      | Errors | Wake       |
+|         |                |                |        | errors     |
++=========+================+================+========+============+
+| tt      | 0.987 (0.953)  | 0.092 (0.051)  | 0      | 0          |
++---------+----------------+----------------+--------+------------+
+| ss_cold | 0.995 (0.929)  | 0.082 (0.081)  | 0      | 0          |
++---------+----------------+----------------+--------+------------+
+| ff_hot  | 0.982 (0.962)  | 0.094 (0.043)  | 0      | 0          |
++---------+----------------+----------------+--------+------------+
+| sf_cold | 0.985 (0.908)  | 0.096 (0.090)  | 0      | 0          |
++---------+----------------+----------------+--------+------------+
+| fs_hot  | 0.993 (0.978)  | 0.082 (0.027)  | 0      | 0          |
++---------+----------------+----------------+--------+------------+
 
-Every write and read was correct at every corner. The CI run of section 11
-gave the same (longest setup 0.995 ns at ss_cold, longest hold 0.096 ns at
-sf_cold, no wrong bit). The shortest hold given to any pin was 27 ps
-(fs_hot), so the macro's own hold lies under that figure there. An earlier
-form of the testbench, not kept, gave the rising data pins 28 ps of hold
-at tt and wrote wrong data, so the hold needed at tt lies between 28 and
-51 ps, and the plan's expectation of a negative hold is not met. The testbench took under 3 CPU-minutes at every corner but
-sf_cold, which took 3.56 with two other runs beside it and 3.09 alone, so
-it is the slowest corner of this testbench, not ss_cold.
+Every write and read was correct at every corner. The shortest hold given
+to any pin was 27 ps (fs_hot), so the macro's own hold lies under that
+figure there. An earlier form of the testbench, not kept, gave the rising
+data pins 28 ps of hold at tt and wrote wrong data, so the hold needed at
+tt lies between 28 and 51 ps, and the plan's expectation of a negative hold
+is not met.
 
 At power-on, PD must be high while VDD ramps and for at least 10 ns after
 VDD has reached its level (section 8). PD and MODE may change only after a
@@ -324,15 +322,15 @@ the schematic. Access is taken from CLK to Q at half of VDD.
 | read (ns)                 |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
 
-The FAST split spreads under mismatch at the slow corners, because the
-word line peaks at about 1.2 V there. In make wl-pulse-mismatch on commit
-458512b (30 samples each at ss_cold and sf_cold, a reduced macro with the
-extracted column in bit 0) every read was correct, and the sense-node split
-at ss_cold had a mean of 288 mV, a sigma of 79 mV and a least value of
-128.5 mV. The column testbench at the macro's narrowest pulse failed 6 of
-30 samples at ss_cold under six offset sigmas (79.1 mV). Two attempts on
-the window were not kept, and the item stands on signoff/pending (Narrow
-FAST split at the slow corner).
+The FAST word line reaches full height at every corner, so the FAST split
+under mismatch follows the offset rather than each cell's threshold. In
+make wl-pulse-mismatch on the design of commit 2d004a9 (30 samples each at
+ss_cold, sf_cold and fs_cold, a reduced macro) every read was correct,
+every word line reached 0.983 of VDDP or more, and the sense-node split at
+ss_cold had a mean of 576.8 mV and a sigma of 18.6 mV (Westor Word-Line
+Pulse Under Mismatch). The yield rule holds at ss_cold, sf_cold and fs_cold
+with every one of 90 column samples correct and a margin of 236.4 mV or
+more (Westor Column Under Mismatch, section 7).
 
 Setup and hold are the quoted figures, which the setup testbench gave at
 every corner with no wrong bit (section 6). The cycle time is the 7 ns
@@ -535,7 +533,31 @@ reset_single_release row, took 72.4 minutes and 140.1 CPU-minutes with the
 same verdicts, and the run on commit 5f30c4d, before the setup testbench
 and the third planted fault, took 68.2 minutes and 133.4 CPU-minutes.
 
-Longer runs are make targets outside CI. make column-mismatch and make
+Longer runs are make targets outside CI. make yield-rule and make
 wl-pulse-mismatch are recorded in Westor Column Under Mismatch and Westor
 Word-Line Pulse Under Mismatch, make crossings in Westor Range Crossings,
 and make energy-split in Westor Read Energy Attempts.
+
+
+12 Known limitations
+====================
+
+The following limits of this version are known.
+
+* The FAST read energy at tt is 6.34 pJ against the specification's 4 pJ
+  (read_access at tt on commit 2d004a9, extracted column). The full-height
+  FAST word line that the yield rule needs empties most of the falling
+  bitline at tt, and its wider decode path costs about 1.2 pJ. Westor Read
+  Energy Attempts gives the attempts and the next step, a weaker cell read
+  current, and the row stands on signoff/pending.
+* SAFE is not much safer than FAST. At ss_cold, sf_cold and fs_cold its
+  sense-node split is only about 58 mV above FAST's, against the 100 mV
+  that Westor Architecture, section 4, asks for, because both sit near the
+  isolation ceiling (about 630 to 670 mV at the cold corners). FAST meets
+  the yield rule with a margin of 236 mV or more at those corners (Westor
+  Column Under Mismatch, section 7), so FAST is the recommended mode. SAFE
+  takes a longer access (section 8) and gives no yield that FAST lacks.
+  The item stands on signoff/pending.
+* The power-down current at the hot corners is more than 40 times that at
+  the cold ones (section 9), and it is mostly cell and header leakage.
+

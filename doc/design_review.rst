@@ -290,16 +290,78 @@ signoff/pending.
 |     | minute cap                       |             |                                  |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 
-7 Findings on the landed design under the third revision
-=========================================================
+7 Findings on the third revision
+================================
 
-The review of the third revision of the plan also read the landed design
-against its records and its logic. R19 and R20 of those findings and how
-they stand are listed below.
+The third revision of the plan raises the FAST word line to full height,
+judges the FAST split by a yield rule under mismatch and builds the model
+from block runs. A reviewer who had only the specification, the revised
+plan and the records of the landed design worked cases through them by
+reading and arithmetic. R12 to R17 are findings on the plan, and R18 to R20
+on the landed design read against its records, its logic and its model.
+The findings and how they stand are listed below.
 
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | No. | Failing case                     | Severity    | Fix                              | Covering run                     |
 +=====+==================================+=============+==================================+==================================+
+| R12 | The FAST word line peaked at 77% | Breaks      | A 20/4 um NOR, an 8/10 um gated  | row wl_peak_fast at every corner |
+|     | of VDDP at ss_cold and 68% at    | function    | predecoder, a 10/12 um ACLK gate | in CI; make wl-pulse-mismatch at |
+|     | sf_cold, so the split followed   | (yield)     | and a FAST window of two L =     | ss_cold, sf_cold and fs_cold     |
+|     | each cell's threshold: a sigma   |             | 0.15 um inverters, so the word   | (Westor Word-Line Pulse Under    |
+|     | of 79 mV about 288 mV in the     |             | line reaches full height with    | Mismatch); row                   |
+|     | macro at ss_cold, and the column |             | its rise under about a third of  | column_errors_ss_cold (30        |
+|     | failed 6 of 30 samples           |             | the window (Full-height FAST     | samples) in CI; make yield-rule  |
+|     |                                  |             | word line: swallowed and         | on commit d27d201 (Westor Column |
+|     |                                  |             | stretched)                       | Under Mismatch, section 7)       |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R13 | The first yield rule passed a    | Breaks      | Every sample must read           | make yield-rule on commit        |
+|     | set with one wrong read, counted | function    | correctly, and reads of 0 and of | d27d201: 90 samples, no read     |
+|     | 256 reads, ignored the sigma's   | (yield)     | 1 are judged apart with a factor | error, margins 236.4 to 692.0    |
+|     | own error and the reads of 0     |             | of 6.0 against the floor of the  | mV; window sweeps of the nominal |
+|     | after 1 that failed at 68 to 78  |             | nominal slice at each corner.    | slice at ss_cold on commit       |
+|     | mV                               |             | The reads of 0 failed because    | 2c133f5 with the old and the     |
+|     |                                  |             | the sense-pair dummies loaded SN | held-off dummies                 |
+|     |                                  |             | alone, and they are now held off |                                  |
+|     |                                  |             | (Reads of 0 Taken as 1)          |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R14 | A dummy word line that starts    | Breaks      | The dummy word line is not built | none, because it is not built    |
+|     | the FAST tap closes a loop of    | function    |                                  |                                  |
+|     | seven inversions that opens the  |             |                                  |                                  |
+|     | row two to four times in a read  |             |                                  |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R15 | Extra bitline swing costs 0.44   | Breaks a    | Attempts on the third revision,  | make energy-split and            |
+|     | pJ a volt, not 0.15, so a full-  | row         | each with its block split and    | read_access at tt for attempts 7 |
+|     | height word line takes the read  |             | yield margin; the row stays      | and 8 (Westor Read Energy        |
+|     | from 4.49 to about 5.1 pJ or     |             | pending with its best figure     | Attempts, section 6);            |
+|     | more                             |             |                                  | read_energy on signoff/pending   |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R16 | The isolation PMOS stops passing | Breaks a    | ISO is timed per tap after the   | read_access prints               |
+|     | near a 0.65 V sense-node split,  | row         | word line falls, and SAE follows | node_split_fast_mv and           |
+|     | so neither ISO at 10% of the     |             | it. The model clips its split at | node_split_safe_mv at every      |
+|     | bitline split nor a SAFE split   |             | the ceiling of its column run.   | corner; the SAFE margin stands   |
+|     | of twice FAST's can be met       |             | With the full-height window the  | on signoff/pending as            |
+|     |                                  |             | FAST split sits near the         | westor_safe_split; SPLIT_CLIP of |
+|     |                                  |             | ceiling, and SAFE adds only      | the model's column run           |
+|     |                                  |             | about 60 mV (SAFE split short of |                                  |
+|     |                                  |             | FAST's by 100 mV)                |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R17 | Thirty column samples at three   | Breaks CI   | The yield rule and the window's  | make yield-rule (49.0 CPU-       |
+|     | corners and the offsets would    |             | mismatch run are make targets.   | minutes on four cores); the      |
+|     | take CI to about 181 CPU-        |             | CI runs the column's 30 samples  | window figures beside their run  |
+|     | minutes, the column bench did    |             | at ss_cold and the word-line     | in the column testbench; the CPU |
+|     | not see the tap, and the         |             | peak row. The column's window,   | minutes of the CI run held to    |
+|     | narrowest of 30 macro samples is |             | ISO and SAE are set from the     | two cores (Westor Datasheet,     |
+|     | only about 2 sigmas narrow       |             | macro's run at 3.1 sigmas narrow | section 11)                      |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
+| R18 | The model's access terms came    | Costs       | Parameters from block runs of    | model_agreement at every corner  |
+|     | from a run of nearly the whole   | margin      | the decode path, the column, the | with the signed access and split |
+|     | macro, it gave no X on setup,    |             | sense amplifier with its output  | errors printed (commit 9fb6f31:  |
+|     | hold or CLK X, and it fell back  |             | latch, the tap chain and the     | -2.1 to -6.7%, +7 to +207 mV);   |
+|     | to stale default parameters      |             | power-down. X on the pin rules,  | tests/test_model.py for setup,   |
+|     |                                  |             | no default parameter, and a SAFE | hold, CLK X and each missing     |
+|     |                                  |             | check that reads a word Q does   | parameter                        |
+|     |                                  |             | not hold (Westor Model)          |                                  |
++-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R19 | With start held high the         | Breaks      | busy falls with done, after the  | make bist on commit 0c8a655      |
 |     | self-test restarted at the edge  | function    | last compare, and a test starts  | (Westor Self-Test, section 5):   |
 |     | where the last read was          |             | only on a start that has been    | the held_start case of the bist  |

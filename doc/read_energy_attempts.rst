@@ -143,20 +143,94 @@ corners. A further attempt needs a word-line pulse that tracks the cell
 current (a replica bitline) and a sense node lighter than the slice now
 draws (3.7 fF of wire), which is a change of the plan and needs its review.
 
-6 The full-height word line of the third revision
-=================================================
+6 Attempts on the third revision
+================================
 
-The third revision puts yield first: the FAST word line reaches full
-height, with its 10-90% rise under a third of the window at ss_cold and
-sf_cold. The design of commit dfb7b7c (20/4 um NOR, 8/10 um gated
-predecoder, 10/12 um ACLK gate, 6/6 um RD_N gate, window inverters at
-L = 0.15 um) gives 6.34 pJ at tt (read_access on that commit, extracted
-column, schematic periphery; mean 5.48 pJ over the four FAST reads), with a
-tt bitline split near 1.75 V and a FAST sense-node split at ss_cold of
-574.8 mV, which the column's 30 samples at ss_cold hold at 552.4 mV or more.
-No energy split by block was run on it. About 0.5 pJ of the rise is the
-bitline swing and about 1.3 pJ the wider decode path, by the estimate in
-the design note Full-height FAST word line: swallowed and stretched
-(section 4), which also names the next attempt: a lighter decode path with
-a longer window, since the bitline swing is near its full height already.
-This is the first recorded figure on the third revision's structure.
+The third revision puts yield first: the FAST word line must reach 95% of
+VDDP before it falls, with its 10-90% rise under about a third of the
+window at ss_cold and sf_cold, and no attempt may break the yield rule of
+Westor Architecture, section 5. Each attempt below was measured by make
+energy-split (schematic, periphery supply split by block) and by
+read_access at tt on the extracted column, and its word-line height comes
+from read_access or from ``signoff sim bench/wl_pulse_nominal.toml
+wl_pulse`` (reduced macro, no mismatch). The following table gives each
+attempt's block split of the raising read in pJ.
+
++---------------------------------+--------+--------+
+| Block                           | 7      | 8      |
++=================================+========+========+
+| Precharge (bitlines, sense      | 1.28   | 1.17   |
+| nodes)                          |        |        |
++---------------------------------+--------+--------+
+| Output latches and Q            | 1.89   | 1.88   |
++---------------------------------+--------+--------+
+| Control                         | 0.81   | 0.68   |
++---------------------------------+--------+--------+
+| SAE and ISO chain and lines     | 0.54   | 0.46   |
++---------------------------------+--------+--------+
+| Control and address latches     | 0.47   | 0.36   |
++---------------------------------+--------+--------+
+| Predecoders                     | 0.74   | 0.45   |
++---------------------------------+--------+--------+
+| Sense amplifiers                | 0.12   | 0.12   |
++---------------------------------+--------+--------+
+| Word-line drivers               | 0.16   | 0.12   |
++---------------------------------+--------+--------+
+| Total of the raising read       | 6.01   | 5.24   |
++---------------------------------+--------+--------+
+
+The attempts differ as follows.
+
++-----+--------------------------------------------------+---------------------------------+
+| No. | Change                                           | Result                          |
++=====+==================================================+=================================+
+| 7   | The design of commit d27d201: NOR 20/4 um,       | 6.34 pJ at tt on the extracted  |
+|     | gated predecoder NAND3 8/10 um, ACLK NAND2       | column (read_access on commit   |
+|     | 10/12 um, RD_N NAND3 6/6 um, FAST window of two  | 2d004a9, same circuit). Word    |
+|     | inverters at L = 0.15 um, ISO timed per tap. The | line at 0.980 of VDDP or more   |
+|     | shortest window whose rise is about a third of   | at every corner. Yield rule     |
+|     | it at sf_cold                                    | holds, smallest margin 236.4 mV |
+|     |                                                  | (sf_cold, reads of 0). Kept     |
++-----+--------------------------------------------------+---------------------------------+
+| 8   | Attempt 7 with a decode path about 0.6 times as  | 5.53 pJ at tt on the extracted  |
+|     | wide: NOR 12/2.5 um, gated predecoder 5/6 um,    | column. wl_peak_fast 0.945 at   |
+|     | ACLK 6/7 um, RD_N 4/4 um, same window            | tt and 0.936 at 1.62 V and      |
+|     |                                                  | 125 C (read_access), 0.891 at   |
+|     |                                                  | sf_cold (reduced macro), and at |
+|     |                                                  | ff_hot PA_N fell only to about  |
+|     |                                                  | 0.2 V in a V-shaped pulse.      |
+|     |                                                  | Breaks the full-height rule, so |
+|     |                                                  | the yield rule was not run. Not |
+|     |                                                  | kept                            |
++-----+--------------------------------------------------+---------------------------------+
+
+Attempt 7's split comes from make energy-split on commit 229242f, which
+holds the design of commit d27d201, and its yield margin from make
+yield-rule on commit d27d201 (Westor Column Under
+Mismatch, section 7). Attempt 8 was a copy of commit 229242f with the four
+schematics edited and the netlists rebuilt. Its rise at sf_cold was 179 to
+196 ps against a window of 289 to 298 ps at half VDDP, about two thirds of
+it, so the word line fell before it reached full height. A lighter decode
+path needs a wider window to keep the rise under a third of it, and the
+wider window lets the bitline fall further at tt, so the two changes trade
+the same energy.
+
+7 What remains
+==============
+
+The row stays missed, with 6.34 pJ at tt on the extracted column as the
+best figure that holds the yield rule (attempt 7), and is listed on
+signoff/pending. Against attempt 6 of the second revision, the block
+split gives about 0.2 pJ to the deeper bitline swing, 1.2 pJ to the wider
+decode path (predecoders, ACLK and RD_N gates, word-line drivers and the
+address latches that drive the wider predecoder) and 0.16 pJ to the ISO
+and SAE chain. With a full-height word line the cell
+current at tt empties most of the falling bitline within a window of three
+rise times (a bitline split near 1.75 V), so the swing can only come down
+through a weaker read current. That needs a longer access channel in the
+bitcell, traded against the write at fs_cold, with the cell and the column
+redrawn and their DRC, LVS and yield rule run again. It is the next
+attempt and is not made here. The sense nodes (about 0.05 pJ of room
+inside the 15 mV offset limit) and the ISO, SAE and PCH_N lines were not
+attempted, because together they cannot recover the 2.3 pJ over the
+limit.

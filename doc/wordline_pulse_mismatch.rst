@@ -84,7 +84,7 @@ The run is ``make wl-pulse-mismatch``: bench/wl_pulse.py through signoff
 with 30 fixed-seed mismatch samples at ss_cold, sf_cold and fs_cold (each
 1.62 V, -40 C), three at once, with the periphery on its schematics and
 column 0 and the lumped loads from the extracted slice. The design is that
-of commit 01792f4 (word-line driver, gated predecoder, ACLK, sae_chain).
+of commit 2d004a9 (word-line driver, gated predecoder, ACLK, sae_chain).
 Two runs make the figures below:
 
 * sf_cold and fs_cold come from the signoff command of the make target
@@ -100,7 +100,7 @@ Two runs make the figures below:
   sense-node split 14 mV higher (mean 576.8 against 562.3 mV).
 
 The height was taken again from every sample's waveforms with
-measure/wl_pulse.py of commit 01792f4, because the bench's own figure
+measure/wl_pulse.py of commit 2d004a9, because the bench's own figure
 changed during the first run from the plain peak to the height while the
 NOR pulls up.
 
@@ -229,11 +229,13 @@ side. At sf_cold the same run gives a pulse of 388.2 ps with a sigma of
 ================
 
 The second revision's window, with a 3 um NOR pull-up and the window
-inverters at L = 0.3 um, was run the same way on commit 458512b at ss_cold
-and sf_cold. Every sample read correctly, but the word line peaked at only
-1.112 V (ss_cold) and 0.995 V (sf_cold) at the least, 268 and 197 ps wide,
-and the split spread with a sigma of 79.2 mV about 287.7 mV at ss_cold,
-down to 128.5 mV in sample 11, because at that gate drive the cell current
+inverters at L = 0.3 um, was run the same way at ss_cold and sf_cold. At
+ss_cold it was run again on commit 44fc73b (``signoff sim
+bench/wl_pulse_mismatch.toml wl_pulse --corner ss_cold -j 2``, 16.7
+minutes of wall time and 32.6 CPU-minutes). Every sample read correctly,
+but the word line peaked at only 1.110 V at the least, 267 ps wide, and the
+split spread with a sigma of 79.2 mV about 288.4 mV, down to 128.2 mV in
+sample 11, because at that gate drive the cell current
 follows the access device's own threshold. The column testbench at the
 narrowest of those pulses lost 6 of 30 samples at ss_cold (Westor Column
 Under Mismatch), which led to the full-height word line of the third

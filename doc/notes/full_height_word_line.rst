@@ -7,7 +7,7 @@ Full-height FAST word line: swallowed and stretched
 
 Two sizings met on the way to a word line that reaches 95% of VDDP with a
 10-90% rise under a third of the FAST window failed. Each was a copy of
-commit d5399a5 with the netlists of wordline_driver, predecoder, control and
+commit 9a1463d with the netlists of wordline_driver, predecoder, control and
 sae_chain edited, run by ``signoff sim bench/wl_pulse_nominal.toml wl_pulse
 --corner CORNER`` without mismatch (reduced macro, extracted column 0,
 schematic periphery). Rise and width below are read from the bench's
@@ -44,7 +44,7 @@ the word line rose from 10 to 90% of VDDP in 123 ps at sf_cold with a
 4 Read energy of the full-height design
 =======================================
 
-read_access at tt on commit 01792f4 (macro, extracted column, schematic
+read_access at tt on commit 2d004a9 (macro, extracted column, schematic
 periphery) gave 6.34 pJ for the read that raises every Q bit (mean 5.48 pJ
 over the four FAST reads), against 4.49 pJ for the second revision. At tt
 the FAST word line is 333 ps wide at half VDDP and the falling bitline
@@ -66,7 +66,7 @@ where the present design reads in 3.25 ns.
 5 Figures per corner
 ====================
 
-read_access on commit dfb7b7c (``signoff sim signoff/westor.toml
+read_access on commit d27d201 (``signoff sim signoff/westor.toml
 read_access --corner CORNER``; macro, extracted column of that commit,
 schematic periphery). Height is wl_peak_fast, the lowest FAST word-line
 height while the NOR pulls up, as a fraction of VDDP; each corner runs at
@@ -97,4 +97,4 @@ wakes (wake_read 13.76 ns, wake current 2.60 mA, VDDP 1.606 V in a FAST
 read), and the setup bench at tt met every row (setup 0.987 ns, hold
 0.092 ns, no wrong bit). pd_current at tt gave 0.330 uA against the 1 uA
 limit (0.137 uA in the CI run on commit b8488cb), and model_agreement gave
-3.0% at tt and 2.5% at ss_cold, all on commit dfb7b7c.
+3.0% at tt and 2.5% at ss_cold, all on commit d27d201.

@@ -15,15 +15,15 @@ schematic periphery, 1.62 V and -40 C), in mV:
 ==============================  ========  ========  ========  ========  ========  ========
 Design                          ss FAST   ss SAFE   sf FAST   sf SAFE   fs FAST   fs SAFE
 ==============================  ========  ========  ========  ========  ========  ========
-commit 8ed96c8, one ISO delay   565.9     607.1     520.9     561.2     not run   not run
-commit dfb7b7c, ISO per tap     574.8     633.3     527.8     586.1     719.1     777.8
+commit 7ea7209, one ISO delay   565.9     607.1     520.9     561.2     not run   not run
+commit d27d201, ISO per tap     574.8     633.3     527.8     586.1     719.1     777.8
 ==============================  ========  ========  ========  ========  ========  ========
 
 The first row is ``signoff sim signoff/westor.toml read_access --corner
-ss_cold,sf_cold`` on commit 8ed96c8, on the column slice drawn before
+ss_cold,sf_cold`` on commit 7ea7209, on the column slice drawn before
 commit 2c133f5 (a stale build). The second is ``--corner ss_cold``,
 ``--corner sf_cold,fs_hot`` (fs_hot's run at -40 C is fs_cold) on commit
-dfb7b7c with the slice of that commit, which leaves the FAST split about
+d27d201 with the slice of that commit, which leaves the FAST split about
 9 mV higher than the stale slice did.
 
 2 Cause
@@ -37,7 +37,7 @@ more before the word line falls. The sense node follows it through the
 isolation PMOS until that device stops passing, so the FAST sense-node
 split already sits at the isolation ceiling when ISO closes. Closing ISO
 sooner in FAST reads does not lower it: ISO two stages earlier after the
-word-line release moved the FAST split by only 5 mV in a copy of commit 8ed96c8 with the new ISO path (read_access
+word-line release moved the FAST split by only 5 mV in a copy of commit 7ea7209 with the new ISO path (read_access
 at ss_cold and sf_cold, -40 C, same stale slice), and closing ISO before
 the word line falls is not allowed (Westor Architecture, section 3). The
 SAFE sense node only creeps on toward the same ceiling: six more gated
@@ -47,7 +47,7 @@ that copy.
 3 Fix
 =====
 
-Partial. ISO is now timed per tap (commit debc05d): FAST closes two stages
+Partial. ISO is now timed per tap (commit 5a58124): FAST closes two stages
 after the word-line release, SAFE after a further gated extension of six
 inverters, which is idle in FAST reads. The SAFE margin is now 58 to 59 mV
 at ss_cold, sf_cold and fs_cold, against 40 to 41 mV with one ISO delay. A margin of 100 mV needs a FAST split at least 100 mV under the

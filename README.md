@@ -101,11 +101,15 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, as CI does with `.ci/run`, with one
-job a core and 2.5 GB of memory a job. Longer design runs are make targets:
-`make energy-split` (read energy by block), `make column-mismatch` (the column
-bench under 30 mismatch samples), `make wl-pulse-mismatch` (the FAST word-line
-pulse of a reduced macro under 30 mismatch samples) and `make crossings` (each
-block's bench at the crossings of the supply and temperature ranges).
+job a core and 2.5 GB of memory a job. Longer design runs are make targets
+with recorded results: `make energy-split` (read energy by block), `make
+yield-rule` (the FAST split's yield rule, the column bench under 30
+mismatch samples at ss_cold, sf_cold and fs_cold with the offset and the
+floor at each), `make wl-pulse-mismatch` (the FAST word-line window of a
+reduced macro under 30 mismatch samples), `make crossings` (each block's
+bench at the crossings of the supply and temperature ranges), `make
+layout-plot` (the plot of the column slice) and `make bist-parameters` (the
+self-test bench's model parameters from the model bench at tt).
 
 ## Files
 
