@@ -32,7 +32,7 @@ deck, and the macro is not changed.
 ======
 
 The following table gives the figures of `signoff sim signoff/westor.toml
-setup --corner tt` at commit 572ebb8, on the macro and on a copy of it
+setup --corner tt` on commit 229242f, on the macro and on a copy of it
 whose EN latch XLEN has its reset input tied to VSS in place of qrst (one
 line of the macro's SPICE changed, in a copy outside the repository). Both runs hold the
 extracted column, with the other leaves on the schematic.
@@ -42,9 +42,9 @@ extracted column, with the other leaves on the schematic.
 +=========================+===========+==================+
 | wake_errors             | 0 bits    | 8 bits           |
 +-------------------------+-----------+------------------+
-| wl_max_wake_v           | 4.8 mV    | 1.81 V           |
+| wl_max_wake_v           | 3.7 mV    | 1.83 V           |
 +-------------------------+-----------+------------------+
-| en_seed_node_v          | 34 mV     | -0.2 mV          |
+| en_seed_node_v          | 32 mV     | 0.2 mV           |
 +-------------------------+-----------+------------------+
 | seed_to_reset_ns        | 1.53 ns   | 1.52 ns          |
 +-------------------------+-----------+------------------+
@@ -54,5 +54,5 @@ it until CLK falls and the latch opens. Word line 6 rises to VDDP when the
 clamps release and stays high until CLK falls, which writes 0xFFFF into
 row 6. The run fails both
 en_reset_wake and en_reset_word_line, so the testbench catches the missing
-reset. The seed is released 0.87 ns before QRST falls at ff_hot, the
+reset. The seed is released 0.86 ns before QRST falls at ff_hot, the
 shortest of the five corners (Westor Datasheet, section 6).
