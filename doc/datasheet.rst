@@ -379,17 +379,19 @@ write energy is the real-number model's.
 | Peak supply current at    | 5.24    | 2.72    | 6.24    | 2.75    | 4.62    |
 | wake (mA)                 |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| Power-down current (uA)   | 0.137   | 0.120   | 5.81    | 0.124   | 5.35    |
+| Power-down current (uA)   | 0.330   | 0.311   | 6.02    | 0.315   | 5.53    |
 +---------------------------+---------+---------+---------+---------+---------+
 
 The power-down current comes from ``signoff sim signoff/westor.toml
-pd_current --corner CORNER`` on commit 0c8a655, one run at each corner,
-with the extracted column and the periphery on the schematic. It is the
-supply current averaged over the last 100 ns of 200 ns with PD high, once
-VDDP has been discharged, and most of it is cell and header leakage. The
-specification's 1 uA applies at tt, and the two hot corners draw more
-than 40 times what the cold ones draw. Each run took 2.2 to 2.7
-CPU-minutes.
+pd_current --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3`` on commit
+6da1fe3, with the extracted column and the periphery on the schematic. It
+is the supply current averaged over the last 100 ns of 200 ns with PD
+high, once VDDP has been discharged, and most of it is cell and header
+leakage. The specification's 1 uA applies at tt, and the two hot corners
+draw about 18 times what the cold ones draw. The same bench gave 0.137 uA
+at tt on commit 0c8a655, before the full-height word line, and the share
+of each block in the rise has not been traced. The five runs took 13.4
+CPU-minutes, three at a time.
 The read energy at tt misses the specification's 4 pJ. Westor Read Energy
 Attempts gives the three attempts on this structure, where the energy goes
 and why the row stays open. The 16 Q loads alone take 1.7 pJ on a read
@@ -558,6 +560,6 @@ The following limits of this version are known.
   Column Under Mismatch, section 7), so FAST is the recommended mode. SAFE
   takes a longer access (section 8) and gives no yield that FAST lacks.
   The item stands on signoff/pending.
-* The power-down current at the hot corners is more than 40 times that at
-  the cold ones (section 9), and it is mostly cell and header leakage.
+* The power-down current at the hot corners is about 18 times that at the
+  cold ones (section 9), and it is mostly cell and header leakage.
 

@@ -380,13 +380,14 @@ The findings and how they stand are listed below.
 |     |                                  |             |                                  | the planted fault                |
 |     |                                  |             |                                  | bist_held_start_restarts         |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
-| R20 | Runs in the records cite commits | Costs       | The checkerboard's first read    | checkerboard at ss_cold on       |
-|     | that are not on main, the        | margin      | after each wake is at the first  | commit 0c8a655: wake_read 6.76   |
-|     | datasheet gave wake reads at 9.8 |             | edge after the wake time, 6.8 ns | ns in both wakes, 0 wrong bits.  |
-|     | and 15 ns where the stimulus     |             | after PD falls, which is the     | The other corners are not yet    |
-|     | gave 13.8 and 12.5 ns, and no    |             | first edge after the wake time   | run with this stimulus           |
-|     | testbench read at the wake time  |             | of every corner (Westor          |                                  |
-|     |                                  |             | Datasheet, section 6). The       |                                  |
-|     |                                  |             | citations of commits not on main |                                  |
-|     |                                  |             | stand open                       |                                  |
+| R20 | Runs in the records cited        | Costs       | The checkerboard's first read    | checkerboard at ss_cold on       |
+|     | commits that are not on main,    | margin      | after each wake is at the first  | commit 0c8a655 (wake_read 6.76   |
+|     | the datasheet gave wake reads at |             | edge after the wake time, 6.8 ns | ns in both wakes) and at every   |
+|     | 9.8 and 15 ns where the stimulus |             | after PD falls, which is the     | corner in the CI run held to two |
+|     | gave 13.8 and 12.5 ns, and no    |             | first edge after the wake time   | cores (Westor Datasheet, section |
+|     | testbench read at the wake time  |             | of every corner (Westor          | 11); the column and window runs  |
+|     |                                  |             | Datasheet, section 6). The cited | of the second revision again on  |
+|     |                                  |             | runs were made again on commits  | commit 44fc73b, and the setup    |
+|     |                                  |             | on main                          | and EN-reset runs on commit      |
+|     |                                  |             |                                  | 229242f                          |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+

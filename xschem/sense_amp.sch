@@ -75,20 +75,20 @@ T {MN1, MN2 1.4/0.3 in 2 fingers: 0.42 um2 for offset sigma under 12 mV} 40 320 
 T {MT 0.84 um in 2 fingers: two fingers under the pair, light SAE line} 40 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MD1 L=0.3 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 220 150 220 130 {lab=SN}
-C {lab_pin.sym} 220 130 3 0 {name=l15 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 220 130 0 0 {name=l15 sig_type=std_logic lab=SN}
 N 180 180 160 180 {lab=VSS}
 C {lab_pin.sym} 160 180 0 0 {name=l16 sig_type=std_logic lab=VSS}
 N 220 180 240 180 {lab=VSS}
 C {lab_pin.sym} 240 180 0 1 {name=l17 sig_type=std_logic lab=VSS}
 N 220 210 220 230 {lab=VSS}
-C {lab_pin.sym} 220 230 1 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 230 3 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 1 {name=MD2 L=0.3 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 580 150 580 130 {lab=SN}
-C {lab_pin.sym} 580 130 3 0 {name=l19 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 580 130 0 0 {name=l19 sig_type=std_logic lab=SN}
 N 620 180 640 180 {lab=VSS}
 C {lab_pin.sym} 640 180 0 1 {name=l20 sig_type=std_logic lab=VSS}
 N 580 180 560 180 {lab=VSS}
 C {lab_pin.sym} 560 180 0 0 {name=l21 sig_type=std_logic lab=VSS}
 N 580 210 580 230 {lab=VSS}
-C {lab_pin.sym} 580 230 1 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 230 3 0 {name=l22 sig_type=std_logic lab=VSS}
 T {MD1, MD2 0.7/0.3: pair dummies, held off, share the outer SN drains of MN1} 40 380 0 0 0.2 0.2 {}
