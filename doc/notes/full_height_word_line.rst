@@ -93,7 +93,7 @@ at least 287 ps after ISO. Each corner's three runs took 7 to 9 minutes of
 CPU when run one at a time (150 to 190 s a run), against about 7 a corner
 before with the 80 ns deck; the 110 ns deck with its two SAFE reads was not
 trimmed. The checkerboard at ss_cold read every bit in both modes and both
-wakes (wake_read 13.76 ns, wake current 2.60 mA, VDDP 1.606 V in a FAST
+wakes (wake_read 13.76 ns, wake current 2.60 mA, VDDP 1.607 V in a FAST
 read), and the setup bench at tt met every row (setup 0.987 ns, hold
 0.092 ns, no wrong bit). pd_current at tt gave 0.330 uA against the 1 uA
 limit (0.137 uA in the CI run on commit b8488cb), and model_agreement gave
