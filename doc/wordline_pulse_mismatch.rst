@@ -73,9 +73,9 @@ The rows ask for no read error, a height of at least 0.95 of VDDP, a peak
 above half the supply and a split of at least six offset sigmas (79.1 mV
 from the 13.18 mV of sa_offset at tt, 30 samples, schematic). The 10-90%
 rise of WL15, the time from the rise of PA_N to ISO and from ISO to SAE
-(all at 50%) were read from each sample's waveforms (wl_pulse.txt) with
-the crossing routine of the project's measurements; the bench itself does
-not print them.
+(all at 50%) were read from each sample's waveforms (wl_pulse.txt) by
+linear interpolation in a short script kept outside the project; the bench
+itself does not print them.
 
 2 Conditions
 ============
@@ -84,25 +84,25 @@ The run is ``make wl-pulse-mismatch``: bench/wl_pulse.py through signoff
 with 30 fixed-seed mismatch samples at ss_cold, sf_cold and fs_cold (each
 1.62 V, -40 C), three at once, with the periphery on its schematics and
 column 0 and the lumped loads from the extracted slice. The design is that
-of commit 2d004a9 (word-line driver, gated predecoder, ACLK, sae_chain).
-Two runs make the figures below:
+of commit 01792f4 (word-line driver, gated predecoder, ACLK, sae_chain).
+The figures below come from three runs of that command on this design:
 
-* sf_cold and fs_cold come from the signoff command of the make target
-  (``signoff sim bench/wl_pulse_mismatch.toml wl_pulse -j 3``) on that
-  design, which took 34.5 minutes of wall time for all 90 samples, about
-  1.1 CPU-minutes a sample. Its build folder still held the column slice
-  drawn before commit 2c133f5 (both sense-pair dummies on SN), so those two
-  corners ran on that slice.
-* ss_cold was run again on the slice of commit 2c133f5 and later, with
-  ``signoff sim bench/wl_pulse_mismatch.toml wl_pulse --corner ss_cold -j 3``
-  on the same design. Its 30 samples gave, against the first run, the
-  same pulse (mean 532.2 against 532.1 ps, sigma 36.4 ps in both) and a
-  sense-node split 14 mV higher (mean 576.8 against 562.3 mV).
+* ``signoff sim bench/wl_pulse_mismatch.toml wl_pulse -j 3``, the make
+  target's own command, for all 90 samples (34.5 minutes of wall time,
+  about 1.1 CPU-minutes a sample). Its build folder still held the column
+  slice drawn before commit 2c133f5 (both sense-pair dummies on SN), so it
+  stands only as a cross-check: it gave the same pulses as the runs below
+  within 1 ps in the mean.
+* ``--corner ss_cold -j 3`` and ``--corner sf_cold,fs_cold -j 3`` again on
+  the slice of commit 2c133f5 and later, which give every figure below.
+  Against the stale slice, ss_cold gave the same pulse (mean 532.2 against
+  532.1 ps, sigma 36.4 ps in both) and a sense-node split 14 mV higher
+  (mean 576.8 against 562.3 mV).
 
 The height was taken again from every sample's waveforms with
 measure/wl_pulse.py of commit 2d004a9, because the bench's own figure
 changed during the first run from the plain peak to the height while the
-NOR pulls up.
+NOR pulls up; the later runs printed it themselves.
 
 3 Results
 =========
@@ -117,9 +117,9 @@ heights are fractions of VDDP.
 +==========+========+===============+==================+=================+==========+===================+==================+===============+
 | ss_cold  | 0      | 0.993 (s11)   | 461 ps (s11)     | 532.2, 36.4 ps  | 121 ps   | 543.3 mV (s16)    | 576.8, 18.6 mV   | 1480 mV       |
 +----------+--------+---------------+------------------+-----------------+----------+-------------------+------------------+---------------+
-| sf_cold  | 0      | 0.983 (s24)   | 343 ps (s24)     | 388.2, 21.9 ps  | 124 ps   | 482.9 mV (s16)    | 517.7, 17.9 mV   | 1536 mV       |
+| sf_cold  | 0      | 0.983 (s20)   | 344 ps (s24)     | 388.2, 21.9 ps  | 124 ps   | 494.0 mV (s16)    | 529.3, 18.0 mV   | 1555 mV       |
 +----------+--------+---------------+------------------+-----------------+----------+-------------------+------------------+---------------+
-| fs_cold  | 0      | 0.993 (s11)   | 395 ps (s11)     | 466.4, 36.0 ps  | 99 ps    | 655.8 mV (s11)    | 698.6, 20.4 mV   | 1282 mV       |
+| fs_cold  | 0      | 0.994 (s24)   | 395 ps (s11)     | 466.3, 36.1 ps  | 99 ps    | 680.0 mV (s11)    | 717.7, 18.6 mV   | 1295 mV       |
 +----------+--------+---------------+------------------+-----------------+----------+-------------------+------------------+---------------+
 
 The figures of every sample are listed below, each the worse of the two
@@ -129,65 +129,65 @@ reads.
 | Sample | ss_cold | ss_cold  | ss_cold  | sf_cold | sf_cold  | sf_cold  | fs_cold | fs_cold  | fs_cold  |
 |        | height  | width ps | split mV | height  | width ps | split mV | height  | width ps | split mV |
 +========+=========+==========+==========+=========+==========+==========+=========+==========+==========+
-| 1      | 0.996   | 530      | 601.4    | 0.990   | 392      | 541.7    | 0.996   | 458      | 716.5    |
+| 1      | 0.996   | 530      | 601.4    | 0.991   | 392      | 553.5    | 0.999   | 458      | 734.2    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 2      | 0.997   | 561      | 574.5    | 0.994   | 404      | 514.9    | 0.998   | 496      | 701.4    |
+| 2      | 0.997   | 561      | 574.5    | 0.993   | 404      | 525.0    | 0.998   | 496      | 718.6    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 3      | 0.995   | 519      | 564.3    | 0.989   | 380      | 507.2    | 0.996   | 456      | 686.8    |
+| 3      | 0.995   | 519      | 564.3    | 0.989   | 380      | 518.8    | 0.996   | 456      | 706.1    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 4      | 0.997   | 573      | 578.7    | 0.992   | 416      | 516.9    | 0.998   | 505      | 710.3    |
+| 4      | 0.997   | 573      | 578.7    | 0.992   | 416      | 528.2    | 0.998   | 505      | 726.7    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 5      | 0.995   | 508      | 590.3    | 0.993   | 385      | 532.7    | 0.996   | 437      | 716.1    |
+| 5      | 0.995   | 508      | 590.3    | 0.990   | 383      | 542.7    | 0.996   | 437      | 728.0    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 6      | 0.994   | 488      | 600.2    | 0.987   | 361      | 540.6    | 0.995   | 424      | 712.8    |
+| 6      | 0.994   | 488      | 600.2    | 0.987   | 359      | 553.2    | 0.995   | 424      | 733.0    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 7      | 0.997   | 577      | 594.8    | 0.992   | 418      | 534.3    | 0.998   | 507      | 716.9    |
+| 7      | 0.997   | 577      | 594.8    | 0.994   | 418      | 545.5    | 0.998   | 507      | 733.3    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 8      | 0.995   | 530      | 582.9    | 0.991   | 392      | 523.3    | 0.996   | 460      | 705.3    |
+| 8      | 0.995   | 530      | 582.9    | 0.991   | 391      | 535.5    | 0.996   | 460      | 724.6    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 9      | 0.998   | 598      | 585.7    | 0.993   | 425      | 525.2    | 0.998   | 530      | 718.0    |
+| 9      | 0.998   | 598      | 585.7    | 0.993   | 426      | 534.8    | 0.999   | 531      | 734.5    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 10     | 0.994   | 493      | 577.5    | 0.988   | 362      | 521.4    | 0.996   | 427      | 691.7    |
+| 10     | 0.994   | 493      | 577.5    | 0.988   | 362      | 532.9    | 0.996   | 427      | 711.5    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 11     | 0.993   | 461      | 544.0    | 0.986   | 350      | 487.1    | 0.993   | 395      | 655.8    |
+| 11     | 0.993   | 461      | 544.0    | 0.984   | 350      | 499.4    | 0.996   | 395      | 680.0    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 12     | 0.995   | 526      | 575.6    | 0.988   | 377      | 517.2    | 0.997   | 466      | 698.0    |
+| 12     | 0.995   | 526      | 575.6    | 0.988   | 377      | 528.5    | 0.997   | 466      | 716.3    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 13     | 0.996   | 537      | 591.5    | 0.989   | 391      | 531.4    | 0.996   | 469      | 717.5    |
+| 13     | 0.996   | 537      | 591.5    | 0.990   | 391      | 542.4    | 0.996   | 469      | 737.8    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 14     | 0.994   | 495      | 572.0    | 0.985   | 361      | 514.4    | 0.996   | 433      | 690.2    |
+| 14     | 0.994   | 495      | 572.0    | 0.987   | 362      | 526.9    | 0.997   | 433      | 712.7    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 15     | 0.996   | 502      | 584.8    | 0.990   | 371      | 526.6    | 0.996   | 437      | 696.1    |
+| 15     | 0.996   | 502      | 584.8    | 0.990   | 371      | 539.3    | 0.996   | 437      | 719.7    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 16     | 0.995   | 531      | 543.3    | 0.989   | 381      | 482.9    | 0.997   | 467      | 670.6    |
+| 16     | 0.995   | 531      | 543.3    | 0.989   | 381      | 494.0    | 0.997   | 467      | 690.5    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 17     | 0.995   | 522      | 578.4    | 0.990   | 390      | 518.4    | 0.996   | 454      | 704.6    |
+| 17     | 0.995   | 522      | 578.4    | 0.989   | 390      | 530.0    | 0.996   | 454      | 724.1    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 18     | 0.997   | 570      | 596.9    | 0.993   | 411      | 536.9    | 0.998   | 504      | 722.3    |
+| 18     | 0.997   | 570      | 596.9    | 0.991   | 411      | 548.5    | 0.998   | 504      | 739.6    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 19     | 0.998   | 584      | 604.3    | 0.993   | 417      | 543.6    | 0.998   | 520      | 732.9    |
+| 19     | 0.998   | 584      | 604.3    | 0.993   | 417      | 554.8    | 0.998   | 520      | 749.6    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 20     | 0.996   | 480      | 556.2    | 0.985   | 359      | 499.4    | 0.995   | 413      | 671.2    |
+| 20     | 0.996   | 480      | 556.2    | 0.983   | 359      | 511.3    | 0.996   | 413      | 694.0    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 21     | 0.995   | 537      | 554.2    | 0.990   | 388      | 494.5    | 0.997   | 476      | 685.6    |
+| 21     | 0.995   | 537      | 554.2    | 0.990   | 388      | 505.3    | 0.997   | 476      | 705.3    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 22     | 0.995   | 524      | 545.7    | 0.989   | 382      | 486.5    | 0.996   | 460      | 665.2    |
+| 22     | 0.995   | 524      | 545.7    | 0.989   | 382      | 498.2    | 0.996   | 460      | 687.1    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 23     | 0.998   | 599      | 570.1    | 0.993   | 425      | 509.7    | 0.998   | 532      | 703.3    |
+| 23     | 0.998   | 599      | 570.1    | 0.993   | 425      | 520.5    | 0.999   | 532      | 719.6    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 24     | 0.993   | 465      | 560.4    | 0.983   | 343      | 506.8    | 0.994   | 400      | 662.7    |
+| 24     | 0.993   | 465      | 560.4    | 0.984   | 344      | 520.2    | 0.994   | 401      | 688.0    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 25     | 0.995   | 516      | 555.3    | 0.990   | 380      | 498.2    | 0.996   | 453      | 676.4    |
+| 25     | 0.995   | 516      | 555.3    | 0.991   | 380      | 509.1    | 0.996   | 452      | 695.8    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 26     | 0.997   | 551      | 561.3    | 0.992   | 399      | 502.0    | 0.997   | 486      | 687.5    |
+| 26     | 0.997   | 551      | 561.3    | 0.992   | 399      | 513.2    | 0.997   | 486      | 706.2    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 27     | 0.997   | 553      | 611.3    | 0.992   | 396      | 548.9    | 0.998   | 490      | 733.8    |
+| 27     | 0.997   | 553      | 611.3    | 0.991   | 397      | 561.4    | 0.998   | 489      | 750.4    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 28     | 0.995   | 528      | 570.2    | 0.993   | 384      | 510.6    | 0.996   | 462      | 693.3    |
+| 28     | 0.995   | 528      | 570.2    | 0.993   | 384      | 522.1    | 0.996   | 462      | 711.5    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 29     | 0.996   | 545      | 584.9    | 0.991   | 396      | 523.8    | 0.997   | 480      | 706.0    |
+| 29     | 0.996   | 545      | 584.9    | 0.991   | 397      | 535.7    | 0.997   | 480      | 723.7    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
-| 30     | 0.997   | 561      | 592.1    | 0.991   | 409      | 535.3    | 0.998   | 493      | 708.0    |
+| 30     | 0.997   | 561      | 592.1    | 0.991   | 410      | 547.0    | 0.998   | 493      | 728.9    |
 +--------+---------+----------+----------+---------+----------+----------+---------+----------+----------+
 
 The word line rises from 10 to 90% of VDDP in about 120 ps at ss_cold and
@@ -195,7 +195,7 @@ sf_cold and 97 ps at fs_cold, within a few picoseconds from sample to
 sample, while the pulse spreads with a sigma of 22 to 36 ps, set by the
 gates of the window. The bitline falls by 1.3 to 1.6 V before the word line
 falls, so the sense-node split sits near the isolation gates' ceiling at
-every corner, with a sigma of 18 to 20 mV.
+every corner, with a sigma of 18 to 19 mV.
 
 4 Window for the column testbench
 =================================
@@ -221,9 +221,9 @@ wl_pulse_ps), iso_delay = 0.43 ns (about 403 ps from the PA_N rise to ISO
 at the column's ports) and sae_delay = 0.51 ns (about 514 ps from ISO to
 SAE). Taking the other intervals short as well gives the sense nodes less
 time to settle and the latch less time after ISO, so both err to the safe
-side. At sf_cold the same run gives a pulse of 388.2 ps with a sigma of
-21.9 ps (320 ps at 3.1 sigmas) and at fs_cold 466.4 ps and 36.0 ps
-(355 ps), from the slice drawn before commit 2c133f5.
+side. At sf_cold the runs give a pulse of 388.2 ps with a sigma
+of 21.9 ps (320 ps at 3.1 sigmas), and at fs_cold 466.3 ps and 36.1 ps
+(355 ps); the column testbench does not take those.
 
 5 Earlier window
 ================
