@@ -84,7 +84,7 @@ The run is ``make wl-pulse-mismatch``: bench/wl_pulse.py through signoff
 with 30 fixed-seed mismatch samples at ss_cold, sf_cold and fs_cold (each
 1.62 V, -40 C), three at once, with the periphery on its schematics and
 column 0 and the lumped loads from the extracted slice. The design is that
-of commit 01792f4 (word-line driver, gated predecoder, ACLK, sae_chain).
+of commit 2d004a9 (word-line driver, gated predecoder, ACLK, sae_chain).
 The figures below come from three runs of that command on this design:
 
 * ``signoff sim bench/wl_pulse_mismatch.toml wl_pulse -j 3``, the make
