@@ -11,11 +11,13 @@ with one supply and one temperature end. This document gives the shortest
 testbench of each block at the crossings of those ranges that the corners
 leave out.
 
-Every figure comes from one run of ``make crossings`` on commit 2355ae7 of
-2026-12-24, with a clean working tree, whose figures and logs are written
-under build/crossings. The run took 27.5 minutes with at most three
-simulations at once, and 80 CPU-minutes. Section 9 gives the failures of the
-first run, made on an earlier state of the design, and how they were mended.
+Every figure comes from one run of ``make crossings`` on commit 6da1fe3,
+the full-height FAST word line of the third revision, with a clean working
+tree, whose figures and logs are written under build/crossings. The run
+took 24.9 minutes with at most three simulations at once, and 69.0
+CPU-minutes. Section 9 gives the failure of this run, and section 10 the
+failures of the first run on an earlier state of the design and how they
+were mended.
 
 The netlist behind each testbench is given below. Only the column is drawn,
 so every other block is simulated from its schematic.
@@ -152,36 +154,37 @@ below. The smallest margin is at sf_hot_1v62.
 
 The offset and the resolve time of the sense amplifier schematic are given
 below. The offset is the systematic value of one sample, found by bisection,
-so it carries no mismatch.
+so it carries no mismatch. It misses the 15 mV limit at every point, as
+section 9 explains.
 
 +----------------+-------------+--------------+--------+
 | Point          | Offset (mV) | Resolve (ps) | Status |
 +================+=============+==============+========+
-| ss_cold_1v62   | -0.02       | 191.1        | met    |
+| ss_cold_1v62   | 37.6        | 225.6        | missed |
 +----------------+-------------+--------------+--------+
-| ss_cold_1v98   | -0.42       | 129.8        | met    |
+| ss_cold_1v98   | 49.7        | 155.8        | missed |
 +----------------+-------------+--------------+--------+
-| ff_hot_1v62    | 0.12        | 131.9        | met    |
+| ff_hot_1v62    | 40.0        | 151.5        | missed |
 +----------------+-------------+--------------+--------+
-| sf_cold_1v62   | -0.02       | 169.0        | met    |
+| sf_cold_1v62   | 34.2        | 194.3        | missed |
 +----------------+-------------+--------------+--------+
-| sf_cold_1v98   | 0.22        | 115.8        | met    |
+| sf_cold_1v98   | 44.3        | 134.0        | missed |
 +----------------+-------------+--------------+--------+
-| sf_hot_1v62    | 0.07        | 169.7        | met    |
+| sf_hot_1v62    | 40.6        | 195.8        | missed |
 +----------------+-------------+--------------+--------+
-| sf_hot_1v98    | 0.12        | 129.2        | met    |
+| sf_hot_1v98    | 51.0        | 154.2        | missed |
 +----------------+-------------+--------------+--------+
-| fs_cold_1v62   | -0.02       | 147.1        | met    |
+| fs_cold_1v62   | 37.2        | 173.0        | missed |
 +----------------+-------------+--------------+--------+
-| fs_cold_1v98   | 0.17        | 104.3        | met    |
+| fs_cold_1v98   | 50.3        | 124.0        | missed |
 +----------------+-------------+--------------+--------+
-| fs_hot_1v62    | 0.12        | 158.9        | met    |
+| fs_hot_1v62    | 45.0        | 184.1        | missed |
 +----------------+-------------+--------------+--------+
-| fs_hot_1v98    | 0.17        | 121.9        | met    |
+| fs_hot_1v98    | 58.1        | 145.0        | missed |
 +----------------+-------------+--------------+--------+
-| ss_cold_low_rc | -0.02       | 190.5        | met    |
+| ss_cold_low_rc | 36.9        | 224.9        | missed |
 +----------------+-------------+--------------+--------+
-| ff_hot_high_rc | 0.07        | 104.5        | met    |
+| ff_hot_high_rc | 52.1        | 123.7        | missed |
 +----------------+-------------+--------------+--------+
 
 6 Column
@@ -193,118 +196,143 @@ cell, gives the figures below. The split is taken on the sense nodes at SAE.
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
 | Point          | Read errors | Write errors | Split (mV) | Bitline split (mV) | WL pulse (ps) | Status |
 +================+=============+==============+============+====================+===============+========+
-| ss_cold_1v62   | 0           | 0            | 481        | 833                | 214           | met    |
+| ss_cold_1v62   | 0           | 0            | 591        | 1499               | 416           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ss_cold_1v98   | 0           | 0            | 800        | 1297               | 197           | met    |
+| ss_cold_1v98   | 0           | 0            | 895        | 1899               | 431           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ff_hot_1v62    | 0           | 0            | 708        | 765                | 178           | met    |
+| ff_hot_1v62    | 0           | 0            | 892        | 1443               | 450           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_cold_1v62   | 0           | 0            | 498        | 1453               | 237           | met    |
+| sf_cold_1v62   | 0           | 0            | 564        | 1571               | 408           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_cold_1v98   | 0           | 0            | 793        | 1751               | 200           | met    |
+| sf_cold_1v98   | 0           | 0            | 852        | 1914               | 424           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_hot_1v62    | 0           | 0            | 645        | 947                | 198           | met    |
+| sf_hot_1v62    | 0           | 0            | 742        | 1496               | 441           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_hot_1v98    | 0           | 0            | 879        | 1238               | 184           | met    |
+| sf_hot_1v98    | 0           | 0            | 1032       | 1811               | 445           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_cold_1v62   | 0           | 0            | 562        | 579                | 173           | met    |
+| fs_cold_1v62   | 0           | 0            | 770        | 1501               | 436           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_cold_1v98   | 0           | 0            | 924        | 1058               | 170           | met    |
+| fs_cold_1v98   | 0           | 0            | 1042       | 1855               | 442           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_hot_1v62    | 0           | 0            | 387        | 370                | 152           | met    |
+| fs_hot_1v62    | 0           | 0            | 875        | 1248               | 461           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_hot_1v98    | 0           | 0            | 705        | 695                | 159           | met    |
+| fs_hot_1v98    | 0           | 0            | 1195       | 1680               | 458           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ss_cold_low_rc | 0           | 0            | 481        | 833                | 214           | met    |
+| ss_cold_low_rc | 0           | 0            | 591        | 1499               | 416           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ff_hot_high_rc | 0           | 0            | 977        | 1074               | 171           | met    |
+| ff_hot_high_rc | 0           | 0            | 1205       | 1788               | 449           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
 
 7 Read Path
 ===========
 
 The FAST read of the macro gives the access time, the split on the sense
-nodes at sense enable and the read energy per word below. The smallest split
-is 322 mV at ss_cold_1v62, 3.2 times the 100 mV limit. The read_access
-testbench prints no bit error count, so this run does not show whether those
-reads returned the right data. The checkerboard shows that at the five
-sign-off corners only.
+nodes at sense enable, the lowest FAST word-line height as a fraction of
+VDDP and the read energy per word below. The smallest split is 528 mV at
+sf_cold_1v62, and every word line reaches 0.980 of VDDP or more. The
+read_access testbench prints no bit error count, so this run does not show
+whether those reads returned the right data. The checkerboard shows that at
+the five sign-off corners only.
 
-+----------------+-------------+------------+-------------+--------+
-| Point          | Access (ns) | Split (mV) | Energy (pJ) | Status |
-+================+=============+============+=============+========+
-| ss_cold_1v62   | 3.13        | 322        | 3.44        | met    |
-+----------------+-------------+------------+-------------+--------+
-| ss_cold_1v98   | 1.99        | 529        | 5.31        | met    |
-+----------------+-------------+------------+-------------+--------+
-| ff_hot_1v62    | 1.92        | 447        | 4.03        | met    |
-+----------------+-------------+------------+-------------+--------+
-| sf_cold_1v62   | 2.65        | 382        | 3.37        | met    |
-+----------------+-------------+------------+-------------+--------+
-| sf_cold_1v98   | 1.69        | 568        | 5.19        | met    |
-+----------------+-------------+------------+-------------+--------+
-| sf_hot_1v62    | 2.26        | 476        | 3.62        | met    |
-+----------------+-------------+------------+-------------+--------+
-| sf_hot_1v98    | 1.69        | 635        | 5.61        | met    |
-+----------------+-------------+------------+-------------+--------+
-| fs_cold_1v62   | 2.50        | 353        | 3.63        | met    |
-+----------------+-------------+------------+-------------+--------+
-| fs_cold_1v98   | 1.67        | 543        | 5.51        | met    |
-+----------------+-------------+------------+-------------+--------+
-| fs_hot_1v62    | 2.51        | 433        | 4.15        | met    |
-+----------------+-------------+------------+-------------+--------+
-| fs_hot_1v98    | 1.83        | 594        | 6.42        | met    |
-+----------------+-------------+------------+-------------+--------+
-| ss_cold_low_rc | 3.13        | 322        | 3.44        | met    |
-+----------------+-------------+------------+-------------+--------+
-| ff_hot_high_rc | 1.48        | 619        | 6.45        | met    |
-+----------------+-------------+------------+-------------+--------+
++----------------+-------------+------------+-----------+-------------+--------+
+| Point          | Access (ns) | Split (mV) | WL height | Energy (pJ) | Status |
++================+=============+============+===========+=============+========+
+| ss_cold_1v62   | 3.24        | 575        | 0.994     | 4.88        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| ss_cold_1v98   | 2.07        | 834        | 0.993     | 7.48        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| ff_hot_1v62    | 1.98        | 747        | 0.980     | 5.81        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| sf_cold_1v62   | 2.70        | 528        | 0.984     | 4.73        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| sf_cold_1v98   | 1.76        | 782        | 0.983     | 7.26        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| sf_hot_1v62    | 2.35        | 676        | 0.989     | 5.10        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| sf_hot_1v98    | 1.75        | 872        | 0.987     | 7.91        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| fs_cold_1v62   | 2.57        | 719        | 0.996     | 5.11        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| fs_cold_1v98   | 1.73        | 936        | 0.993     | 7.88        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| fs_hot_1v62    | 2.63        | 798        | 0.995     | 5.84        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| fs_hot_1v98    | 1.92        | 990        | 0.995     | 9.08        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| ss_cold_low_rc | 3.24        | 575        | 0.994     | 4.88        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
+| ff_hot_high_rc | 1.52        | 936        | 0.981     | 9.33        | met    |
++----------------+-------------+------------+-----------+-------------+--------+
 
 The access time stays under the 3.5 ns stretch goal at every point, and the
-slowest read is 3.13 ns at ss_cold_1v62. The read energy is limited at tt
+slowest read is 3.24 ns at ss_cold_1v62. The read energy is limited at tt
 only, so it is given here for reference.
 
 8 Wake
 ======
 
 The wake testbench powers the periphery down and up again and reads a kept
-word from 9.8 ns after PD is released. Its figures are given below. VDDP
+word 9.8 ns after PD is released. Its figures are given below. VDDP
 ready is the time from PD release until VDDP is within 5% of VDD.
 
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
 | Point          | Wake peak (mA) | Wake errors | VDDP ready (ns) | VDDP min in read (V) | Droop (%) | Status |
 +================+================+=============+=================+======================+===========+========+
-| ss_cold_1v62   | 2.67           | 0           | 4.06            | 1.601                | 1.19      | met    |
+| ss_cold_1v62   | 2.56           | 0           | 4.51            | 1.601                | 1.17      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ss_cold_1v98   | 5.74           | 0           | 2.74            | 1.953                | 1.37      | met    |
+| ss_cold_1v98   | 5.55           | 0           | 3.05            | 1.954                | 1.33      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ff_hot_1v62    | 3.92           | 0           | 3.49            | 1.592                | 1.75      | met    |
+| ff_hot_1v62    | 3.75           | 0           | 3.97            | 1.592                | 1.72      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_cold_1v62   | 2.72           | 0           | 4.02            | 1.600                | 1.25      | met    |
+| sf_cold_1v62   | 2.60           | 0           | 4.48            | 1.600                | 1.23      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_cold_1v98   | 5.67           | 0           | 2.76            | 1.951                | 1.47      | met    |
+| sf_cold_1v98   | 5.44           | 0           | 3.11            | 1.952                | 1.44      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_hot_1v62    | 3.78           | 0           | 3.57            | 1.596                | 1.51      | met    |
+| sf_hot_1v62    | 3.62           | 0           | 4.02            | 1.596                | 1.48      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_hot_1v98    | 6.33           | 0           | 2.79            | 1.948                | 1.63      | met    |
+| sf_hot_1v98    | 6.09           | 0           | 3.14            | 1.949                | 1.57      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_cold_1v62   | 3.96           | 0           | 3.11            | 1.598                | 1.37      | met    |
+| fs_cold_1v62   | 3.80           | 0           | 3.45            | 1.598                | 1.34      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_cold_1v98   | 7.35           | 0           | 2.31            | 1.950                | 1.54      | met    |
+| fs_cold_1v98   | 7.10           | 0           | 2.57            | 1.950                | 1.49      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_hot_1v62    | 4.57           | 0           | 3.23            | 1.596                | 1.46      | met    |
+| fs_hot_1v62    | 4.36           | 0           | 3.61            | 1.597                | 1.42      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_hot_1v98    | 7.35           | 0           | 2.58            | 1.949                | 1.59      | met    |
+| fs_hot_1v98    | 7.05           | 0           | 2.88            | 1.950                | 1.53      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ss_cold_low_rc | 2.67           | 0           | 4.06            | 1.601                | 1.19      | met    |
+| ss_cold_low_rc | 2.56           | 0           | 4.51            | 1.601                | 1.17      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ff_hot_high_rc | 6.20           | 0           | 2.79            | 1.943                | 1.85      | met    |
+| ff_hot_high_rc | 5.96           | 0           | 3.16            | 1.945                | 1.78      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
 
-9 Failures of the First Run
-===========================
+9 Systematic Offset of the Sense Amplifier
+==========================================
 
-No point of the run above fails. The first run of ``make crossings`` was
+The sense amplifier schematic shows a systematic offset of 34 to 58 mV at
+every point, against the 15 mV of section 3 and under 0.5 mV in the run on
+commit 2355ae7, before the dummies entered the schematic. Its cause is the pair dummies MD1 and MD2, which the schematic has
+carried since they were held off on VSS (Reads of 0 Taken as 1). Each has
+its drain on SN, so SN alone carries two more drain junctions and two gate
+overlaps. ``signoff sim signoff/westor.toml sa_offset --corner ss_cold
+--samples 0`` on commit 229242f gave 37.6 mV with the dummies as drawn,
+20.0 mV with their drain area and perimeter set to zero in a copy of the
+netlist, and -0.02 mV with both removed. In the layout the dummies' inner
+diffusion is the outer drain of MN1, so the schematic counts that
+junction twice, while the gate overlap is real. The extracted slice leans
+toward reading a 1 by about 12 mV, which the floor of the yield rule
+measures on the drawn column (Westor Column Under Mismatch, section 7).
+
+The specification's row is the offset sigma, 12.97 mV at ss_cold under
+mismatch, which is met, and the yield rule holds with the lean included.
+The fix is a symmetric load on SNB (a dummy at each end of the strip on
+each node, or dummies whose gate overlap lands on both nodes) with the
+schematic's drain areas matched to the layout. It changes the drawn column
+and is not made here, and the miss stands on signoff/pending.
+
+10 Failures of the First Run
+============================
+
+The first run of ``make crossings`` was
 made on commit 43de77d with uncommitted changes, with a FAST tap of two
 inverters of 0.2 um channel, and before the output latch of the slice was
 compacted. Its FAST split was under 100 mV at four points, all at 1.62 V and
@@ -325,8 +353,7 @@ compacted. Its FAST split was under 100 mV at four points, all at 1.62 V and
 At 1.62 V and -40 C the FAST word-line pulse was too short for the cell
 current of the slow corners to split the sense nodes by 100 mV. The tap's
 channel was lengthened to 0.3 um, which widens the pulse, and the latch nodes
-of the slice lost 2 to 4 fF. The run above is of the mended design. Because
-ss_cold_1v62 and sf_cold_1v62 are the sign-off corners ss_cold and sf_cold,
-split_fast of the sign-off run covers two of those points. The other two,
-fs_cold_1v62 and ss_cold_low_rc, stand only in this document, at 353 mV and
-322 mV.
+of the slice lost 2 to 4 fF. Because ss_cold_1v62 and sf_cold_1v62 are the
+sign-off corners ss_cold and sf_cold, split_fast of the sign-off run covers
+two of those points. The other two, fs_cold_1v62 and ss_cold_low_rc, stand
+only in this document, at 719 mV and 575 mV in the run of section 7.

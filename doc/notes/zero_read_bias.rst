@@ -43,9 +43,11 @@ so that LVS still matches device for device. Both sense nodes now see a
 similar load. The same sweep on commit 2c133f5 with the held-off dummies
 reads 0 correctly from a split of 27.0 mV (0.41 ns) and wrongly at 13.0 mV
 (0.40 ns), and reads 1 correctly down to 11.6 mV (0.30 ns, where the word
-line is a runt). About 12 mV of lean toward 1 remains. It is of the order of
-the isolation gates' coupling difference between SN and SNB in the
-extraction (0.19 fF against 0.05 fF) and well inside the offset limit, so it
-was left as it is. The column passed `signoff run signoff/column.toml` on
+line is a runt). About 12 mV of lean toward 1 remains. The dummies' drains and gate
+overlaps still load SN alone, and the sense amplifier schematic, which
+carries them, shows a systematic offset of 34 to 58 mV at the range
+crossings (Westor Range Crossings, section 9). That lean is measured on the
+drawn column by the floor of the yield rule, and a symmetric load on SNB is
+the fix that remains. The column passed `signoff run signoff/column.toml` on
 that commit, and the smallest split that reads correctly at each slow corner
 is now the floor of the yield rule (Westor Column Under Mismatch).
