@@ -332,6 +332,15 @@ Pulse Under Mismatch). The yield rule holds at ss_cold, sf_cold and fs_cold
 with every one of 90 column samples correct and a margin of 236.4 mV or
 more (Westor Column Under Mismatch, section 7).
 
+The plot below shows a FAST read of 0xFFFF after 0x0000 at tt on the
+extracted column, from read_access in the CI run of section 11 (commit
+c07286b), drawn by `make plots` (doc/plots.py) from that run's waveforms.
+The word line's window lets BLB fall to about 0.1 V, the sense node SNB0
+stops near 0.95 V where the isolation gate cuts off, ISO closes and SAE
+fires after it, and Q0 rises.
+
+.. image:: read_tt.png
+
 Setup and hold are the quoted figures, which the setup testbench gave at
 every corner with no wrong bit (section 6). The cycle time is the 7 ns
 period of the checkerboard testbench, which wrote and read both patterns
@@ -412,8 +421,9 @@ common-centroid with dummies at both ends, and the PMOS pair and the
 isolation gates mirror about the centre line. The slice passes DRC and LVS
 (124 devices and 31 ports) in `signoff run signoff/column.toml`, and its
 capacitance-only extraction (69.8 fF of wiring) replaces all 16 columns in
-every macro run. The plot below, made by `make layout-plot`, shows the
-slice on its side, with the array at the left. The periphery is not drawn.
+every macro run. The plot below, made by `make layout-plot` from the layout
+of commit 2c133f5 and later, shows the slice on its side, with the array at
+the left. The periphery is not drawn.
 
 .. image:: column_layout.png
 
@@ -484,6 +494,11 @@ signoff/pending. The following table gives the worst figure of each row.
 +------------------------------+------------+------------+------------------------------+
 | column_errors                | 0 bits     | 0 bits     | tt, ss_cold, ff_hot, slice   |
 +------------------------------+------------+------------+------------------------------+
+
+The read butterfly of the bitcell schematic at tt from the snm testbench of
+the same run, drawn by `make plots`, is shown below.
+
+.. image:: butterfly_tt.png
 
 All four planted faults were caught. The swapped bitcell ratio gave a read
 SNM of 46.3 mV at ff_hot, the sense pair at minimum length an offset sigma

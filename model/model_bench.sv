@@ -38,11 +38,13 @@ module model_bench;
     endtask
 
     // Q is polled from the edge, and the time at which it first holds the
-    // expected word must be the model's own access time.
+    // expected word must be the model's own access time. Q is due before the
+    // next rising edge, not at the falling one: a SAFE read at ss_cold takes
+    // longer than half the period.
     task automatic read_time(output real access, input logic [15:0] expected);
         real limit;
         edge_at = $realtime;
-        limit = edge_at + PERIOD / 2;
+        limit = edge_at + PERIOD - 0.01;
         if (Q === expected)
             errors++;
         while (Q !== expected && $realtime < limit)
