@@ -288,27 +288,33 @@ The access row adds 1.62 V at both temperature ends to each process corner.
 ========
 
 The timing below comes from one run of .ci/run on a clean clone of commit
-b8488cb, held to two cores. FAST access, split and setup come from the
-macro with the extracted column slice in all 16 columns. SAFE access comes
-from the real-number model at the same corner. The wake time is the time
-from PD falling to QRST falling, read from the waveform of the setup
-testbench's second wake (after a power-down of 7 ns), with the periphery on
-the schematic. Access is taken from CLK to Q at half of VDD.
+c07286b, held to two cores (section 11). FAST access, split, word-line
+height and setup come from the macro with the extracted column slice in all
+16 columns. SAFE access comes from the real-number model at the same
+corner, and the SAFE split from the SAFE reads of read_access. The wake
+time is the model's, the time from PD falling to QRST falling in the block
+run of the power control at that corner. Access is taken from CLK to Q at
+half of VDD.
 
 +---------------------------+---------+---------+---------+---------+---------+
 | Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
 +===========================+=========+=========+=========+=========+=========+
-| FAST access (ns)          | 1.96    | 3.15    | 1.48    | 2.64    | 2.53    |
+| FAST access (ns)          | 2.04    | 3.24    | 1.52    | 2.70    | 2.63    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST access, 1.62 V,      | 2.49    | 3.15    | 2.02    | 2.64    | 2.50    |
-| -40 C (ns)                |         |         |         |         |         |
+| FAST access, 1.62 V, -40  | 2.55    | 3.24    | 2.08    | 2.70    | 2.57    |
+| C (ns)                    |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST access, 1.62 V,      | 2.34    | 2.97    | 1.94    | 2.28    | 2.53    |
-| 125 C (ns)                |         |         |         |         |         |
+| FAST access, 1.62 V, 125  | 2.42    | 3.08    | 1.98    | 2.35    | 2.63    |
+| C (ns)                    |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| SAFE access, model (ns)   | 2.02    | 3.25    | 1.50    | 2.86    | 2.46    |
+| SAFE access, model (ns)   | 2.34    | 3.75    | 1.71    | 3.23    | 2.85    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST split at SAE (mV)    | 511     | 321     | 620     | 376     | 439     |
+| FAST split at SAE (mV)    | 797     | 575     | 936     | 528     | 798     |
++---------------------------+---------+---------+---------+---------+---------+
+| SAFE split at SAE (mV)    | 875     | 633     | 1139    | 586     | 943     |
++---------------------------+---------+---------+---------+---------+---------+
+| Lowest FAST word-line     | 0.991   | 0.994   | 0.980   | 0.984   | 0.995   |
+| height (of VDDP)          |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
 | Setup (ns)                | 1.0     | 1.0     | 1.0     | 1.0     | 1.0     |
 +---------------------------+---------+---------+---------+---------+---------+
@@ -316,9 +322,9 @@ the schematic. Access is taken from CLK to Q at half of VDD.
 +---------------------------+---------+---------+---------+---------+---------+
 | Cycle time (ns)           | 7.0     | 7.0     | 7.0     | 7.0     | 7.0     |
 +---------------------------+---------+---------+---------+---------+---------+
-| Wake time (ns)            | 4.55    | 6.46    | 3.94    | 6.25    | 6.04    |
+| Wake time, model (ns)     | 4.64    | 6.44    | 4.01    | 6.29    | 6.03    |
 +---------------------------+---------+---------+---------+---------+---------+
-| PD release to a correct   | 13.79   | 13.76   | 13.80   | 13.77   | 13.82   |
+| PD release to a correct   | 6.79    | 6.76    | 6.80    | 6.77    | 6.82    |
 | read (ns)                 |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
 
@@ -371,21 +377,21 @@ reset_single_release).
 The table gives the energy and wake current figures of the same run and
 the power-down current at every corner. Read energy is measured on the
 read that raises every Q bit, with all four address bits toggling. The
-write energy is the real-number model's.
+model's energies come from its block runs.
 
 +---------------------------+---------+---------+---------+---------+---------+
 | Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
 +===========================+=========+=========+=========+=========+=========+
-| FAST read energy (pJ)     | 4.49    | 3.44    | 6.46    | 3.37    | 4.13    |
+| FAST read energy (pJ)     | 6.34    | 4.88    | 9.33    | 4.73    | 5.84    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST read energy, mean of | 3.81    | 2.90    | 5.60    | 2.84    | 3.59    |
+| FAST read energy, mean of | 5.48    | 4.24    | 8.27    | 4.07    | 5.15    |
 | both directions (pJ)      |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| Read energy, model (pJ)   | 3.96    | 3.14    | 5.33    | 3.06    | 3.59    |
+| Read energy, model (pJ)   | 5.62    | 4.45    | 7.95    | 4.26    | 4.88    |
 +---------------------------+---------+---------+---------+---------+---------+
-| Write energy, model (pJ)  | 3.62    | 2.13    | 5.55    | 1.99    | 3.10    |
+| Write energy, model (pJ)  | 4.22    | 2.97    | 6.62    | 2.73    | 3.72    |
 +---------------------------+---------+---------+---------+---------+---------+
-| Peak supply current at    | 5.24    | 2.72    | 6.24    | 2.75    | 4.62    |
+| Peak supply current at    | 5.04    | 2.60    | 6.00    | 2.63    | 4.39    |
 | wake (mA)                 |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
 | Power-down current (uA)   | 0.330   | 0.311   | 6.02    | 0.315   | 5.53    |
@@ -431,13 +437,19 @@ the left. The periphery is not drawn.
 ====================
 
 The figures of sections 8 and 9 and of the table below come from one run of
-.ci/run on a clean clone of commit b8488cb with an empty HOME and nothing
+.ci/run on a clean clone of commit c07286b with an empty HOME and nothing
 beside it, held to two cores of this machine (taskset), so that signoff
 chose 2 jobs. Every macro run holds the extracted column slice in all 16
 columns, with the other leaf cells on the schematic. Offset and SNM come
-from the schematic. The column ended SIGNOFF PASS and the macro
-SIGNOFF OPEN, with read_energy as the only failed row, which stands on
-signoff/pending. The following table gives the worst figure of each row.
+from the schematic. The column ended SIGNOFF PASS. The macro ended SIGNOFF
+FAIL: every row was met but read_energy, which stands on signoff/pending,
+and model_agreement, whose bench stopped at ss_cold (Model bench stopped by
+a slow SAFE Q). The model's figures at ss_cold in sections 8, 9 and below
+come from ``signoff sim signoff/westor.toml model --corner ss_cold`` on
+commit c332e71, which mends the bench. A second CI run held to two cores,
+on commit c332e71, had not ended when this was written, so its verdict is
+not recorded here. The following table gives the worst figure of each
+row.
 
 +------------------------------+------------+------------+------------------------------+
 | Row                          | Limit      | Worst      | Where                        |
@@ -446,39 +458,47 @@ signoff/pending. The following table gives the worst figure of each row.
 +------------------------------+------------+------------+------------------------------+
 | checkerboard                 | 0 bits     | 0 bits     | all five corners             |
 +------------------------------+------------+------------+------------------------------+
-| wake_read                    | 20 ns      | 13.82 ns   | fs_hot                       |
+| wake_read                    | 20 ns      | 6.82 ns    | fs_hot                       |
 +------------------------------+------------+------------+------------------------------+
-| access_fast                  | 5.0 ns     | 3.15 ns    | ss_cold, 1.62 V, -40 C       |
+| access_fast                  | 5.0 ns     | 3.24 ns    | ss_cold, 1.62 V, -40 C       |
 +------------------------------+------------+------------+------------------------------+
-| access_fast_stretch          | 3.5 ns     | 3.15 ns    | ss_cold (stretch, met)       |
+| access_fast_stretch          | 3.5 ns     | 3.24 ns    | ss_cold (stretch, met)       |
 +------------------------------+------------+------------+------------------------------+
-| split_fast                   | 100 mV     | 321 mV     | ss_cold                      |
+| split_fast                   | 100 mV     | 528 mV     | sf_cold                      |
 +------------------------------+------------+------------+------------------------------+
-| read_energy                  | 4.0 pJ     | 4.49 pJ    | tt (missed, pending)         |
+| read_energy                  | 4.0 pJ     | 6.34 pJ    | tt (missed, pending)         |
 +------------------------------+------------+------------+------------------------------+
-| sa_offset_sigma              | 15 mV      | 13.18 mV   | tt, 30 samples               |
+| sa_offset_sigma              | 15 mV      | 13.24 mV   | tt, 30 samples               |
 +------------------------------+------------+------------+------------------------------+
 | read_snm                     | 120 mV     | 332.8 mV   | sf_cold                      |
 +------------------------------+------------+------------+------------------------------+
 | read_snm_mismatch            | 40 mV      | 342.4 mV   | tt, 30 samples (stretch)     |
 +------------------------------+------------+------------+------------------------------+
-| pd_current                   | 1 uA       | 0.137 uA   | tt                           |
+| pd_current                   | 1 uA       | 0.330 uA   | tt                           |
 +------------------------------+------------+------------+------------------------------+
-| pd_current_fast_hot          | reported   | 5.81 uA    | ff_hot                       |
+| pd_current_fast_hot          | reported   | 6.02 uA    | ff_hot                       |
 +------------------------------+------------+------------+------------------------------+
-| model_agreement              | 15%        | 6.01%      | fs_hot                       |
+| model_agreement              | 15%        | 6.65%      | fs_hot                       |
 +------------------------------+------------+------------+------------------------------+
 | bist_bench, bist_reset       | 0, 0       | 0, 0       | Icarus, real-number model    |
 +------------------------------+------------+------------+------------------------------+
+| bist_restart (own)           | 0          | 0          | Icarus, reset mid-test       |
++------------------------------+------------+------------+------------------------------+
 | bist_routed                  | 0          | 0          | stock OpenROAD flow          |
 +------------------------------+------------+------------+------------------------------+
-| bist_setup_slack             | 0 ns       | 0.728 ns   | ss_n40C_1v60, 5% derate      |
+| bist_antenna (own)           | 0          | 0          | stock OpenROAD flow          |
 +------------------------------+------------+------------+------------------------------+
-| bist_hold_slack              | 0 ns       | 0.162 ns   | ff_n40C_1v95, 5% derate      |
+| bist_setup_slack             | 0 ns       | 0.632 ns   | ss_n40C_1v60, 5% derate      |
 +------------------------------+------------+------------+------------------------------+
-| wake_current (own)           | 10 mA      | 6.24 mA    | ff_hot                       |
+| bist_hold_slack              | 0 ns       | 0.167 ns   | ff_n40C_1v95, 5% derate      |
 +------------------------------+------------+------------+------------------------------+
-| vddp_fast_read (own)         | 1.539 V    | 1.606 V    | ss_cold                      |
+| wl_peak_fast (own)           | 0.95       | 0.981      | ff_hot                       |
++------------------------------+------------+------------+------------------------------+
+| column_errors_ss_cold (own)  | 0 bits     | 0 bits     | ss_cold, 30 samples          |
++------------------------------+------------+------------+------------------------------+
+| wake_current (own)           | 10 mA      | 6.00 mA    | ff_hot                       |
++------------------------------+------------+------------+------------------------------+
+| vddp_fast_read (own)         | 1.539 V    | 1.607 V    | ss_cold                      |
 +------------------------------+------------+------------+------------------------------+
 | setup_errors (own)           | 0 bits     | 0 bits     | all five corners             |
 +------------------------------+------------+------------+------------------------------+
@@ -488,67 +508,59 @@ signoff/pending. The following table gives the worst figure of each row.
 +------------------------------+------------+------------+------------------------------+
 | en_reset_wake (own)          | 0 bits     | 0 bits     | all five corners             |
 +------------------------------+------------+------------+------------------------------+
-| en_reset_word_line (own)     | 0.1 V      | 7.1 mV     | ff_hot                       |
+| en_reset_word_line (own)     | 0.1 V      | 9.7 mV     | fs_hot                       |
 +------------------------------+------------+------------+------------------------------+
 | reset_single_release (own)   | 1          | 1          | every corner, both wakes     |
 +------------------------------+------------+------------+------------------------------+
 | column_errors                | 0 bits     | 0 bits     | tt, ss_cold, ff_hot, slice   |
 +------------------------------+------------+------------+------------------------------+
 
+All five planted faults were caught: the swapped bitcell ratio, the sense
+pair at minimum length, the descending march elements run ascending, the
+self-test that restarts under a held start, and the cut via of the write
+driver's BLB device, which gave an LVS mismatch of the column.
+
 The read butterfly of the bitcell schematic at tt from the snm testbench of
 the same run, drawn by `make plots`, is shown below.
 
 .. image:: butterfly_tt.png
 
-All four planted faults were caught. The swapped bitcell ratio gave a read
-SNM of 46.3 mV at ff_hot, the sense pair at minimum length an offset sigma
-of 25.6 mV at tt, the descending march elements run ascending 2 wrong
-verdicts in the self-test bench, and the cut via of the write driver's BLB
-device an LVS mismatch of the column.
+The CPU time of each bench in the same run is given below, taken as the
+time from the first to the last file of each run folder. Each ngspice run
+has one thread, so that time is its CPU time.
 
-The rows bist_restart and bist_antenna, the held-start case and the slack
-over all four Liberty views were added after this run. ``make bist`` on
-commit 0c8a655 met them, with 0 failed checks, 0 antenna violations and a
-setup and hold slack of 0.632 ns and 0.167 ns (Westor Self-Test,
-section 5).
++----------------------------------+------+-------------+
+| Bench                            | Runs | CPU-minutes |
++==================================+======+=============+
+| checkerboard                     | 5    | 57.0        |
++----------------------------------+------+-------------+
+| read_access                      | 15   | 36.7        |
++----------------------------------+------+-------------+
+| setup                            | 5    | 9.2         |
++----------------------------------+------+-------------+
+| model                            | 5    | 8.7         |
++----------------------------------+------+-------------+
+| column, 30 samples at ss_cold    | 30   | 6.6         |
++----------------------------------+------+-------------+
+| pd_current                       | 2    | 4.5         |
++----------------------------------+------+-------------+
+| faults of the macro              | 39   | 4.2         |
++----------------------------------+------+-------------+
+| bist_flow                        | 1    | 2.9         |
++----------------------------------+------+-------------+
+| sa_offset                        | 30   | 1.3         |
++----------------------------------+------+-------------+
+| column config, its DRC and fault | 4    | 0.8         |
++----------------------------------+------+-------------+
+| snm                              | 35   | 0.3         |
++----------------------------------+------+-------------+
+| bist                             | 1    | under 0.1   |
++----------------------------------+------+-------------+
 
-The CPU time of each bench in the same run is given below. Each ngspice run
-has one thread, so the time from its start to its end is its CPU time.
-
-+---------------------------+------+-------------+
-| Bench                     | Runs | CPU-minutes |
-+===========================+======+=============+
-| checkerboard              | 5    | 64.6        |
-+---------------------------+------+-------------+
-| read_access               | 15   | 39.9        |
-+---------------------------+------+-------------+
-| model                     | 5    | 15.4        |
-+---------------------------+------+-------------+
-| setup                     | 5    | 13.7        |
-+---------------------------+------+-------------+
-| pd_current                | 2    | 6.6         |
-+---------------------------+------+-------------+
-| faults of the macro       | 3    | 5.1         |
-+---------------------------+------+-------------+
-| bist_flow                 | 1    | 3.4         |
-+---------------------------+------+-------------+
-| sa_offset                 | 30   | 1.7         |
-+---------------------------+------+-------------+
-| column, its DRC and fault | 5    | 1.1         |
-+---------------------------+------+-------------+
-| snm                       | 35   | 0.4         |
-+---------------------------+------+-------------+
-| bist                      | 1    | under 0.1   |
-+---------------------------+------+-------------+
-
-The whole run took 76.2 minutes of wall time and 146.9 CPU-minutes of user
-time (with 2.1 minutes of system time), against the 120 minutes and 180
-CPU-minutes allowed. 152 tests passed. The longest run was a checkerboard
-of 14.7 minutes, against its time-out of 40 minutes. The run before it, on
-commit ebd364b with PD released 1.2 ns after VDD at power-on and no
-reset_single_release row, took 72.4 minutes and 140.1 CPU-minutes with the
-same verdicts, and the run on commit 5f30c4d, before the setup testbench
-and the third planted fault, took 68.2 minutes and 133.4 CPU-minutes.
+The whole run took 66 minutes of wall time and 128.1 CPU-minutes of user
+time (with 1.7 minutes of system time), against the 120 minutes and 180
+CPU-minutes allowed, and 204 tests passed. The last run on the second
+revision, on commit b8488cb, took 76.2 minutes and 146.9 CPU-minutes.
 
 Longer runs are make targets outside CI. make yield-rule and make
 wl-pulse-mismatch are recorded in Westor Column Under Mismatch and Westor

@@ -31,55 +31,60 @@ self-timed chain, FAST or SAFE, chosen by the MODE pin.
 ## Results
 
 The table gives the worst figure of each row in one run of `.ci/run` on a
-clean clone of commit b8488cb, held to two cores (Westor Datasheet, section
-11). Every macro run holds the extracted column slice in all 16 columns, and
+clean clone of commit c07286b, held to two cores (Westor Datasheet, section
+11). That run ended SIGNOFF PASS on the column and SIGNOFF FAIL on the
+macro, because the model bench stopped at ss_cold on a SAFE read later than
+half the period; commit c332e71 mends the bench, and its model figure at
+ss_cold comes from `signoff sim` on that commit. A second CI run on c332e71
+had not ended when this was written. Every macro run holds the extracted column slice in all 16 columns, and
 the other leaf cells are schematic. Offset and SNM come from the schematic.
-The model row compares the real-number model with a short macro read.
+The model row compares the real-number model, built from block runs, with
+a short macro read.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
 | function_typical, checkerboard | 0 bits | 0 bits | all five corners, both modes, both wakes | met, extracted column |
-| wake_read | at most 20 ns | 13.82 ns | fs_hot | met, extracted column |
-| access_fast | at most 5.0 ns | 3.15 ns | ss_cold, 1.62 V, -40 C | met, extracted column |
-| access_fast_stretch | at most 3.5 ns | 3.15 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
-| split_fast | at least 100 mV | 321 mV | ss_cold, 1.62 V, -40 C | met, extracted column |
-| read_energy | at most 4.0 pJ | 4.49 pJ | tt | missed after three attempts, on signoff/pending |
-| sa_offset_sigma | at most 15 mV | 13.18 mV | tt, 30 samples | met, schematic |
+| wake_read | at most 20 ns | 6.82 ns | fs_hot | met, extracted column |
+| access_fast | at most 5.0 ns | 3.24 ns | ss_cold, 1.62 V, -40 C | met, extracted column |
+| access_fast_stretch | at most 3.5 ns | 3.24 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
+| split_fast | at least 100 mV | 528 mV | sf_cold, 1.62 V, -40 C | met, extracted column |
+| read_energy | at most 4.0 pJ | 6.34 pJ | tt | missed, on signoff/pending with its attempts |
+| sa_offset_sigma | at most 15 mV | 13.24 mV | tt, 30 samples | met, schematic |
 | read_snm | at least 120 mV | 333 mV | sf_cold | met, schematic |
 | read_snm_mismatch | at least 40 mV | 342 mV | tt, 30 samples | met (stretch), schematic |
-| pd_current | at most 1 uA | 0.137 uA | tt | met, schematic periphery, extracted column |
-| pd_current_fast_hot | reported | 5.81 uA | ff_hot | reported |
-| model_agreement | at most 15% | 6.0% | fs_hot | met, model against a short macro read |
-| bist_routed, bist_setup_slack, bist_hold_slack | 0 violations, slack at least 0 | 0, 0.728 ns, 0.162 ns | ss_n40C_1v60 setup, ff_n40C_1v95 hold, 5% derate | met, stock OpenROAD flow |
-| bist_bench, bist_reset | 0 | 0, 0 | Icarus, around the real-number model | met |
-| wake_current (own row) | at most 10 mA | 6.24 mA | ff_hot | met, extracted column |
-| vddp_fast_read (own row) | at least 1.539 V | 1.606 V | ss_cold | met, extracted column |
+| pd_current | at most 1 uA | 0.330 uA | tt | met, schematic periphery, extracted column |
+| pd_current_fast_hot | reported | 6.02 uA | ff_hot | reported |
+| model_agreement | at most 15% | 6.65% | fs_hot | met, model from block runs against a short macro read |
+| bist_routed, bist_setup_slack, bist_hold_slack | 0 violations, slack at least 0 | 0, 0.632 ns, 0.167 ns | worst of four Liberty views, 5% derate | met, stock OpenROAD flow |
+| bist_bench, bist_reset, bist_restart, bist_antenna (own rows) | 0 | 0, 0, 0, 0 | Icarus, around the real-number model, and the routed self-test | met |
+| wl_peak_fast (own row) | at least 0.95 of VDDP | 0.981 | ff_hot | met, extracted column |
+| column_errors_ss_cold (own row) | 0 bits | 0 bits | ss_cold, 30 mismatch samples of the drawn column | met, extracted column |
+| wake_current (own row) | at most 10 mA | 6.00 mA | ff_hot | met, extracted column |
+| vddp_fast_read (own row) | at least 1.539 V | 1.607 V | ss_cold | met, extracted column |
 | setup_errors, setup_applied, hold_applied (own rows) | 0 bits, 1.0 ns, 0.1 ns | 0 bits, 0.995 ns, 0.096 ns | every corner | met, extracted column |
-| en_reset_wake, en_reset_word_line (own rows) | 0 bits, within 0.1 V | 0 bits, 7.1 mV | every corner, EN latch seeded to 1 | met, extracted column |
+| en_reset_wake, en_reset_word_line (own rows) | 0 bits, within 0.1 V | 0 bits, 9.7 mV | every corner, EN latch seeded to 1 | met, extracted column |
 | reset_single_release (own row) | exactly 1 | 1 | every corner, both wakes of the setup bench | met, schematic periphery |
 
-The four planted faults (a swapped bitcell ratio, a sense pair at minimum
-length, a cut via in the column layout and the descending march elements
-run ascending) were caught. The run took 76.2 minutes of wall time and
-146.9 CPU-minutes on two cores, and 152 tests passed. The drawn column
-slice passes DRC, LVS and its own bench at tt, ss_cold and ff_hot
-(`signoff run signoff/column.toml`).
-Signoff gives it an area of 250.6 um2 (5.11 um by 49.04 um, the bitcell
-8.67 um2) and 69.8 fF of wiring, and the macro is estimated at about
-7400 um2. One more item stands on signoff/pending: the FAST split under
-mismatch at ss_cold, from make column-mismatch (Westor Datasheet, section
-8). PD must be held high for 10 ns after VDD has reached its level at
-power-on (Westor Datasheet, section 6). The datasheet is
+The five planted faults (a swapped bitcell ratio, a sense pair at minimum
+length, a cut via in the column layout, the descending march elements run
+ascending and a self-test that restarts under a held start) were caught.
+The run took 66 minutes of wall time and 128.1 CPU-minutes on two cores,
+and 204 tests passed. The drawn column slice passes DRC, LVS and its
+own bench at tt, ss_cold and ff_hot (`signoff run signoff/column.toml`),
+with an area of 250.6 um2 (5.11 um by 49.04 um, the bitcell 8.67 um2), and
+the macro is estimated at about 7400 um2.
+
+The FAST word line reaches full height at every corner, and the FAST
+split meets its yield rule under mismatch at ss_cold, sf_cold and fs_cold
+with every one of 90 column samples correct and a margin of 236 mV or more
+(`make yield-rule`, Westor Column Under Mismatch). Three items stand on
+signoff/pending: the read energy at tt (6.34 pJ against 4 pJ), a SAFE
+split only about 58 mV above FAST's against the 100 mV of the plan, and a
+systematic offset of 34 to 58 mV of the sense amplifier schematic at the
+range crossings. Westor Datasheet, section 12, gives these limits and
+advises FAST. PD must be held high for 10 ns after VDD has reached its
+level at power-on (Westor Datasheet, section 6). The datasheet is
 doc/datasheet.rst and the self-test is described in doc/self_test.rst.
-`make bist` runs the self-test bench, its reset test and its flow. On
-commit 0c8a655, after this run, it gave 0 wrong verdicts with the
-held-start case, 0 unknown outputs and 0 failed checks of a mid-test reset
-(row bist_restart), 0 antenna violations (row bist_antenna), and a setup
-and hold slack of 0.632 ns and 0.167 ns, each the worst of the four
-Liberty views (Westor Self-Test, section 5). On the same commit the
-checkerboard at ss_cold, now reading at the first edge after the wake
-time, gave 0 wrong bits and a wake_read of 6.76 ns (Westor Datasheet,
-section 8).
 
 ## Set-up and use
 
@@ -107,7 +112,8 @@ yield-rule` (the FAST split's yield rule, the column bench under 30
 mismatch samples at ss_cold, sf_cold and fs_cold with the offset and the
 floor at each), `make wl-pulse-mismatch` (the FAST word-line window of a
 reduced macro under 30 mismatch samples), `make crossings` (each block's
-bench at the crossings of the supply and temperature ranges), `make
+bench at the crossings of the supply and temperature ranges), `make bist` (the self-test bench, its reset test and its
+flow), `make
 layout-plot` (the plot of the column slice) and `make bist-parameters` (the
 self-test bench's model parameters from the model bench at tt).
 
