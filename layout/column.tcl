@@ -498,8 +498,9 @@ via1 $x_snbv [expr {$ab - 0.505}]
 wire m2 $x_snbv [expr {$ab - 0.505}] $c_snb [expr {$ab - 0.505}] 0.32
 
 # Dummies held off, gate and outer diffusion on VSS. Their inner diffusion
-# is the SN drain of MN1, so they are in the schematic as well. Each drops
-# to the substrate tap of the VSS line below in li, clear of the SN and SNB
+# is the SN drain of MN1, so they are in the schematic as well (MD1, MD2),
+# and the SNB load right of the tail matches them. Each drops to the
+# substrate tap of the VSS line below in li, clear of the SN and SNB
 # contacts of the pair.
 set y_dummy_vss [expr {$ab - 1.05 - $sa_tail_w / 2.0 - 0.78}]
 foreach {i n0 side} {0 0 1 5 6 -1} {
@@ -556,6 +557,44 @@ via1 $vss_l $y_r
 via1 [expr {$cell_w - 0.14}] $y_r
 tap p 0.60 $y_r
 tap p [expr {$cell_w - 0.60}] $y_r
+
+# ----------------------------------------------------------------------------
+# Sense amplifier: SNB dummy load
+# ----------------------------------------------------------------------------
+
+# The pair leaves SN two drain regions beside held-off dummies and SNB only
+# one, which gave the amplifier a systematic offset. This strip, VSS | MD3 |
+# SNB | MD4 | VSS at the pair's finger size, gives SNB the same drain and
+# gate overlap. It sits right of the tail, with its left VSS node and gates
+# on the tail's VSS drop, its right VSS node on the right dummy's drop, and
+# SNB jogging in met1 to the SNB line.
+set dn {}
+set x_dl [expr {$cx + $c_tv + 0.145 + 0.27 + 0.145}]
+for {set i 0} {$i < 3} {incr i} { lappend dn [expr {$x_dl + $i * $pitch}] }
+
+# The top sits 0.21 um of poly spacing under the right dummy's gate pad.
+set dt  [expr {$ab - 0.955}]
+set db  [expr {$dt - $sa_n_w / 2.0}]
+set dm  [expr {($dt + $db) / 2.0}]
+R ndiff [expr {[lindex $dn 0] - 0.145}] $db [expr {[lindex $dn 2] + 0.145}] $dt
+foreach x $dn { ccol ndc $x $db $dt }
+
+# gates on one poly bar under the strip, clear of the substrate tap
+set dg {}
+foreach i {0 1} {
+    set x0 [expr {[lindex $dn $i] + 0.14}]
+    lappend dg [list $x0 [expr {$x0 + $sa_n_l}]]
+    R poly $x0 [expr {$db - 0.405}] [expr {$x0 + $sa_n_l}] [expr {$dt + 0.13}]
+}
+R poly [expr {$x_dl - 0.135}] [expr {$db - 0.405}] [lindex $dg 1 1] [expr {$db - 0.155}]
+pcon $x_dl [expr {$db - 0.32}]
+R li [expr {$x_dl - 0.085}] [expr {$db - 0.405}] [expr {$x_dl + 0.085}] $db
+R li [expr {$cx + $c_tv - 0.085}] [expr {$db - 0.405}] [expr {$x_dl + 0.165}] [expr {$db - 0.235}]
+
+# SNB to its line
+mcon [lindex $dn 1] $dm
+wire m1 [lindex $dn 1] $dm $c_snb $dm 0.32
+via1 $c_snb $dm
 
 # ----------------------------------------------------------------------------
 # Output latch and Q buffer

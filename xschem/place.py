@@ -458,10 +458,13 @@ def sense_amp(sheet):
     sheet.text((40, 320), "MN1, MN2 1.4/0.3 in 2 fingers: 0.42 um2 for offset sigma under 12 mV")
     sheet.text((40, 350), "MT 0.84 um in 2 fingers: two fingers under the pair, light SAE line")
 
-    # pair dummies, held off
+    # pair dummies and their match on SNB, held off
     mos(sheet, "n", "MD1", 200, 180, 0.7, length=0.3, D="SN", G="VSS", B="VSS", S="VSS")
     mos(sheet, "n", "MD2", 600, 180, 0.7, length=0.3, flip=True, D="SN", G="VSS", B="VSS", S="VSS")
+    mos(sheet, "n", "MD3", 760, 180, 0.7, length=0.3, D="SNB", G="VSS", B="VSS", S="VSS")
+    mos(sheet, "n", "MD4", 880, 180, 0.7, length=0.3, D="SNB", G="VSS", B="VSS", S="VSS")
     sheet.text((40, 380), "MD1, MD2 0.7/0.3: pair dummies, held off, share the outer SN drains of MN1")
+    sheet.text((40, 410), "MD3, MD4 0.7/0.3: SNB dummy strip, same drain and gate overlap as MD1, MD2 give SN")
 
 
 @leaf("output_latch", "SAE-enabled latch and Q buffer",

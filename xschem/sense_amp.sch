@@ -91,4 +91,23 @@ N 580 180 560 180 {lab=VSS}
 C {lab_pin.sym} 560 180 0 0 {name=l21 sig_type=std_logic lab=VSS}
 N 580 210 580 230 {lab=VSS}
 C {lab_pin.sym} 580 230 3 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 760 180 0 0 {name=MD3 L=0.3 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 780 150 780 130 {lab=SNB}
+C {lab_pin.sym} 780 130 0 0 {name=l23 sig_type=std_logic lab=SNB}
+N 740 180 720 180 {lab=VSS}
+C {lab_pin.sym} 720 180 0 0 {name=l24 sig_type=std_logic lab=VSS}
+N 780 180 800 180 {lab=VSS}
+C {lab_pin.sym} 800 180 0 1 {name=l25 sig_type=std_logic lab=VSS}
+N 780 210 780 230 {lab=VSS}
+C {lab_pin.sym} 780 230 3 0 {name=l26 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 180 0 0 {name=MD4 L=0.3 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 900 150 900 130 {lab=SNB}
+C {lab_pin.sym} 900 130 0 0 {name=l27 sig_type=std_logic lab=SNB}
+N 860 180 840 180 {lab=VSS}
+C {lab_pin.sym} 840 180 0 0 {name=l28 sig_type=std_logic lab=VSS}
+N 900 180 920 180 {lab=VSS}
+C {lab_pin.sym} 920 180 0 1 {name=l29 sig_type=std_logic lab=VSS}
+N 900 210 900 230 {lab=VSS}
+C {lab_pin.sym} 900 230 3 0 {name=l30 sig_type=std_logic lab=VSS}
 T {MD1, MD2 0.7/0.3: pair dummies, held off, share the outer SN drains of MN1} 40 380 0 0 0.2 0.2 {}
+T {MD3, MD4 0.7/0.3: SNB dummy strip, same drain and gate overlap as MD1, MD2 give SN} 40 410 0 0 0.2 0.2 {}
