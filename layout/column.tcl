@@ -563,37 +563,34 @@ tap p [expr {$cell_w - 0.60}] $y_r
 # ----------------------------------------------------------------------------
 
 # The pair leaves SN two drain regions beside held-off dummies and SNB only
-# one, which gave the amplifier a systematic offset. This strip, VSS | MD3 |
-# SNB | MD4 | VSS at the pair's finger size, gives SNB the same drain and
-# gate overlap. It sits right of the tail, with its left VSS node and gates
-# on the tail's VSS drop, its right VSS node on the right dummy's drop, and
-# SNB jogging in met1 to the SNB line.
-set dn {}
-set x_dl [expr {$cx + $c_tv + 0.145 + 0.27 + 0.145}]
-for {set i 0} {$i < 3} {incr i} { lappend dn [expr {$x_dl + $i * $pitch}] }
+# one, which gave the amplifier a systematic offset. MD3 and MD4 at the
+# pair's finger size give SNB the same drain and gate overlap:
+#   tail VSS | MD3 | SNB | MD4 | VSS
+# The strip grows out of the tail's right VSS node, so the SNB contacts sit
+# right under the SNB line and need no jog, which would load SNB alone.
+set x_step [expr {$cx + $c_tv + 0.145}]
+set x_dv   [expr {$c_snb + $pitch}]
+set x_drop [expr {[lindex $nodes 6] + 0.31}]
 
 # The top sits 0.21 um of poly spacing under the right dummy's gate pad.
 set dt  [expr {$ab - 0.955}]
 set db  [expr {$dt - $sa_n_w / 2.0}]
 set dm  [expr {($dt + $db) / 2.0}]
-R ndiff [expr {[lindex $dn 0] - 0.145}] $db [expr {[lindex $dn 2] + 0.145}] $dt
-foreach x $dn { ccol ndc $x $db $dt }
+R ndiff $x_step $db [expr {$x_dv + 0.145}] $dt
+foreach x [list $c_snb $x_dv] { ccol ndc $x $db $dt }
 
 # gates on one poly bar under the strip, clear of the substrate tap
-set dg {}
-foreach i {0 1} {
-    set x0 [expr {[lindex $dn $i] + 0.14}]
-    lappend dg [list $x0 [expr {$x0 + $sa_n_l}]]
-    R poly $x0 [expr {$db - 0.405}] [expr {$x0 + $sa_n_l}] [expr {$dt + 0.13}]
-}
-R poly [expr {$x_dl - 0.135}] [expr {$db - 0.405}] [lindex $dg 1 1] [expr {$db - 0.155}]
-pcon $x_dl [expr {$db - 0.32}]
-R li [expr {$x_dl - 0.085}] [expr {$db - 0.405}] [expr {$x_dl + 0.085}] $db
-R li [expr {$cx + $c_tv - 0.085}] [expr {$db - 0.405}] [expr {$x_dl + 0.165}] [expr {$db - 0.235}]
+set g_d3 [expr {$c_snb - 0.14 - $sa_n_l}]
+set g_d4 [expr {$c_snb + 0.14}]
+foreach x0 [list $g_d3 $g_d4] { R poly $x0 [expr {$db - 0.405}] [expr {$x0 + $sa_n_l}] [expr {$dt + 0.13}] }
+set x_dp [grid [expr {($x_step + $g_d3) / 2.0}]]
+R poly [expr {$x_dp - 0.135}] [expr {$db - 0.405}] [expr {$g_d4 + $sa_n_l}] [expr {$db - 0.155}]
+pcon $x_dp [expr {$db - 0.32}]
+R li [expr {$cx + $c_tv - 0.085}] [expr {$db - 0.405}] [expr {$x_dp + 0.165}] [expr {$db - 0.235}]
 
-# SNB to its line
-mcon [lindex $dn 1] $dm
-wire m1 [lindex $dn 1] $dm $c_snb $dm 0.32
+# outer VSS node on the right dummy's drop, SNB up to its line
+R li [expr {$x_dv - 0.085}] [expr {$db - 0.02}] [expr {$x_drop + 0.085}] [expr {$dt + 0.02}]
+mcon $c_snb $dm
 via1 $c_snb $dm
 
 # ----------------------------------------------------------------------------
