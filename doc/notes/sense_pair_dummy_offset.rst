@@ -92,6 +92,14 @@ for sa_offset alone on commit 40e0c2f (``signoff sim bench/crossings/macro.toml
 sa_offset``, one sample each) and gave -0.37 to 0.17 mV, against 34 to 58 mV
 before and 15 mV for one sample.
 
+``make yield-rule`` on commit f9e42f2, which holds the design of commit
+40e0c2f, took 39 minutes on two cores. Every one of the 90 column samples
+read and wrote correctly, and the rule holds at ss_cold, sf_cold and
+fs_cold. The floors of reads of 0 fell to 0.0, 13.6 and 9.8 mV, from 151.8,
+214.2 and 201.1 mV on commit d27d201 (Westor Column Under Mismatch, section
+7), and the smallest margin rose from 236.4 to 434.0 mV (sf_cold, reads of
+0). Reads of 1 saw no failure, with floors of 18.9 to 19.7 mV.
+
 SNB still carries 0.18 fF more wire than SN, mostly its own contact column
 and via stack, and the slice now reads a 0 from a split a few millivolts
 toward 1. That remainder sits well inside the offset sigma and is not
