@@ -197,32 +197,33 @@ its fault and its bench at tt, ss_cold and ff_hot, with splits of 879,
 ============
 
 The yield rule of Westor Architecture, section 5, was run by ``make
-yield-rule`` on commit d27d201, the design and column window of section 6.
-At each of ss_cold, sf_cold and fs_cold it runs the column testbench with
-30 fixed-seed mismatch samples and the sense amplifier offset bench
-(sa_offset) with 30, and then shortens the nominal slice's window, from
-0.70 to 0.15 ns of PA_N low time and then in ten steps across the last
-failing and first passing window, to find the smallest split that reads
-correctly. For reads of 0 and of 1 apart, the margin is the mean split
-minus 6.0 times the root sum of squares of the split's sigma and the offset
-sigma, minus that floor. The run took 13.7 minutes of wall time on four
-cores and 49.0 CPU-minutes. Its table is given below.
+yield-rule`` on commit f9e42f2, which holds the column window of section 6
+and the SNB dummy strip of commit 40e0c2f (Systematic offset from the
+held-off dummies). At each of ss_cold, sf_cold and fs_cold it runs the
+column testbench with 30 fixed-seed mismatch samples and the sense
+amplifier offset bench (sa_offset) with 30, and then shortens the nominal
+slice's window, from 0.70 to 0.15 ns of PA_N low time and then in ten steps
+across the last failing and first passing window, to find the smallest
+split that reads correctly. For reads of 0 and of 1 apart, the margin is
+the mean split minus 6.0 times the root sum of squares of the split's sigma
+and the offset sigma, minus that floor. The run took 39 minutes of wall
+time on two cores. Its table is given below.
 
 +---------+------+--------+------------+------------+-------------+---------+---------+
 | Corner  | Read | Read   | Mean split | Split      | Offset      | Floor   | Margin  |
 |         |      | errors | (mV)       | sigma (mV) | sigma (mV)  | (mV)    | (mV)    |
 +=========+======+========+============+============+=============+=========+=========+
-| ss_cold | 1    | 0      | 636.0      | 16.2       | 12.97       | 11.8    | 499.8   |
+| ss_cold | 1    | 0      | 627.4      | 15.6       | 13.03       | 19.3    | 485.9   |
 +---------+------+--------+------------+------------+-------------+---------+---------+
-| ss_cold | 0    | 0      | 583.5      | 14.0       | 12.97       | 151.8   | 317.1   |
+| ss_cold | 0    | 0      | 578.1      | 13.6       | 13.03       | 0.0     | 465.2   |
 +---------+------+--------+------------+------------+-------------+---------+---------+
-| sf_cold | 1    | 0      | 609.6      | 16.4       | 12.98       | 13.4    | 470.7   |
+| sf_cold | 1    | 0      | 603.4      | 16.2       | 13.01       | 19.7    | 458.9   |
 +---------+------+--------+------------+------------+-------------+---------+---------+
-| sf_cold | 0    | 0      | 557.4      | 12.2       | 12.98       | 214.2   | 236.4   |
+| sf_cold | 0    | 0      | 553.3      | 11.9       | 13.01       | 13.6    | 434.0   |
 +---------+------+--------+------------+------------+-------------+---------+---------+
-| fs_cold | 1    | 0      | 802.1      | 10.4       | 12.97       | 10.4    | 692.0   |
+| fs_cold | 1    | 0      | 797.1      | 10.0       | 13.05       | 18.9    | 679.5   |
 +---------+------+--------+------------+------------+-------------+---------+---------+
-| fs_cold | 0    | 0      | 764.8      | 11.9       | 12.97       | 201.1   | 458.3   |
+| fs_cold | 0    | 0      | 759.8      | 11.7       | 13.05       | 9.8     | 645.0   |
 +---------+------+--------+------------+------------+-------------+---------+---------+
 
 Every one of the 90 samples wrote and read every cell correctly, and every
@@ -230,11 +231,16 @@ margin is positive, so the rule holds at all three corners. The split comes
 from the extracted slice and the offset from the sense amplifier's
 schematic.
 
+The same rule on commit d27d201, before the SNB dummy strip, also held
+(13.7 minutes on four cores, 49.0 CPU-minutes). Its floors for reads of 0
+were 151.8, 214.2 and 201.1 mV, because the slice then leaned toward 1 by
+about 12 mV (Reads of 0 Taken as 1, section 3), and its smallest margin was
+236.4 mV at sf_cold.
+
 The floors are upper bounds. With the full-height driver the split of the
-nominal slice jumps within 5 ps of window from a runt word line to a full
-one (at ss_cold, 5.2 mV at a PA_N low time of 0.225 ns and 151.8 mV at
-0.230 ns), so the smallest split that reads correctly is taken as the first
-correct one above the last failure. Reads of 1 never failed, even with no
-word line at all, because the latch leans toward 1 by about 12 mV (Reads of
-0 Taken as 1, section 3). Their floor is the split of that runt read, which
-is the lean itself.
+nominal slice jumps within a few picoseconds of window from a runt word
+line to a full one, so the smallest split that reads correctly is taken as
+the first correct one above the last failure. Reads of 1 never failed, even
+with no word line at all, and their floor is the split of that runt read.
+With a window too short to open the cell the sense nodes still part toward
+1 (by 19.3 mV at ss_cold on commit 40e0c2f), which has not been traced.

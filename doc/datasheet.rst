@@ -423,13 +423,14 @@ equalizer, the write driver, the sense amplifier, the output latch and the
 Q buffer, pitch-matched to the bitcell. The bitlines run straight from the
 cells to the isolation gates in one metal, with the same neighbours on
 both sides. The cross-coupled NMOS pair of the latch is placed
-common-centroid with dummies at both ends, and the PMOS pair and the
-isolation gates mirror about the centre line. The slice passes DRC and LVS
-(124 devices and 31 ports) in `signoff run signoff/column.toml`, and its
-capacitance-only extraction (69.8 fF of wiring) replaces all 16 columns in
-every macro run. The plot below, made by `make layout-plot` from the layout
-of commit 2c133f5 and later, shows the slice on its side, with the array at
-the left. The periphery is not drawn.
+common-centroid with held-off dummies at both ends, and two more held-off
+dummies beside the tail give SNB the same drain and gate load as SN. The
+PMOS pair and the isolation gates mirror about the centre line. On commit
+6c93728 the slice passes DRC and LVS (128 devices and 31 ports) in `signoff
+run signoff/column.toml`, and its capacitance-only extraction (69.9 fF of
+wiring) replaces all 16 columns in every macro run. The plot below, made by
+`make layout-plot` from the layout of commit 6c93728, shows the slice on its
+side, with the array at the left. The periphery is not drawn.
 
 .. image:: column_layout.png
 

@@ -317,12 +317,15 @@ The findings and how they stand are listed below.
 | R13 | The first yield rule passed a    | Breaks      | Every sample must read           | make yield-rule on commit        |
 |     | set with one wrong read, counted | function    | correctly, and reads of 0 and of | d27d201: 90 samples, no read     |
 |     | 256 reads, ignored the sigma's   | (yield)     | 1 are judged apart with a factor | error, margins 236.4 to 692.0    |
-|     | own error and the reads of 0     |             | of 6.0 against the floor of the  | mV; window sweeps of the nominal |
-|     | after 1 that failed at 68 to 78  |             | nominal slice at each corner.    | slice at ss_cold on commit       |
-|     | mV                               |             | The reads of 0 failed because    | 2c133f5 with the old and the     |
-|     |                                  |             | the sense-pair dummies loaded SN | held-off dummies                 |
-|     |                                  |             | alone, and they are now held off |                                  |
-|     |                                  |             | (Reads of 0 Taken as 1)          |                                  |
+|     | own error and the reads of 0     |             | of 6.0 against the floor of the  | mV; on commit f9e42f2 with the   |
+|     | after 1 that failed at 68 to 78  |             | nominal slice at each corner.    | SNB dummies: no read error,      |
+|     | mV                               |             | The reads of 0 failed because    | margins 434.0 to 679.5 mV;       |
+|     |                                  |             | the sense-pair dummies loaded SN | window sweeps of the nominal     |
+|     |                                  |             | alone. They are held off, and    | slice at ss_cold on commits      |
+|     |                                  |             | since commit 40e0c2f SNB carries | 2c133f5 and 40e0c2f              |
+|     |                                  |             | two matching dummies (Reads of 0 |                                  |
+|     |                                  |             | Taken as 1; Systematic offset    |                                  |
+|     |                                  |             | from the held-off dummies)       |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R14 | A dummy word line that starts    | Breaks      | The dummy word line is not built | none, because it is not built    |
 |     | the FAST tap closes a loop of    | function    |                                  |                                  |
@@ -340,10 +343,13 @@ The findings and how they stand are listed below.
 |     | so neither ISO at 10% of the     |             | it. The model clips its split at | node_split_safe_mv at every      |
 |     | bitline split nor a SAFE split   |             | the ceiling of its column run.   | corner; the SAFE margin stands   |
 |     | of twice FAST's can be met       |             | With the full-height window the  | on signoff/pending as            |
-|     |                                  |             | FAST split sits near the         | westor_safe_split; SPLIT_CLIP of |
-|     |                                  |             | ceiling, and SAFE adds only      | the model's column run           |
-|     |                                  |             | about 60 mV (SAFE split short of |                                  |
-|     |                                  |             | FAST's by 100 mV)                |                                  |
+|     |                                  |             | FAST split sits near the         | westor_safe_split; read_access   |
+|     |                                  |             | ceiling, and SAFE adds only      | on twelve copies at ss_cold,     |
+|     |                                  |             | about 60 mV. Weaker, later and   | nine of which read correctly,    |
+|     |                                  |             | low-threshold isolation gates on | two of those also at sf_cold and |
+|     |                                  |             | copies reached at most 94 mV     | fs_cold; SPLIT_CLIP of the       |
+|     |                                  |             | (SAFE split short of FAST's by   | model's column run               |
+|     |                                  |             | 100 mV)                          |                                  |
 +-----+----------------------------------+-------------+----------------------------------+----------------------------------+
 | R17 | Thirty column samples at three   | Breaks CI   | The yield rule and the window's  | make yield-rule (49.0 CPU-       |
 |     | corners and the offsets would    |             | mismatch run are make targets.   | minutes on four cores); the      |

@@ -51,3 +51,9 @@ drawn column by the floor of the yield rule, and a symmetric load on SNB is
 the fix that remains. The column passed `signoff run signoff/column.toml` on
 that commit, and the smallest split that reads correctly at each slow corner
 is now the floor of the yield rule (Westor Column Under Mismatch).
+
+The symmetric load came with commit 40e0c2f, two more held-off dummies on
+SNB at the pair's finger size. On that design the slice at ss_cold reads 0
+correctly from a split of -2.2 mV and wrongly at -8.3 mV, and the floors of
+reads of 0 in the yield rule fell to 0.0 to 13.6 mV (Systematic offset from
+the held-off dummies).
