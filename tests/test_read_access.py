@@ -167,10 +167,11 @@ def test_sense_enable_missing_fails():
         measure(wave)
 
 
-def test_missing_column_fails():
+@pytest.mark.parametrize("column", ["snb3", "wl15"])
+def test_missing_column_fails(column):
     wave = macro()
-    del wave.columns["snb3"]
-    with pytest.raises(MeasureError, match="no column snb3"):
+    del wave.columns[column]
+    with pytest.raises(MeasureError, match=f"no column {column}"):
         measure(wave)
 
 
@@ -220,13 +221,6 @@ def test_safe_split_is_the_smallest_signed():
     node = np.full((READS, 16), 0.40)
     node[FAST_READS, 11] = -0.02
     assert measure(macro(node=node))["node_split_safe_mv"] == pytest.approx(-20, abs=0.5)
-
-
-def test_missing_word_line_fails():
-    wave = macro()
-    del wave.columns["wl15"]
-    with pytest.raises(MeasureError, match="no column wl15"):
-        measure(wave)
 
 
 def test_missing_periphery_supply_fails():
