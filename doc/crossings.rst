@@ -11,11 +11,13 @@ with one supply and one temperature end. This document gives the shortest
 testbench of each block at the crossings of those ranges that the corners
 leave out.
 
-Every figure comes from one run of ``make crossings`` on commit 6da1fe3,
-the full-height FAST word line of the third revision, with a clean working
-tree, whose figures and logs are written under build/crossings. The run
-took 24.9 minutes with at most three simulations at once, and 69.0
-CPU-minutes. Section 9 gives the failure of this run, and section 10 the
+Every figure comes from one run of ``make crossings`` on commit f9e42f2,
+the full-height FAST word line of the third revision with the SNB dummy
+strip, with a clean working tree, whose figures and logs are written under
+build/crossings. The run took 33.4 minutes of wall time with at most three
+simulations at once, on a machine busy with other runs, and its CPU time
+was not recorded. Every point meets every limit. Section 9 gives the
+failure of the run before it, on commit 6da1fe3, and section 10 the
 failures of the first run on an earlier state of the design and how they
 were mended.
 
@@ -154,37 +156,36 @@ below. The smallest margin is at sf_hot_1v62.
 
 The offset and the resolve time of the sense amplifier schematic are given
 below. The offset is the systematic value of one sample, found by bisection,
-so it carries no mismatch. It misses the 15 mV limit at every point, as
-section 9 explains.
+so it carries no mismatch. It stays within 0.5 mV of zero at every point.
 
 +----------------+-------------+--------------+--------+
 | Point          | Offset (mV) | Resolve (ps) | Status |
 +================+=============+==============+========+
-| ss_cold_1v62   | 37.6        | 225.6        | missed |
+| ss_cold_1v62   | -0.02       | 203.2        | met    |
 +----------------+-------------+--------------+--------+
-| ss_cold_1v98   | 49.7        | 155.8        | missed |
+| ss_cold_1v98   | -0.37       | 138.2        | met    |
 +----------------+-------------+--------------+--------+
-| ff_hot_1v62    | 40.0        | 151.5        | missed |
+| ff_hot_1v62    | 0.12        | 139.7        | met    |
 +----------------+-------------+--------------+--------+
-| sf_cold_1v62   | 34.2        | 194.3        | missed |
+| sf_cold_1v62   | -0.02       | 177.4        | met    |
 +----------------+-------------+--------------+--------+
-| sf_cold_1v98   | 44.3        | 134.0        | missed |
+| sf_cold_1v98   | 0.17        | 121.8        | met    |
 +----------------+-------------+--------------+--------+
-| sf_hot_1v62    | 40.6        | 195.8        | missed |
+| sf_hot_1v62    | 0.07        | 179.4        | met    |
 +----------------+-------------+--------------+--------+
-| sf_hot_1v98    | 51.0        | 154.2        | missed |
+| sf_hot_1v98    | 0.12        | 137.0        | met    |
 +----------------+-------------+--------------+--------+
-| fs_cold_1v62   | 37.2        | 173.0        | missed |
+| fs_cold_1v62   | -0.02       | 156.8        | met    |
 +----------------+-------------+--------------+--------+
-| fs_cold_1v98   | 50.3        | 124.0        | missed |
+| fs_cold_1v98   | 0.17        | 111.2        | met    |
 +----------------+-------------+--------------+--------+
-| fs_hot_1v62    | 45.0        | 184.1        | missed |
+| fs_hot_1v62    | 0.02        | 169.7        | met    |
 +----------------+-------------+--------------+--------+
-| fs_hot_1v98    | 58.1        | 145.0        | missed |
+| fs_hot_1v98    | -0.02       | 129.5        | met    |
 +----------------+-------------+--------------+--------+
-| ss_cold_low_rc | 36.9        | 224.9        | missed |
+| ss_cold_low_rc | -0.02       | 202.5        | met    |
 +----------------+-------------+--------------+--------+
-| ff_hot_high_rc | 52.1        | 123.7        | missed |
+| ff_hot_high_rc | 0.07        | 111.3        | met    |
 +----------------+-------------+--------------+--------+
 
 6 Column
@@ -196,29 +197,29 @@ cell, gives the figures below. The split is taken on the sense nodes at SAE.
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
 | Point          | Read errors | Write errors | Split (mV) | Bitline split (mV) | WL pulse (ps) | Status |
 +================+=============+==============+============+====================+===============+========+
-| ss_cold_1v62   | 0           | 0            | 591        | 1499               | 416           | met    |
+| ss_cold_1v62   | 0           | 0            | 586        | 1495               | 416           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ss_cold_1v98   | 0           | 0            | 895        | 1899               | 431           | met    |
+| ss_cold_1v98   | 0           | 0            | 891        | 1899               | 431           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ff_hot_1v62    | 0           | 0            | 892        | 1443               | 450           | met    |
+| ff_hot_1v62    | 0           | 0            | 892        | 1444               | 450           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_cold_1v62   | 0           | 0            | 564        | 1571               | 408           | met    |
+| sf_cold_1v62   | 0           | 0            | 561        | 1569               | 408           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_cold_1v98   | 0           | 0            | 852        | 1914               | 424           | met    |
+| sf_cold_1v98   | 0           | 0            | 850        | 1915               | 424           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_hot_1v62    | 0           | 0            | 742        | 1496               | 441           | met    |
+| sf_hot_1v62    | 0           | 0            | 741        | 1496               | 441           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| sf_hot_1v98    | 0           | 0            | 1032       | 1811               | 445           | met    |
+| sf_hot_1v98    | 0           | 0            | 1032       | 1812               | 445           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_cold_1v62   | 0           | 0            | 770        | 1501               | 436           | met    |
+| fs_cold_1v62   | 0           | 0            | 765        | 1498               | 436           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_cold_1v98   | 0           | 0            | 1042       | 1855               | 442           | met    |
+| fs_cold_1v98   | 0           | 0            | 1042       | 1856               | 442           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_hot_1v62    | 0           | 0            | 875        | 1248               | 461           | met    |
+| fs_hot_1v62    | 0           | 0            | 875        | 1242               | 461           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| fs_hot_1v98    | 0           | 0            | 1195       | 1680               | 458           | met    |
+| fs_hot_1v98    | 0           | 0            | 1195       | 1679               | 458           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
-| ss_cold_low_rc | 0           | 0            | 591        | 1499               | 416           | met    |
+| ss_cold_low_rc | 0           | 0            | 586        | 1495               | 416           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
 | ff_hot_high_rc | 0           | 0            | 1205       | 1788               | 449           | met    |
 +----------------+-------------+--------------+------------+--------------------+---------------+--------+
@@ -228,8 +229,8 @@ cell, gives the figures below. The split is taken on the sense nodes at SAE.
 
 The FAST read of the macro gives the access time, the split on the sense
 nodes at sense enable, the lowest FAST word-line height as a fraction of
-VDDP and the read energy per word below. The smallest split is 528 mV at
-sf_cold_1v62, and every word line reaches 0.980 of VDDP or more. The
+VDDP and the read energy per word below. The smallest split is 526 mV at
+sf_cold_1v62, and every word line reaches 0.979 of VDDP or more. The
 read_access testbench prints no bit error count, so this run does not show
 whether those reads returned the right data. The checkerboard shows that at
 the five sign-off corners only.
@@ -237,31 +238,31 @@ the five sign-off corners only.
 +----------------+-------------+------------+-----------+-------------+--------+
 | Point          | Access (ns) | Split (mV) | WL height | Energy (pJ) | Status |
 +================+=============+============+===========+=============+========+
-| ss_cold_1v62   | 3.24        | 575        | 0.994     | 4.88        | met    |
+| ss_cold_1v62   | 3.24        | 572        | 0.995     | 4.95        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| ss_cold_1v98   | 2.07        | 834        | 0.993     | 7.48        | met    |
+| ss_cold_1v98   | 2.08        | 832        | 0.993     | 7.54        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| ff_hot_1v62    | 1.98        | 747        | 0.980     | 5.81        | met    |
+| ff_hot_1v62    | 1.98        | 746        | 0.979     | 5.84        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| sf_cold_1v62   | 2.70        | 528        | 0.984     | 4.73        | met    |
+| sf_cold_1v62   | 2.71        | 526        | 0.984     | 4.76        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| sf_cold_1v98   | 1.76        | 782        | 0.983     | 7.26        | met    |
+| sf_cold_1v98   | 1.75        | 780        | 0.985     | 7.32        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| sf_hot_1v62    | 2.35        | 676        | 0.989     | 5.10        | met    |
+| sf_hot_1v62    | 2.35        | 675        | 0.989     | 5.12        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| sf_hot_1v98    | 1.75        | 872        | 0.987     | 7.91        | met    |
+| sf_hot_1v98    | 1.76        | 871        | 0.985     | 7.94        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| fs_cold_1v62   | 2.57        | 719        | 0.996     | 5.11        | met    |
+| fs_cold_1v62   | 2.58        | 716        | 0.996     | 5.15        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| fs_cold_1v98   | 1.73        | 936        | 0.993     | 7.88        | met    |
+| fs_cold_1v98   | 1.73        | 934        | 0.993     | 7.95        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| fs_hot_1v62    | 2.63        | 798        | 0.995     | 5.84        | met    |
+| fs_hot_1v62    | 2.65        | 797        | 0.995     | 5.89        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| fs_hot_1v98    | 1.92        | 990        | 0.995     | 9.08        | met    |
+| fs_hot_1v98    | 1.92        | 990        | 0.995     | 9.18        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| ss_cold_low_rc | 3.24        | 575        | 0.994     | 4.88        | met    |
+| ss_cold_low_rc | 3.24        | 572        | 0.995     | 4.95        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
-| ff_hot_high_rc | 1.52        | 936        | 0.981     | 9.33        | met    |
+| ff_hot_high_rc | 1.53        | 936        | 0.980     | 9.37        | met    |
 +----------------+-------------+------------+-----------+-------------+--------+
 
 The access time stays under the 3.5 ns stretch goal at every point, and the
@@ -280,54 +281,51 @@ ready is the time from PD release until VDDP is within 5% of VDD.
 +================+================+=============+=================+======================+===========+========+
 | ss_cold_1v62   | 2.56           | 0           | 4.51            | 1.601                | 1.17      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ss_cold_1v98   | 5.55           | 0           | 3.05            | 1.954                | 1.33      | met    |
+| ss_cold_1v98   | 5.55           | 0           | 3.05            | 1.954                | 1.34      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ff_hot_1v62    | 3.75           | 0           | 3.97            | 1.592                | 1.72      | met    |
+| ff_hot_1v62    | 3.75           | 0           | 3.98            | 1.592                | 1.72      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
 | sf_cold_1v62   | 2.60           | 0           | 4.48            | 1.600                | 1.23      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
 | sf_cold_1v98   | 5.44           | 0           | 3.11            | 1.952                | 1.44      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_hot_1v62    | 3.62           | 0           | 4.02            | 1.596                | 1.48      | met    |
+| sf_hot_1v62    | 3.62           | 0           | 4.03            | 1.596                | 1.48      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| sf_hot_1v98    | 6.09           | 0           | 3.14            | 1.949                | 1.57      | met    |
+| sf_hot_1v98    | 6.09           | 0           | 3.15            | 1.949                | 1.59      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_cold_1v62   | 3.80           | 0           | 3.45            | 1.598                | 1.34      | met    |
+| fs_cold_1v62   | 3.80           | 0           | 3.46            | 1.598                | 1.33      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_cold_1v98   | 7.10           | 0           | 2.57            | 1.950                | 1.49      | met    |
+| fs_cold_1v98   | 7.10           | 0           | 2.58            | 1.950                | 1.50      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_hot_1v62    | 4.36           | 0           | 3.61            | 1.597                | 1.42      | met    |
+| fs_hot_1v62    | 4.36           | 0           | 3.63            | 1.597                | 1.43      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| fs_hot_1v98    | 7.05           | 0           | 2.88            | 1.950                | 1.53      | met    |
+| fs_hot_1v98    | 7.05           | 0           | 2.89            | 1.950                | 1.53      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
 | ss_cold_low_rc | 2.56           | 0           | 4.51            | 1.601                | 1.17      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
-| ff_hot_high_rc | 5.96           | 0           | 3.16            | 1.945                | 1.78      | met    |
+| ff_hot_high_rc | 5.96           | 0           | 3.17            | 1.944                | 1.80      | met    |
 +----------------+----------------+-------------+-----------------+----------------------+-----------+--------+
 
 9 Systematic Offset of the Sense Amplifier
 ==========================================
 
-The sense amplifier schematic shows a systematic offset of 34 to 58 mV at
-every point, against the 15 mV of section 3 and under 0.5 mV in the run on
-commit 2355ae7, before the dummies entered the schematic. Its cause is the pair dummies MD1 and MD2, which the schematic has
-carried since they were held off on VSS (Reads of 0 Taken as 1). Each has
-its drain on SN, so SN alone carries two more drain junctions and two gate
-overlaps. ``signoff sim signoff/westor.toml sa_offset --corner ss_cold
---samples 0`` on commit 229242f gave 37.6 mV with the dummies as drawn,
-20.0 mV with their drain area and perimeter set to zero in a copy of the
-netlist, and -0.02 mV with both removed. In the layout the dummies' inner
-diffusion is the outer drain of MN1, so the schematic counts that
-junction twice, while the gate overlap is real. The extracted slice leans
-toward reading a 1 by about 12 mV, which the floor of the yield rule
-measures on the drawn column (Westor Column Under Mismatch, section 7).
+The run before this one, on commit 6da1fe3, gave the sense amplifier
+schematic a systematic offset of 34 to 58 mV at every point, against the
+15 mV of section 3 and under 0.5 mV in the run on commit 2355ae7, before
+the dummies entered the schematic. Its cause was the pair dummies MD1 and
+MD2, held off on VSS with their drains on SN, so SN alone carried two more
+drain junctions and two gate overlaps (Reads of 0 Taken as 1). ``signoff
+sim signoff/westor.toml sa_offset --corner ss_cold --samples 0`` on commit
+229242f gave 37.6 mV with the dummies as drawn, 20.0 mV with their drain
+area and perimeter set to zero in a copy of the netlist, and -0.02 mV with
+both removed. The drawn slice leaned toward reading a 1 by about 12 mV.
 
-The specification's row is the offset sigma, 12.97 mV at ss_cold under
-mismatch, which is met, and the yield rule holds with the lean included.
-The fix is a symmetric load on SNB (a dummy at each end of the strip on
-each node, or dummies whose gate overlap lands on both nodes) with the
-schematic's drain areas matched to the layout. It changes the drawn column
-and is not made here, and the miss stands on signoff/pending.
+Commit 40e0c2f adds two held-off dummies on SNB at the pair's finger size,
+drawn beside the tail and carried in the schematic, so SN and SNB see the
+same devices (Systematic offset from the held-off dummies). The run of
+section 5 gives -0.37 to 0.17 mV at the 13 points, and the offset sigma at
+ss_cold under mismatch is 13.15 mV on commit 40e0c2f, against the
+specification's 15 mV.
 
 10 Failures of the First Run
 ============================
@@ -356,4 +354,4 @@ channel was lengthened to 0.3 um, which widens the pulse, and the latch nodes
 of the slice lost 2 to 4 fF. Because ss_cold_1v62 and sf_cold_1v62 are the
 sign-off corners ss_cold and sf_cold, split_fast of the sign-off run covers
 two of those points. The other two, fs_cold_1v62 and ss_cold_low_rc, stand
-only in this document, at 719 mV and 575 mV in the run of section 7.
+only in this document, at 716 mV and 572 mV in the run of section 7.

@@ -335,8 +335,9 @@ ss_cold, sf_cold and fs_cold, a reduced macro) every read was correct,
 every word line reached 0.983 of VDDP or more, and the sense-node split at
 ss_cold had a mean of 576.8 mV and a sigma of 18.6 mV (Westor Word-Line
 Pulse Under Mismatch). The yield rule holds at ss_cold, sf_cold and fs_cold
-with every one of 90 column samples correct and a margin of 236.4 mV or
-more (Westor Column Under Mismatch, section 7).
+with every one of 90 column samples correct and a margin of 434.0 mV or
+more (make yield-rule on commit f9e42f2, Westor Column Under Mismatch,
+section 7).
 
 The plot below shows a FAST read of 0xFFFF after 0x0000 at tt on the
 extracted column, from read_access in the CI run of section 11 (commit
@@ -583,11 +584,14 @@ The following limits of this version are known.
 * SAFE is not much safer than FAST. At ss_cold, sf_cold and fs_cold its
   sense-node split is only about 58 mV above FAST's, against the 100 mV
   that Westor Architecture, section 4, asks for, because both sit near the
-  isolation ceiling (about 630 to 670 mV at the cold corners). FAST meets
-  the yield rule with a margin of 236 mV or more at those corners (Westor
-  Column Under Mismatch, section 7), so FAST is the recommended mode. SAFE
-  takes a longer access (section 8) and gives no yield that FAST lacks.
-  The item stands on signoff/pending.
+  isolation ceiling (about 630 to 670 mV at the cold corners). Weaker,
+  later and low-threshold isolation gates reached at most 94 mV, at the
+  cost of FAST split or of a SAFE sense edge past the high phase of the
+  7 ns cycle (SAFE split short of FAST's by 100 mV). FAST meets the yield
+  rule with a margin of 434 mV or more at those corners (Westor Column
+  Under Mismatch, section 7), so FAST is the recommended mode. SAFE takes
+  a longer access (section 8) and gives no yield that FAST lacks. The item
+  stands on signoff/pending.
 * The power-down current at the hot corners is about 18 times that at the
   cold ones (section 9), and it is mostly cell and header leakage.
 

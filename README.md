@@ -76,13 +76,14 @@ the macro is estimated at about 7400 um2.
 
 The FAST word line reaches full height at every corner, and the FAST
 split meets its yield rule under mismatch at ss_cold, sf_cold and fs_cold
-with every one of 90 column samples correct and a margin of 236 mV or more
-(`make yield-rule`, Westor Column Under Mismatch). Three items stand on
-signoff/pending: the read energy at tt (6.34 pJ against 4 pJ), a SAFE
-split only about 58 mV above FAST's against the 100 mV of the plan, and a
-systematic offset of 34 to 58 mV of the sense amplifier schematic at the
-range crossings. Westor Datasheet, section 12, gives these limits and
-advises FAST. PD must be held high for 10 ns after VDD has reached its
+with every one of 90 column samples correct and a margin of 434 mV or more
+(`make yield-rule` on commit f9e42f2, Westor Column Under Mismatch). Two
+held-off dummies on SNB match those of SN, so the sense amplifier
+schematic's systematic offset is -0.37 to 0.17 mV at the range crossings.
+Two items stand on signoff/pending: the read energy at tt (6.34 pJ against
+4 pJ) and a SAFE split only about 58 mV above FAST's against the 100 mV of
+the plan. Westor Datasheet, section 12, gives these limits and advises
+FAST. PD must be held high for 10 ns after VDD has reached its
 level at power-on (Westor Datasheet, section 6). The datasheet is
 doc/datasheet.rst and the self-test is described in doc/self_test.rst.
 
