@@ -288,7 +288,7 @@ The access row adds 1.62 V at both temperature ends to each process corner.
 ========
 
 The timing below comes from one run of .ci/run on a clean clone of commit
-c07286b, held to two cores (section 11). FAST access, split, word-line
+abb1fa7, held to two cores (section 11). FAST access, split, word-line
 height and setup come from the macro with the extracted column slice in all
 16 columns. SAFE access comes from the real-number model at the same
 corner, and the SAFE split from the SAFE reads of read_access. The wake
@@ -299,21 +299,21 @@ half of VDD.
 +---------------------------+---------+---------+---------+---------+---------+
 | Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
 +===========================+=========+=========+=========+=========+=========+
-| FAST access (ns)          | 2.04    | 3.24    | 1.52    | 2.70    | 2.63    |
+| FAST access (ns)          | 2.04    | 3.24    | 1.53    | 2.71    | 2.65    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST access, 1.62 V, -40  | 2.55    | 3.24    | 2.08    | 2.70    | 2.57    |
+| FAST access, 1.62 V, -40  | 2.56    | 3.24    | 2.09    | 2.71    | 2.58    |
 | C (ns)                    |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST access, 1.62 V, 125  | 2.42    | 3.08    | 1.98    | 2.35    | 2.63    |
+| FAST access, 1.62 V, 125  | 2.42    | 3.08    | 1.98    | 2.35    | 2.65    |
 | C (ns)                    |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| SAFE access, model (ns)   | 2.34    | 3.75    | 1.71    | 3.23    | 2.85    |
+| SAFE access, model (ns)   | 2.35    | 3.77    | 1.72    | 3.25    | 2.85    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST split at SAE (mV)    | 797     | 575     | 936     | 528     | 798     |
+| FAST split at SAE (mV)    | 795     | 572     | 936     | 526     | 797     |
 +---------------------------+---------+---------+---------+---------+---------+
-| SAFE split at SAE (mV)    | 875     | 633     | 1139    | 586     | 943     |
+| SAFE split at SAE (mV)    | 875     | 631     | 1139    | 584     | 942     |
 +---------------------------+---------+---------+---------+---------+---------+
-| Lowest FAST word-line     | 0.991   | 0.994   | 0.980   | 0.984   | 0.995   |
+| Lowest FAST word-line     | 0.991   | 0.995   | 0.979   | 0.984   | 0.995   |
 | height (of VDDP)          |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
 | Setup (ns)                | 1.0     | 1.0     | 1.0     | 1.0     | 1.0     |
@@ -341,7 +341,7 @@ section 7).
 
 The plot below shows a FAST read of 0xFFFF after 0x0000 at tt on the
 extracted column, from read_access in the CI run of section 11 (commit
-c07286b), drawn by `make plots` (doc/plots.py) from that run's waveforms.
+abb1fa7), drawn by `make plots` (doc/plots.py) from that run's waveforms.
 The word line's window lets BLB fall to about 0.1 V, the sense node SNB0
 stops near 0.95 V where the isolation gate cuts off, ISO closes and SAE
 fires after it, and Q0 rises.
@@ -353,15 +353,11 @@ every corner with no wrong bit (section 6). The cycle time is the 7 ns
 period of the checkerboard testbench, which wrote and read both patterns
 in both modes at every corner. A shorter cycle has not been run. The last
 row is the time from PD falling to the clock edge of the first read after a
-wake, which the checkerboard sets and which returned the kept data. In the
-run of this section the checkerboard read at the second edge after the
-release. It now reads at the first edge after the wake time (section 6).
-``signoff sim signoff/westor.toml checkerboard --corner ss_cold`` on
-commit 0c8a655 (extracted column, 13.0 CPU-minutes) gave 6.76 ns from PD
-to CLK at the pins in both wakes, read every word correctly in both modes
-and after both wakes, drew a peak of 2.72 mA at wake and held VDDP at
-1.606 V or more in FAST reads. The other corners have not been run with
-this stimulus.
+wake, which the checkerboard sets and which returned the kept data. The
+checkerboard reads at the first edge after the longest wake time of the
+five corners (section 6), 6.76 to 6.82 ns after the release in the run of
+this section, and read every word correctly in both modes and after both
+wakes at every corner.
 
 PD must stay high for at least 10 ns after VDD has reached its level at
 power-on, because the always-on delay chain of the wake must settle first.
@@ -383,14 +379,14 @@ model's energies come from its block runs.
 +---------------------------+---------+---------+---------+---------+---------+
 | Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
 +===========================+=========+=========+=========+=========+=========+
-| FAST read energy (pJ)     | 6.34    | 4.88    | 9.33    | 4.73    | 5.84    |
+| FAST read energy (pJ)     | 6.37    | 4.95    | 9.37    | 4.76    | 5.89    |
 +---------------------------+---------+---------+---------+---------+---------+
-| FAST read energy, mean of | 5.48    | 4.24    | 8.27    | 4.07    | 5.15    |
+| FAST read energy, mean of | 5.50    | 4.28    | 8.29    | 4.09    | 5.18    |
 | both directions (pJ)      |         |         |         |         |         |
 +---------------------------+---------+---------+---------+---------+---------+
-| Read energy, model (pJ)   | 5.62    | 4.45    | 7.95    | 4.26    | 4.88    |
+| Read energy, model (pJ)   | 5.67    | 4.54    | 8.01    | 4.34    | 4.94    |
 +---------------------------+---------+---------+---------+---------+---------+
-| Write energy, model (pJ)  | 4.22    | 2.97    | 6.62    | 2.73    | 3.72    |
+| Write energy, model (pJ)  | 4.25    | 2.99    | 6.69    | 2.75    | 3.75    |
 +---------------------------+---------+---------+---------+---------+---------+
 | Peak supply current at    | 5.04    | 2.60    | 6.00    | 2.63    | 4.39    |
 | wake (mA)                 |         |         |         |         |         |
@@ -439,18 +435,13 @@ side, with the array at the left. The periphery is not drawn.
 ====================
 
 The figures of sections 8 and 9 and of the table below come from one run of
-.ci/run on a clean clone of commit c07286b with an empty HOME and nothing
+.ci/run on a clean clone of commit abb1fa7 with an empty HOME and nothing
 beside it, held to two cores of this machine (taskset), so that signoff
 chose 2 jobs. Every macro run holds the extracted column slice in all 16
 columns, with the other leaf cells on the schematic. Offset and SNM come
-from the schematic. The column ended SIGNOFF PASS. The macro ended SIGNOFF
-FAIL: every row was met but read_energy, which stands on signoff/pending,
-and model_agreement, whose bench stopped at ss_cold (Model bench stopped by
-a slow SAFE Q). The model's figures at ss_cold in sections 8, 9 and below
-come from ``signoff sim signoff/westor.toml model --corner ss_cold`` on
-commit c332e71, which mends the bench. A second CI run held to two cores,
-on commit c332e71, had not ended when this was written, so its verdict is
-not recorded here. The following table gives the worst figure of each
+from the schematic. The column ended SIGNOFF PASS and the macro SIGNOFF
+OPEN, because only read_energy failed and it stands on signoff/pending.
+The following table gives the worst figure of each
 row.
 
 +------------------------------+------------+------------+------------------------------+
@@ -466,11 +457,11 @@ row.
 +------------------------------+------------+------------+------------------------------+
 | access_fast_stretch          | 3.5 ns     | 3.24 ns    | ss_cold (stretch, met)       |
 +------------------------------+------------+------------+------------------------------+
-| split_fast                   | 100 mV     | 528 mV     | sf_cold                      |
+| split_fast                   | 100 mV     | 526 mV     | sf_cold                      |
 +------------------------------+------------+------------+------------------------------+
-| read_energy                  | 4.0 pJ     | 6.34 pJ    | tt (missed, pending)         |
+| read_energy                  | 4.0 pJ     | 6.37 pJ    | tt (missed, pending)         |
 +------------------------------+------------+------------+------------------------------+
-| sa_offset_sigma              | 15 mV      | 13.24 mV   | tt, 30 samples               |
+| sa_offset_sigma              | 15 mV      | 13.36 mV   | tt, 30 samples               |
 +------------------------------+------------+------------+------------------------------+
 | read_snm                     | 120 mV     | 332.8 mV   | sf_cold                      |
 +------------------------------+------------+------------+------------------------------+
@@ -480,7 +471,7 @@ row.
 +------------------------------+------------+------------+------------------------------+
 | pd_current_fast_hot          | reported   | 6.02 uA    | ff_hot                       |
 +------------------------------+------------+------------+------------------------------+
-| model_agreement              | 15%        | 6.65%      | fs_hot                       |
+| model_agreement              | 15%        | 6.51%      | fs_hot                       |
 +------------------------------+------------+------------+------------------------------+
 | bist_bench, bist_reset       | 0, 0       | 0, 0       | Icarus, real-number model    |
 +------------------------------+------------+------------+------------------------------+
@@ -494,7 +485,7 @@ row.
 +------------------------------+------------+------------+------------------------------+
 | bist_hold_slack              | 0 ns       | 0.167 ns   | ff_n40C_1v95, 5% derate      |
 +------------------------------+------------+------------+------------------------------+
-| wl_peak_fast (own)           | 0.95       | 0.981      | ff_hot                       |
+| wl_peak_fast (own)           | 0.95       | 0.980      | ff_hot                       |
 +------------------------------+------------+------------+------------------------------+
 | column_errors_ss_cold (own)  | 0 bits     | 0 bits     | ss_cold, 30 samples          |
 +------------------------------+------------+------------+------------------------------+
@@ -534,35 +525,40 @@ has one thread, so that time is its CPU time.
 +----------------------------------+------+-------------+
 | Bench                            | Runs | CPU-minutes |
 +==================================+======+=============+
-| checkerboard                     | 5    | 57.0        |
+| checkerboard                     | 5    | 72.6        |
 +----------------------------------+------+-------------+
-| read_access                      | 15   | 36.7        |
+| read_access                      | 15   | 45.3        |
 +----------------------------------+------+-------------+
-| setup                            | 5    | 9.2         |
+| model                            | 5    | 11.2        |
 +----------------------------------+------+-------------+
-| model                            | 5    | 8.7         |
+| setup                            | 5    | 10.3        |
 +----------------------------------+------+-------------+
-| column, 30 samples at ss_cold    | 30   | 6.6         |
+| column, 30 samples at ss_cold    | 30   | 7.6         |
 +----------------------------------+------+-------------+
-| pd_current                       | 2    | 4.5         |
+| pd_current                       | 2    | 5.5         |
 +----------------------------------+------+-------------+
-| faults of the macro              | 39   | 4.2         |
+| faults of the macro              | 39   | 4.8         |
 +----------------------------------+------+-------------+
-| bist_flow                        | 1    | 2.9         |
+| bist_flow                        | 1    | 2.6         |
 +----------------------------------+------+-------------+
-| sa_offset                        | 30   | 1.3         |
+| sa_offset                        | 30   | 1.4         |
 +----------------------------------+------+-------------+
-| column config, its DRC and fault | 4    | 0.8         |
+| column config, its DRC and fault | 4    | 1.0         |
 +----------------------------------+------+-------------+
 | snm                              | 35   | 0.3         |
 +----------------------------------+------+-------------+
 | bist                             | 1    | under 0.1   |
 +----------------------------------+------+-------------+
 
-The whole run took 66 minutes of wall time and 128.1 CPU-minutes of user
-time (with 1.7 minutes of system time), against the 120 minutes and 180
-CPU-minutes allowed, and 204 tests passed. The last run on the second
-revision, on commit b8488cb, took 76.2 minutes and 146.9 CPU-minutes.
+The whole run took 81 minutes of wall time and 158.2 CPU-minutes of user
+time (with 2.0 minutes of system time), against the 120 minutes and 180
+CPU-minutes allowed, and 204 tests passed. The previous run, on commit
+c07286b before the SNB dummy strip, took 66 minutes and 128.1 CPU-minutes
+of user time. For the first 35 minutes of this run the machine's other
+cores ran the range crossings and other simulations, which is the likely
+cause of most of the difference, though it was not measured. The last run
+on the second revision, on commit b8488cb, took 76.2 minutes and 146.9
+CPU-minutes.
 
 Longer runs are make targets outside CI. make yield-rule and make
 wl-pulse-mismatch are recorded in Westor Column Under Mismatch and Westor
@@ -575,12 +571,12 @@ and make energy-split in Westor Read Energy Attempts.
 
 The following limits of this version are known.
 
-* The FAST read energy at tt is 6.34 pJ against the specification's 4 pJ
-  (read_access at tt on commit 2d004a9, extracted column). The full-height
-  FAST word line that the yield rule needs empties most of the falling
-  bitline at tt, and its wider decode path costs about 1.2 pJ. Westor Read
-  Energy Attempts gives the attempts and the next step, a weaker cell read
-  current, and the row stands on signoff/pending.
+* The FAST read energy at tt is 6.37 pJ against the specification's 4 pJ
+  (read_access at tt in the CI run of section 11, extracted column). The
+  full-height FAST word line that the yield rule needs empties most of the
+  falling bitline at tt, and its wider decode path costs about 1.2 pJ.
+  Westor Read Energy Attempts gives the attempts and the next step, a
+  weaker cell read current, and the row stands on signoff/pending.
 * SAFE is not much safer than FAST. At ss_cold, sf_cold and fs_cold its
   sense-node split is only about 58 mV above FAST's, against the 100 mV
   that Westor Architecture, section 4, asks for, because both sit near the

@@ -220,7 +220,9 @@ the same energy.
 
 The row stays missed, with 6.34 pJ at tt on the extracted column as the
 best figure that holds the yield rule (attempt 7), and is listed on
-signoff/pending. Against attempt 6 of the second revision, the block
+signoff/pending. The SNB dummy strip of commit 40e0c2f, added for the
+sense amplifier's offset, raised it to 6.37 pJ (read_access at tt in the
+CI run on commit abb1fa7, Westor Datasheet, section 11). Against attempt 6 of the second revision, the block
 split gives about 0.2 pJ to the deeper bitline swing, 1.2 pJ to the wider
 decode path (predecoders, ACLK and RD_N gates, word-line drivers and the
 address latches that drive the wider predecoder) and 0.16 pJ to the ISO

@@ -31,12 +31,10 @@ self-timed chain, FAST or SAFE, chosen by the MODE pin.
 ## Results
 
 The table gives the worst figure of each row in one run of `.ci/run` on a
-clean clone of commit c07286b, held to two cores (Westor Datasheet, section
-11). That run ended SIGNOFF PASS on the column and SIGNOFF FAIL on the
-macro, because the model bench stopped at ss_cold on a SAFE read later than
-half the period; commit c332e71 mends the bench, and its model figure at
-ss_cold comes from `signoff sim` on that commit. A second CI run on c332e71
-had not ended when this was written. Every macro run holds the extracted column slice in all 16 columns, and
+clean clone of commit abb1fa7, held to two cores (Westor Datasheet, section
+11). That run ended SIGNOFF PASS on the column and SIGNOFF OPEN on the
+macro, where only read_energy failed, and it stands on signoff/pending.
+Every macro run holds the extracted column slice in all 16 columns, and
 the other leaf cells are schematic. Offset and SNM come from the schematic.
 The model row compares the real-number model, built from block runs, with
 a short macro read.
@@ -47,17 +45,17 @@ a short macro read.
 | wake_read | at most 20 ns | 6.82 ns | fs_hot | met, extracted column |
 | access_fast | at most 5.0 ns | 3.24 ns | ss_cold, 1.62 V, -40 C | met, extracted column |
 | access_fast_stretch | at most 3.5 ns | 3.24 ns | ss_cold, 1.62 V, -40 C | met (stretch) |
-| split_fast | at least 100 mV | 528 mV | sf_cold, 1.62 V, -40 C | met, extracted column |
-| read_energy | at most 4.0 pJ | 6.34 pJ | tt | missed, on signoff/pending with its attempts |
-| sa_offset_sigma | at most 15 mV | 13.24 mV | tt, 30 samples | met, schematic |
+| split_fast | at least 100 mV | 526 mV | sf_cold, 1.62 V, -40 C | met, extracted column |
+| read_energy | at most 4.0 pJ | 6.37 pJ | tt | missed, on signoff/pending with its attempts |
+| sa_offset_sigma | at most 15 mV | 13.36 mV | tt, 30 samples | met, schematic |
 | read_snm | at least 120 mV | 333 mV | sf_cold | met, schematic |
 | read_snm_mismatch | at least 40 mV | 342 mV | tt, 30 samples | met (stretch), schematic |
 | pd_current | at most 1 uA | 0.330 uA | tt | met, schematic periphery, extracted column |
 | pd_current_fast_hot | reported | 6.02 uA | ff_hot | reported |
-| model_agreement | at most 15% | 6.65% | fs_hot | met, model from block runs against a short macro read |
+| model_agreement | at most 15% | 6.51% | fs_hot | met, model from block runs against a short macro read |
 | bist_routed, bist_setup_slack, bist_hold_slack | 0 violations, slack at least 0 | 0, 0.632 ns, 0.167 ns | worst of four Liberty views, 5% derate | met, stock OpenROAD flow |
 | bist_bench, bist_reset, bist_restart, bist_antenna (own rows) | 0 | 0, 0, 0, 0 | Icarus, around the real-number model, and the routed self-test | met |
-| wl_peak_fast (own row) | at least 0.95 of VDDP | 0.981 | ff_hot | met, extracted column |
+| wl_peak_fast (own row) | at least 0.95 of VDDP | 0.980 | ff_hot | met, extracted column |
 | column_errors_ss_cold (own row) | 0 bits | 0 bits | ss_cold, 30 mismatch samples of the drawn column | met, extracted column |
 | wake_current (own row) | at most 10 mA | 6.00 mA | ff_hot | met, extracted column |
 | vddp_fast_read (own row) | at least 1.539 V | 1.607 V | ss_cold | met, extracted column |
@@ -68,7 +66,7 @@ a short macro read.
 The five planted faults (a swapped bitcell ratio, a sense pair at minimum
 length, a cut via in the column layout, the descending march elements run
 ascending and a self-test that restarts under a held start) were caught.
-The run took 66 minutes of wall time and 128.1 CPU-minutes on two cores,
+The run took 81 minutes of wall time and 160.1 CPU-minutes on two cores,
 and 204 tests passed. The drawn column slice passes DRC, LVS and its
 own bench at tt, ss_cold and ff_hot (`signoff run signoff/column.toml`),
 with an area of 250.6 um2 (5.11 um by 49.04 um, the bitcell 8.67 um2), and
@@ -80,7 +78,7 @@ with every one of 90 column samples correct and a margin of 434 mV or more
 (`make yield-rule` on commit f9e42f2, Westor Column Under Mismatch). Two
 held-off dummies on SNB match those of SN, so the sense amplifier
 schematic's systematic offset is -0.37 to 0.17 mV at the range crossings.
-Two items stand on signoff/pending: the read energy at tt (6.34 pJ against
+Two items stand on signoff/pending: the read energy at tt (6.37 pJ against
 4 pJ) and a SAFE split only about 58 mV above FAST's against the 100 mV of
 the plan. Westor Datasheet, section 12, gives these limits and advises
 FAST. PD must be held high for 10 ns after VDD has reached its
