@@ -90,9 +90,12 @@ smallest SAFE-minus-FAST split of the corners run.
 Three more copies (0.42/0.35 in both threshold flavours and low-threshold
 0.6/0.5) read wrong at their first read, with the sense node held near
 0.07 V while precharge was on and its bitline short of VDDP. The same gate
-at 0.6/0.35 read correctly, which points to a short drawn into these
-copies when the longer gate moves the sense-node contact. It was not traced
-further.
+at 0.6/0.35 read correctly. ``signoff run signoff/column.toml --only
+lvs,drc`` on the normal-threshold 0.42/0.35 copy found metal1, metal2 and
+diffusion spacing errors in the sense amplifier, where the longer gate
+pushes the sense-node contact into its neighbours, so that copy carries a
+drawing fault and says nothing of the circuit. The other two were not
+checked.
 
 5 Analysis
 ==========
