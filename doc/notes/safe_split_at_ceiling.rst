@@ -92,9 +92,9 @@ Three more copies (0.42/0.35 in both threshold flavours and low-threshold
 0.07 V while precharge was on and its bitline short of VDDP. The same gate
 at 0.6/0.35 read correctly. ``signoff run signoff/column.toml --only
 lvs,drc`` on the normal-threshold 0.42/0.35 copy found metal1, metal2 and
-diffusion spacing errors in the sense amplifier, where the longer gate
-pushes the sense-node contact into its neighbours, so that copy carries a
-drawing fault and says nothing of the circuit. The other two were not
+diffusion spacing errors in the sense amplifier near the SNB contact,
+which the longer gate moves inward, so that copy carries a drawing fault
+and says nothing of the circuit. The other two were not
 checked.
 
 5 Analysis
