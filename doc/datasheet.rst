@@ -441,8 +441,7 @@ chose 2 jobs. Every macro run holds the extracted column slice in all 16
 columns, with the other leaf cells on the schematic. Offset and SNM come
 from the schematic. The column ended SIGNOFF PASS and the macro SIGNOFF
 OPEN, because only read_energy failed and it stands on signoff/pending.
-The following table gives the worst figure of each
-row.
+The following table gives the worst figure of each row.
 
 +------------------------------+------------+------------+------------------------------+
 | Row                          | Limit      | Worst      | Where                        |
