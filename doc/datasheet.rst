@@ -16,9 +16,9 @@ never discharges a bitline. A PMOS header removes the periphery supply
 
 The macro has two read modes, chosen by the MODE pin. In FAST mode the
 first tap of the self-timed chain ends the word-line pulse and fires the
-sense amplifier. In SAFE mode a second, gated stretch of the chain more
-than doubles the word-line pulse, which widens the split for about 0.2 ns
-more access time. Writes are the same in both modes.
+sense amplifier. In SAFE mode a second, gated stretch of the chain
+lengthens the word-line pulse, which widens the split at a longer access
+(section 8). Writes are the same in both modes.
 
 Every figure below names the run that made it and whether it comes from
 the real-number model, from the schematic, or from the macro with the
@@ -291,10 +291,12 @@ The timing below comes from one run of .ci/run on a clean clone of commit
 abb1fa7, held to two cores (section 11). FAST access, split, word-line
 height and setup come from the macro with the extracted column slice in all
 16 columns. SAFE access comes from the real-number model at the same
-corner, and the SAFE split from the SAFE reads of read_access. The wake
-time is the model's, the time from PD falling to QRST falling in the block
-run of the power control at that corner. Access is taken from CLK to Q at
-half of VDD.
+corner. The model is compared with the transistors on FAST access only.
+Its SAFE access is shorter than that of SAFE reads on the macro at every
+corner, so the row is not a bound. The SAFE split comes from the SAFE
+reads of read_access. The wake time is the model's, the time from PD
+falling to QRST falling in the block run of the power control at that
+corner. Access is taken from CLK to Q at half of VDD.
 
 +---------------------------+---------+---------+---------+---------+---------+
 | Parameter                 | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
